@@ -1,0 +1,52 @@
+gusq sleep current, enable low
+
+.param code=0 clock_on=1
+.include cells/gusq.spice
+
+vsupply vdd 0 {vdd}
+
+* clock, 40 MHz, 100 ps edges
+vclock clock_source 0 pulse(0 {vdd*clock_on} 1n 100p 100p 12.4n 25n)
+rclock clock_source clk 50
+
+venable enable_source 0 0
+renable enable_source en 50
+
+vcode2 code2 0 {vdd*floor(code/4)}
+vcode1 code1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vcode0 code0 0 {vdd*(code-2*floor(code/2))}
+vtune_source tune_source 0 0.6
+rtune tune_source vtune 1k
+
+xdut vdd 0 en clk code2 code1 code0 vtune oip oin oqp oqn rdy gusq
+
+xload_ip oip 0 cparasitic c=30f
+xload_in oin 0 cparasitic c=30f
+xload_qp oqp 0 cparasitic c=30f
+xload_qn oqn 0 cparasitic c=30f
+xload_ready rdy 0 cparasitic c=10f
+
+* Leakage is read from a transient, as the average over four clock
+* periods after the nodes have settled.
+.control
+save i(vsupply)
+tran 20p 200n 0 50p
+meas tran low_a avg i(vsupply) from=100n to=200n
+let i_ua = -low_a * 1e6
+print i_ua
+
+alterparam code=7
+reset
+tran 20p 200n 0 50p
+meas tran high_a avg i(vsupply) from=100n to=200n
+let i_ua = -high_a * 1e6
+print i_ua
+
+alterparam code=0
+alterparam clock_on=0
+reset
+tran 20p 200n 0 50p
+meas tran stopped_a avg i(vsupply) from=100n to=200n
+let i_stopped_ua = -stopped_a * 1e6
+print i_stopped_ua
+.endc

@@ -1,0 +1,59 @@
+gusq wake-up from sleep, whole macro with its sequencer
+
+.param kick=1
+.include cells/gusq.spice
+
+* supply through its package
+vsupply supply 0 {vdd}
+rpackage supply package 1
+lpackage package vdd 1n
+
+* clock, 40 MHz, rising edges at 11 ns + k 25 ns
+vclock clock_source 0 pulse(0 {vdd} 10.95n 100p 100p 12.4n 25n)
+rclock clock_source clk 50
+
+* enable at 10 ns, 1 ns before a rising clock edge
+venable enable_source 0 pwl(0 0 9.95n 0 10.05n {vdd})
+renable enable_source en 50
+
+* code 4, mid tune
+vcode2 code2 0 {vdd}
+vcode1 code1 0 0
+vcode0 code0 0 0
+vtune_source tune_source 0 0.6
+rtune tune_source vtune 1k
+
+xdut vdd 0 en clk code2 code1 code0 vtune oip oin oqp oqn rdy gusq
+
+* the specification's load
+xload_ip oip 0 cparasitic c=30f
+xload_in oin 0 cparasitic c=30f
+xload_qp oqp 0 cparasitic c=30f
+xload_qn oqn 0 cparasitic c=30f
+xload_ready rdy 0 cparasitic c=10f
+
+* 10 uA, 100 ps into core i (kick 1) or core q (kick 2), 5 ns after enable
+ikick_i 0 xdut.xanalog.ip pulse(0 {10u*(2-kick)} 14.95n 10p 10p 90p 1)
+ikick_q 0 xdut.xanalog.qp pulse(0 {10u*(kick-1)} 14.95n 10p 10p 90p 1)
+
+.control
+save oip oin oqp oqn rdy en vdd supply i(vsupply) vtune
+save xdut.xanalog.vcore xdut.xanalog.ip xdut.xanalog.in xdut.xanalog.qp xdut.xanalog.qn
+save xdut.xanalog.xcore.well_ip xdut.xanalog.xcore.well_in xdut.xanalog.xcore.well_qp xdut.xanalog.xcore.well_qn
+tran 1p 140n 0 2p
+
+* supply
+meas tran supply_a avg i(vsupply) from=120n to=140n
+let power_mw = -supply_a * v(supply)[0] * 1e3
+print power_mw
+meas tran inrush_a min i(vsupply) from=10n to=20n
+let inrush_ma = -inrush_a * 1e3
+print inrush_ma
+meas tran vdd_min_v min v(vdd) from=10n to=140n
+
+
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(oip) v(oin) v(oqp) v(oqn) v(rdy) v(en)
+wrdata nodes.txt v(vtune) v(xdut.xanalog.vcore) v(xdut.xanalog.ip) v(xdut.xanalog.in) v(xdut.xanalog.qp) v(xdut.xanalog.qn) v(xdut.xanalog.xcore.well_ip) v(xdut.xanalog.xcore.well_in) v(xdut.xanalog.xcore.well_qp) v(xdut.xanalog.xcore.well_qn)
+.endc

@@ -1,0 +1,87 @@
+import argparse
+import sys
+
+import numpy as np
+
+from gusq.measure import MeasureError, load, rising_crossings, wrap_deg
+
+# tank node: (its pair device's gate, its pair device's well)
+PAIR = {"ip": ("in", "well_ip"), "in": ("ip", "well_in"),
+        "qp": ("qn", "well_qp"), "qn": ("qp", "well_qn")}
+
+
+def stresses(waves, prefix, t0):
+    def node(name):
+        return waves.signal(f"v({prefix}.{name})" if prefix else name)[waves.time >= t0]
+
+    vcore = node("vcore")
+    vtune = waves.signal("vtune")[waves.time >= t0]
+    gate_source, gate_drain, varactor, forward = [], [], [], []
+    for drain, (gate, well) in PAIR.items():
+        well_voltage = node(f"xcore.{well}")
+        gate_source.append(np.max(np.abs(vcore - node(gate))))
+        gate_drain.append(np.max(np.abs(node(drain) - node(gate))))
+        varactor.append(np.max(np.abs(node(drain) - vtune)))
+        forward.append(max(np.max(vcore - well_voltage), np.max(node(drain) - well_voltage)))
+    return {"vgs_peak_v": max(gate_source + gate_drain + varactor),
+            "fwd_bias_v": max(forward)}
+
+
+def lag_deg(time, driver, follower):
+    """How far follower's rising crossings lag driver's, in degrees, both about their means."""
+    times = []
+    for x in (driver, follower):
+        centred = x - np.mean(x)
+        crossings, _ = rising_crossings(time, centred, 0.2 * np.std(centred))
+        if crossings.size < 4:
+            raise MeasureError("too few crossings to measure the coupling lag")
+        times.append(crossings)
+    driver_times, follower_times = times
+    period = np.mean(np.diff(driver_times))
+    later = follower_times[np.searchsorted(follower_times, driver_times[:-1])
+                           .clip(max=follower_times.size - 1)]
+    lags = (later - driver_times[:-1]) / period * 360.0
+    return float(wrap_deg(np.mean(lags[later > driver_times[:-1]])))
+
+
+def coupling_lag_deg(waves, prefix, t0):
+    """Lag of each well behind the tank node that drives it, worst (smallest) of the four."""
+    keep = waves.time >= t0
+
+    def node(name):
+        return waves.signal(f"v({prefix}.{name})" if prefix else name)[keep]
+
+    drivers = {"well_ip": "qp", "well_in": "qn", "well_qp": "in", "well_qn": "ip"}
+    return min(lag_deg(waves.time[keep], node(driver), node(f"xcore.{well}"))
+               for well, driver in drivers.items())
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m gusq.stress",
+                                     description="peak gate and junction stress of the core's devices")
+    parser.add_argument("file")
+    parser.add_argument("--prefix", default="", help="instance path of the core's parent, e.g. xdut.xanalog")
+    parser.add_argument("--from-ns", type=float, default=0.0)
+    parser.add_argument("--end-ns", type=float, required=True, help="the run's stop time")
+    parser.add_argument("--lag", action="store_true",
+                        help="also print the lag of the wells behind their driving nodes")
+    options = parser.parse_args(argv)
+    try:
+        waves = load(options.file)
+        if waves.end < options.end_ns * 1e-9 * (1 - 1e-6):
+            raise MeasureError(f"{options.file}: record ends at {waves.end * 1e9:.3f} ns, "
+                               f"before {options.end_ns:g} ns (truncated)")
+        figures = stresses(waves, options.prefix, options.from_ns * 1e-9)
+        if options.lag:
+            figures["coupling_lag_deg"] = coupling_lag_deg(waves, options.prefix,
+                                                           options.from_ns * 1e-9)
+    except MeasureError as error:
+        print(f"stress: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
