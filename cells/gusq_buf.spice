@@ -30,7 +30,8 @@ xnenable foot buf_on vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xppullup first buf_on vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 * Hazard: the gate starts from vdd when buf_on rises. With more than
 * 0.45 V of tank swing at ff_cold the first stage then sees up to 1.8 V
-* for about 2 ns, so enable the buffers before the tank's swing builds.
+* for about 2 ns. The sequencer enables the buffers after the swing has
+* built, so this stress is still open.
 
 * output stage
 * 4/8 um, fanout 2 from the first stage: 1.0 Vpp into 30 fF at typical
