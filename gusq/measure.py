@@ -416,11 +416,8 @@ def figures(options):
     if not os.path.exists(path) and os.environ.get("SIGNOFF_DIR"):
         path = os.path.join(os.environ["SIGNOFF_DIR"], path)
     waves = load(path)
-
-    if options.end_ns is not None and waves.end < options.end_ns * 1e-9 - 1e-12:
-        raise MeasureError(
-            f"{path}: ends at {waves.end * 1e9:.3f} ns, before the run's "
-            f"{options.end_ns:.3f} ns (truncated)")
+    if options.end_ns is not None:
+        require_end(waves, options.end_ns)
 
     quadrature = Quadrature(waves, options.nodes, options.settle_ns * 1e-9,
                             options.floor_mv * 1e-3)
@@ -465,16 +462,28 @@ def figures(options):
     return results
 
 
-def main(argv=None):
-    options = arguments(argv)
+def require_end(waves, end_ns):
+    if waves.end < end_ns * 1e-9 - 1e-12:
+        raise MeasureError(
+            f"{waves.source}: ends at {waves.end * 1e9:.3f} ns, before the run's "
+            f"{end_ns:.3f} ns (truncated)")
+
+
+def report(program, compute):
+    """Print compute()'s figures as 'name = number', or its MeasureError and exit code 1."""
     try:
-        results = figures(options)
+        results = compute()
     except MeasureError as error:
-        print(f"measure: {error}", file=sys.stderr)
+        print(f"{program}: {error}", file=sys.stderr)
         return 1
     for name, value in results.items():
         print(f"{name} = {value + 0.0:.6f}")
     return 0
+
+
+def main(argv=None):
+    options = arguments(argv)
+    return report("measure", lambda: figures(options))
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from gusq.measure import MeasureError, load, rising_crossings, wrap_deg
+from gusq.measure import MeasureError, load, report, require_end, rising_crossings, wrap_deg
 
 # tank node: (its pair device's gate, its pair device's well)
 PAIR = {"ip": ("in", "well_ip"), "in": ("ip", "well_in"),
@@ -66,22 +66,16 @@ def main(argv=None):
     parser.add_argument("--lag", action="store_true",
                         help="also print the lag of the wells behind their driving nodes")
     options = parser.parse_args(argv)
-    try:
-        waves = load(options.file)
-        if waves.end < options.end_ns * 1e-9 * (1 - 1e-6):
-            raise MeasureError(f"{options.file}: record ends at {waves.end * 1e9:.3f} ns, "
-                               f"before {options.end_ns:g} ns (truncated)")
-        figures = stresses(waves, options.prefix, options.from_ns * 1e-9)
-        if options.lag:
-            figures["coupling_lag_deg"] = coupling_lag_deg(waves, options.prefix,
-                                                           options.from_ns * 1e-9)
-    except MeasureError as error:
-        print(f"stress: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6f}")
-    return 0
 
+    def figures():
+        waves = load(options.file)
+        require_end(waves, options.end_ns)
+        found = stresses(waves, options.prefix, options.from_ns * 1e-9)
+        if options.lag:
+            found["coupling_lag_deg"] = coupling_lag_deg(waves, options.prefix, options.from_ns * 1e-9)
+        return found
+
+    return report("stress", figures)
 
 if __name__ == "__main__":
     sys.exit(main())
