@@ -41,7 +41,8 @@ coupling sign and a drawn coupling lag of about 40 degrees make I lead Q.
 
 Every figure below is on the schematic (no block is drawn yet) and comes
 from one run of `signoff run signoff/gusq.toml` on 2026-12-23, with the
-benches named in the table. Where a row holds at every corner the worst
+benches named in the table; CI's run on a clean clone gave the same
+figures. Where a row holds at every corner the worst
 corner is given beside the typical figure.
 
 | row | specification | typical | worst corner | bench |
