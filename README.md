@@ -72,6 +72,11 @@ The project's own rows, from the same run:
 | the same at half and twice the n-well resistance | 45 to 135 deg | 90.0 deg | | sequence |
 | coil Q at 5.5 GHz | 11.5 to 12.5 | 12.06 (4.44 nH) | typical only | coil |
 
+The cores start from the header's turn-on step, before the wake bench's
+kick: the bank switches' unequal source and drain junctions turn the
+common-mode step into a differential one. Both kicks therefore give the
+same figures.
+
 Rows not met, and parts not built yet, are listed with their figures in
 signoff/pending, which CI prints. The main curves are in docs/plots.
 
