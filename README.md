@@ -90,7 +90,9 @@ make wake     # the whole macro waking at typical, its figures and docs/plots/wa
 make test     # builds from source, runs pytest and signoff run on every configuration
 ```
 
-`make test` is what CI runs (.ci/run). It needs the sign-off command
+`make test` is what CI runs (.ci/run). A whole run takes about 100
+CPU-minutes: 15.5 minutes on 8 cores and 53 minutes on 2 (taskset -c 0,1).
+It needs the sign-off command
 `signoff` (tested, installed on the machine), ngspice 45, Yosys with
 read_slang, the IHP SG13G2 kit under PDK_ROOT, and Python 3 with numpy,
 scipy, matplotlib and pytest. The last line of `signoff run` is its
