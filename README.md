@@ -91,7 +91,7 @@ make test     # builds from source, runs pytest and signoff run on every configu
 ```
 
 `make test` is what CI runs (.ci/run). A whole run takes about 100
-CPU-minutes: 15.5 minutes on 8 cores and 53 minutes on 2 (taskset -c 0,1).
+CPU-minutes: 15 to 19 minutes on 8 cores and 53 minutes on 2 (taskset -c 0,1).
 It needs the sign-off command
 `signoff` (tested, installed on the machine), ngspice 45, Yosys with
 read_slang, the IHP SG13G2 kit under PDK_ROOT, and Python 3 with numpy,

@@ -14,7 +14,7 @@ schematic, unless a scratch run is named.
 | R6 ready at the ends of EN's window | row ready_time | met: 76.2 to 99.5 ns over the corners; the EN-phase sweep is not built yet |
 | R7 sleep with the clock running | row sleep | met: 1.19 uA at ff_hot; the sequencer's own share is 0.69 uA there (scratch run), over its 0.6 uA budget |
 | R8 ff_cold corner | every row at ff_cold | in place |
-| R9 simulation cost | CI timed | a wake run takes 258 to 285 CPU-seconds, a tune run 22, a quad sample 46 (over its 30 s budget, pending); the whole CI run 96 to 105 CPU-minutes, 15.5 minutes on 8 cores and 53 on 2 |
+| R9 simulation cost | CI timed | a wake run takes 258 to 285 CPU-seconds, a tune run 22, a quad sample 46 (over its 30 s budget, pending); the whole CI run 96 to 118 CPU-minutes, 15 to 19 minutes on 8 cores and 53 on 2 |
 | S1 n-well resistance lost on extraction | row sequence_spread (half and twice the estimate) | met on the schematic; the extracted core is not drawn yet |
 | S2 mismatch error still building up | bench quad refuses a sample still moving by more than 0.2 degrees | in place; all 30 samples settled |
 | S3 error figures as magnitudes | tests of gusq/measure.py | met for amp_err_db, quad_err_deg, phase_err_deg; f_err_pct comes with the model |
