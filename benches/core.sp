@@ -1,32 +1,11 @@
 gusq core start-up gain, settled swing and device stress
 
-.param code=0 power=1 set_code={code} set_vtune={0.2+0.8*floor(code/4)}
-
-.include cells/gusq.spice
-
-vsupply vdd 0 {vdd}
-vpower pwr_on 0 {vdd*power}
-vbuffers buf_on 0 {vdd*power}
-vcode2 code2 0 {vdd*floor(set_code/4)}
-vcode1 code1 0 {vdd*(floor(set_code/2)-2*floor(set_code/4))}
-vcode0 code0 0 {vdd*(set_code-2*floor(set_code/2))}
-vtune_source tune_source 0 {set_vtune}
-rtune tune_source vtune 1k
-
-xdut vdd 0 pwr_on buf_on code2 code1 code0 vtune oip oin oqp oqn gusq_analog
-
-xload_ip oip 0 cparasitic c=30f
-xload_in oin 0 cparasitic c=30f
-xload_qp oqp 0 cparasitic c=30f
-xload_qn oqn 0 cparasitic c=30f
+.param code=0 set_code={code} set_vtune={0.2+0.8*floor(code/4)} i_first=1
+.include benches/running.inc
 
 * 1 A differential test current into core i, for the ac runs
 itest_plus 0 xdut.ip dc 0 ac 1
 itest_minus xdut.in 0 dc 0 ac 1
-
-* launch for the transient, i first
-ikick_i 0 xdut.ip pulse(0 2m 0.2n 50p 50p 100p 1)
-ikick_q 0 xdut.qp pulse(0 2m 0.245n 50p 50p 100p 1)
 
 * The loop gain is the pair's negative conductance over the tank's loss.
 * With the pair running, the real part of the tank's impedance peaks at

@@ -1,12 +1,12 @@
 * gusq's analog part running, enables held high through their pins
 
-.param spread=1
+.param spread=1 power=1
 .include cells/gusq.spice
 
 * supply and controls
 vsupply vdd 0 {vdd}
-vpower pwr_on 0 {vdd}
-vbuffers buf_on 0 {vdd}
+vpower pwr_on 0 {vdd*power}
+vbuffers buf_on 0 {vdd*power}
 vcode2 code2 0 {vdd*floor(set_code/4)}
 vcode1 code1 0 {vdd*(floor(set_code/2)-2*floor(set_code/4))}
 vcode0 code0 0 {vdd*(set_code-2*floor(set_code/2))}
