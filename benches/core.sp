@@ -25,7 +25,7 @@ print loop_gain
 
 alterparam power=1
 reset
-save xdut.ip xdut.in xdut.qp xdut.qn xdut.vcore vtune xdut.xcore.well_ip xdut.xcore.well_in xdut.xcore.well_qp xdut.xcore.well_qn
+save xdut.ip xdut.in xdut.qp xdut.qn xdut.vcore vtune xdut.well_ip xdut.well_in xdut.well_qp xdut.well_qn
 tran 1p 25n 0 2p
 let tank = v(xdut.ip) - v(xdut.in)
 meas tran swing_pp pp tank from=20n to=25n
@@ -33,5 +33,5 @@ let swing_v = swing_pp / 2
 print swing_v
 set wr_singlescale
 set wr_vecnames
-wrdata nodes.txt v(vtune) v(xdut.vcore) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.xcore.well_ip) v(xdut.xcore.well_in) v(xdut.xcore.well_qp) v(xdut.xcore.well_qn)
+wrdata nodes.txt v(vtune) v(xdut.vcore) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.well_ip) v(xdut.well_in) v(xdut.well_qp) v(xdut.well_qn)
 .endc

@@ -7,9 +7,12 @@
 vsupply vdd 0 {vdd}
 vpower pwr_on 0 {vdd*power}
 vbuffers buf_on 0 {vdd*power}
-vcode2 code2 0 {vdd*floor(set_code/4)}
-vcode1 code1 0 {vdd*(floor(set_code/2)-2*floor(set_code/4))}
-vcode0 code0 0 {vdd*(set_code-2*floor(set_code/2))}
+vcode2 code2_source 0 {vdd*floor(set_code/4)}
+vcode1 code1_source 0 {vdd*(floor(set_code/2)-2*floor(set_code/4))}
+vcode0 code0_source 0 {vdd*(set_code-2*floor(set_code/2))}
+rcode2 code2_source code2 1k
+rcode1 code1_source code1 1k
+rcode0 code0_source code0 1k
 vtune_source tune_source 0 {set_vtune}
 rtune tune_source vtune 1k
 

@@ -12,9 +12,12 @@ rclock clock_source clk 50
 venable enable_source 0 0
 renable enable_source en 50
 
-vcode2 code2 0 {vdd*floor(code/4)}
-vcode1 code1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vcode0 code0 0 {vdd*(code-2*floor(code/2))}
+vcode2 code2_source 0 {vdd*floor(code/4)}
+vcode1 code1_source 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vcode0 code0_source 0 {vdd*(code-2*floor(code/2))}
+rcode2 code2_source code2 1k
+rcode1 code1_source code1 1k
+rcode0 code0_source code0 1k
 vtune_source tune_source 0 0.6
 rtune tune_source vtune 1k
 

@@ -9,14 +9,28 @@ xanalog vdd vss pwr_on buf_on code2 code1 code0 vtune oip oin oqp oqn gusq_analo
 * wells at 0.98 of vdd: close above vcore, so the well's own swing is most
 * of what forward-biases a source
 xheader vdd vss pwr_on vcore vbias gusq_header
-xbias vdd vss pwr_on vbias gusq_bias rtop=230
+xbias vdd vss pwr_on vbias gusq_bias
 
 * cores and coils
-* spread scales the estimated n-well resistance, for the benches that
-* check the sequence against it
-xcore vcore vbias vtune code2 code1 code0 ip in qp qn cti ctq vss gusq_core spread={spread}
+xcore vcore vbias vtune code2 code1 code0 ip in qp qn cti ctq vss
++ tap_ip tap_in tap_qp tap_qn well_ip well_in well_qp well_qn gusq_core
 xcoil_i ip in cti gusq_coil
 xcoil_q qp qn ctq gusq_coil
+
+* n-wells of the pair devices
+* Estimates for a 6 x 8 um well: 100 ohm of spreading resistance from the
+* well contact to the channel, with the n-well's 3000 ppm/K, and 8 fF to
+* the substrate. Plain elements, since the sign-off command takes neither
+* the kit's Rparasitic nor an n-well capacitance from extraction. spread
+* scales the resistance for the benches that check the sequence against it.
+rspread_ip tap_ip well_ip {100*spread} tc1=3e-3
+rspread_in tap_in well_in {100*spread} tc1=3e-3
+rspread_qp tap_qp well_qp {100*spread} tc1=3e-3
+rspread_qn tap_qn well_qn {100*spread} tc1=3e-3
+xwell_ip well_ip vss cparasitic c=8f
+xwell_in well_in vss cparasitic c=8f
+xwell_qp well_qp vss cparasitic c=8f
+xwell_qn well_qn vss cparasitic c=8f
 
 * buffers
 xbuffer_ip vdd vss buf_on ip oip gusq_buf
@@ -25,12 +39,14 @@ xbuffer_qp vdd vss buf_on qp oqp gusq_buf
 xbuffer_qn vdd vss buf_on qn oqn gusq_buf
 
 * wire loads
+* 18 fF on each tank node: 12 fF for the core's own wiring, until the core's
+* extraction gives it, and 6 fF to the coil and the buffer
 xwire_vcore vcore vss cparasitic c=25f
 xwire_vbias vbias vss cparasitic c=15f
-xwire_ip ip vss cparasitic c=6f
-xwire_in in vss cparasitic c=6f
-xwire_qp qp vss cparasitic c=6f
-xwire_qn qn vss cparasitic c=6f
+xwire_ip ip vss cparasitic c=18f
+xwire_in in vss cparasitic c=18f
+xwire_qp qp vss cparasitic c=18f
+xwire_qn qn vss cparasitic c=18f
 xwire_oip oip vss cparasitic c=8f
 xwire_oin oin vss cparasitic c=8f
 xwire_oqp oqp vss cparasitic c=8f

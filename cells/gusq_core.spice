@@ -1,12 +1,19 @@
-.subckt gusq_core vcore vbias vtune code2 code1 code0 ip in qp qn cti ctq vss spread=1
+.subckt gusq_core vcore vbias vtune code2 code1 code0 ip in qp qn cti ctq vss
++ tap_ip tap_in tap_qp tap_qn well_ip well_in well_qp well_qn
 
 * pairs
-* 30/0.13 um: loop gain 1.56 at ss_hot and code 7 against the 1.5 budget;
-* 30 x 0.13 um keeps each side's gate and junction load near 40 fF
-xpair_ip ip in vcore well_ip sg13_lv_pmos w=30u l=0.13u ng=15
-xpair_in in ip vcore well_in sg13_lv_pmos w=30u l=0.13u ng=15
-xpair_qp qp qn vcore well_qp sg13_lv_pmos w=30u l=0.13u ng=15
-xpair_qn qn qp vcore well_qn sg13_lv_pmos w=30u l=0.13u ng=15
+* 32/0.13 um a device, in two halves of eight 2 um fingers placed common
+* centroid (a b b a) across the core's axis, each half in its own n-well:
+* loop gain 1.5 or more at ss_hot and code 7, and each side's gate and
+* junction load near 40 fF
+xpair_ip_a ip in vcore well_ip gusq_pair_half
+xpair_ip_b ip in vcore well_ip gusq_pair_half
+xpair_in_a in ip vcore well_in gusq_pair_half
+xpair_in_b in ip vcore well_in gusq_pair_half
+xpair_qp_a qp qn vcore well_qp gusq_pair_half
+xpair_qp_b qp qn vcore well_qp gusq_pair_half
+xpair_qn_a qn qp vcore well_qn gusq_pair_half
+xpair_qn_b qn qp vcore well_qn gusq_pair_half
 
 * Back-gate coupling. A well acts as a weak second gate of the same sense,
 * so feeding ip's device from qp and in's from qn gives core i a current of
@@ -18,34 +25,26 @@ xpair_qn qn qp vcore well_qn sg13_lv_pmos w=30u l=0.13u ng=15
 * estimated n-well resistance, which only adds lag of the same sign.
 * 60 fF of coupling puts about 0.4 of the tank's swing on the well. The
 * 20 kohm bias resistor is seven times the path's impedance at 5.5 GHz.
-* The n-well's spreading resistance and its capacitance to the substrate
-* are estimates of 100 ohm and 8 fF for a 6 x 8 um well. The resistor is
-* a plain one because the sign-off command does not take the kit's
-* Rparasitic as a device.
+* Each pair device's well is its own port, and so is the end of its
+* coupling network: the n-well's spreading resistance and its capacitance
+* to the substrate are estimates that join the two in gusq_analog, since
+* neither is a device that the drawn cell can hold.
 
 * wells of core i
 xcouple_ip qp drive_ip cap_cmim w=6.3u l=6.3u
 xseries_ip drive_ip tap_ip vss rppd w=1u l=6u
 xbias_ip vbias tap_ip vss rppd w=0.5u l=38u
-rspread_ip tap_ip well_ip {100*spread} tc1=3e-3
-xwell_ip well_ip vss cparasitic c=8f
 xcouple_in qn drive_in cap_cmim w=6.3u l=6.3u
 xseries_in drive_in tap_in vss rppd w=1u l=6u
 xbias_in vbias tap_in vss rppd w=0.5u l=38u
-rspread_in tap_in well_in {100*spread} tc1=3e-3
-xwell_in well_in vss cparasitic c=8f
 
 * wells of core q
 xcouple_qp in drive_qp cap_cmim w=6.3u l=6.3u
 xseries_qp drive_qp tap_qp vss rppd w=1u l=6u
 xbias_qp vbias tap_qp vss rppd w=0.5u l=38u
-rspread_qp tap_qp well_qp {100*spread} tc1=3e-3
-xwell_qp well_qp vss cparasitic c=8f
 xcouple_qn ip drive_qn cap_cmim w=6.3u l=6.3u
 xseries_qn drive_qn tap_qn vss rppd w=1u l=6u
 xbias_qn vbias tap_qn vss rppd w=0.5u l=38u
-rspread_qn tap_qn well_qn {100*spread} tc1=3e-3
-xwell_qn well_qn vss cparasitic c=8f
 
 * centre taps
 * about 300 ohm: 2.6 mA a core and a tank level near 0.55 V at typical,
@@ -59,27 +58,21 @@ xtaildecap_q ctq vss cap_cmim w=25u l=25u
 * varactors
 * inversion mode, 14/0.5 um: a large-signal span of about 1.3 bank steps,
 * so adjacent bands overlap by 59 MHz or more at typical
-xvar_ip vtune ip vtune vtune sg13_lv_pmos w=14u l=0.5u ng=14
-xvar_in vtune in vtune vtune sg13_lv_pmos w=14u l=0.5u ng=14
-xvar_qp vtune qp vtune vtune sg13_lv_pmos w=14u l=0.5u ng=14
-xvar_qn vtune qn vtune vtune sg13_lv_pmos w=14u l=0.5u ng=14
+xvar_ip vtune ip vtune vtune sg13_lv_pmos w=15.4u l=0.5u ng=14
+xvar_in vtune in vtune vtune sg13_lv_pmos w=15.4u l=0.5u ng=14
+xvar_qp vtune qp vtune vtune sg13_lv_pmos w=15.4u l=0.5u ng=14
+xvar_qn vtune qn vtune vtune sg13_lv_pmos w=15.4u l=0.5u ng=14
 
 * fixed tank capacitance
 * 127 fF a side puts code 0 at 6.08 GHz and code 7 at 4.99 GHz
-xfixed_ip ip vss cap_cmim w=9.2u l=9.2u
-xfixed_in in vss cap_cmim w=9.2u l=9.2u
-xfixed_qp qp vss cap_cmim w=9.2u l=9.2u
-xfixed_qn qn vss cap_cmim w=9.2u l=9.2u
+xfixed_ip ip vss cap_cmim w=8.5u l=8.5u
+xfixed_in in vss cap_cmim w=8.5u l=8.5u
+xfixed_qp qp vss cap_cmim w=8.5u l=8.5u
+xfixed_qn qn vss cap_cmim w=8.5u l=8.5u
 
 * banks
 xbank_i ip in code2 code1 code0 cti vss gusq_bank
 xbank_q qp qn code2 code1 code0 ctq vss gusq_bank
-
-* wire loads
-xwire_ip ip vss cparasitic c=12f
-xwire_in in vss cparasitic c=12f
-xwire_qp qp vss cparasitic c=12f
-xwire_qn qn vss cparasitic c=12f
 
 .ends gusq_core
 
@@ -113,8 +106,8 @@ xpull_down code_b code vss vss sg13_lv_nmos w=0.3u l=0.5u
 .subckt gusq_bank_unit plus minus code code_b vss
 
 * 21.7 fF a side, a step of about 150 MHz at 5.5 GHz
-xcap_plus plus side_plus cap_cmim w=3.8u l=3.8u
-xcap_minus minus side_minus cap_cmim w=3.8u l=3.8u
+xcap_plus plus side_plus cap_cmim w=4u l=4u
+xcap_minus minus side_minus cap_cmim w=4u l=4u
 
 * 4.8/0.13 um: about 90 ohm on, a unit Q near 40 at 5.5 GHz
 xswitch side_plus code side_minus vss sg13_lv_nmos w=4.8u l=0.13u ng=4
@@ -129,3 +122,19 @@ xbias_plus side_plus code_b vss rppd w=0.5u l=20u
 xbias_minus side_minus code_b vss rppd w=0.5u l=20u
 
 .ends gusq_bank_unit
+
+.subckt gusq_pair_half drain gate source well
+* Each finger is its own device, as in the extraction, so that each takes
+* its own draw of the kit's 2 nm length mismatch: drawn as one 8-finger
+* instance the whole half would take a single draw, which overstates the
+* pair's share of the phase error by nearly three times. Junctions are
+* those of the 8-finger device with shared diffusion, sources outside.
+xfinger1 drain gate source well sg13_lv_pmos w=2u l=0.13u as=0.455p ad=0.38p ps=2.955u pd=2.38u
+xfinger2 drain gate source well sg13_lv_pmos w=2u l=0.13u as=0.455p ad=0.38p ps=2.955u pd=2.38u
+xfinger3 drain gate source well sg13_lv_pmos w=2u l=0.13u as=0.455p ad=0.38p ps=2.955u pd=2.38u
+xfinger4 drain gate source well sg13_lv_pmos w=2u l=0.13u as=0.455p ad=0.38p ps=2.955u pd=2.38u
+xfinger5 drain gate source well sg13_lv_pmos w=2u l=0.13u as=0.455p ad=0.38p ps=2.955u pd=2.38u
+xfinger6 drain gate source well sg13_lv_pmos w=2u l=0.13u as=0.455p ad=0.38p ps=2.955u pd=2.38u
+xfinger7 drain gate source well sg13_lv_pmos w=2u l=0.13u as=0.455p ad=0.38p ps=2.955u pd=2.38u
+xfinger8 drain gate source well sg13_lv_pmos w=2u l=0.13u as=0.455p ad=0.38p ps=2.955u pd=2.38u
+.ends gusq_pair_half

@@ -18,7 +18,7 @@ def stresses(waves, prefix, t0):
     vtune = waves.signal("vtune")[waves.time >= t0]
     gate_source, gate_drain, varactor, forward = [], [], [], []
     for drain, (gate, well) in PAIR.items():
-        well_voltage = node(f"xcore.{well}")
+        well_voltage = node(well)
         gate_source.append(np.max(np.abs(vcore - node(gate))))
         gate_drain.append(np.max(np.abs(node(drain) - node(gate))))
         varactor.append(np.max(np.abs(node(drain) - vtune)))
@@ -52,7 +52,7 @@ def coupling_lag_deg(waves, prefix, t0):
         return waves.signal(f"v({prefix}.{name})" if prefix else name)[keep]
 
     drivers = {"well_ip": "qp", "well_in": "qn", "well_qp": "in", "well_qn": "ip"}
-    return min(lag_deg(waves.time[keep], node(driver), node(f"xcore.{well}"))
+    return min(lag_deg(waves.time[keep], node(driver), node(well))
                for well, driver in drivers.items())
 
 

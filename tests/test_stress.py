@@ -23,7 +23,7 @@ def test_well_lag_and_its_sign():
     assert stress.coupling_lag_deg(waves, "xdut", 0.0) == pytest.approx(40.0, abs=0.3)
     time = waves.time
     driver = waves.signal("v(xdut.qp)")
-    follower = waves.signal("v(xdut.xcore.well_ip)")
+    follower = waves.signal("v(xdut.well_ip)")
     assert stress.lag_deg(time, follower, driver) == pytest.approx(-40.0, abs=0.3)
 
 

@@ -140,7 +140,7 @@ def cases():
         columns[f"v(xdut.{node})"] = 0.55 + 0.5 * np.sin(angle + math.radians(phase))
     for node, driver in drivers.items():
         lagged = angle + math.radians(tank[driver] - 40.0)
-        columns[f"v(xdut.xcore.well_{node})"] = 1.13 + 0.2 * np.sin(lagged)
+        columns[f"v(xdut.well_{node})"] = 1.13 + 0.2 * np.sin(lagged)
     yield "core_nodes.txt", time, columns
 
 

@@ -78,15 +78,15 @@ common-mode step into a differential one. Both kicks therefore give the
 same figures.
 
 Rows not met, and parts not built yet, are listed with their figures in
-signoff/pending, which CI prints. The main curves are in docs/plots.
+signoff/pending, which CI prints. The main curves are in doc/plots.
 
-![wake at typical](docs/plots/wake.png)
+![wake at typical](doc/plots/wake.png)
 
 ## Use
 
 ```
 make          # synthesises the sequencer to the kit's cells (build/seq/gusq_seq.spice)
-make wake     # the whole macro waking at typical, its figures and docs/plots/wake.png
+make wake     # the whole macro waking at typical, its figures and doc/plots/wake.png
 make test     # builds from source, runs pytest and signoff run on every configuration
 ```
 
@@ -109,4 +109,4 @@ failed is on the pending list.
 | gusq | measurement of phases, amplitudes and device stress from saved waveforms |
 | signoff | the configuration, the locked limits and the pending list |
 | tests | pytest tests, their synthetic inputs and the planted faults |
-| doc, docs | design review, review status, design failures, plots |
+| doc | design review, review status, design failures, crossings, plots |
