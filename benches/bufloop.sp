@@ -1,10 +1,10 @@
 gusq_buf self-bias loop gain by Tian's method
 .include cells/gusq_buf.spice
 
-* The loop is the first inverter closed on itself through the feedback
-* resistor: gate, first stage, first, resistor, back to gate. It is
-* opened between the resistor and the gate, with the probe voltage source
-* in series and the probe current injected at the resistor's end.
+* The loop is the inverter closed on itself through the feedback
+* resistor: gate, stage, out, resistor, back to gate. It is opened
+* between the resistor and the gate, with the probe voltage source in
+* series and the probe current injected at the resistor's end.
 
 vsupply vdd 0 {vdd}
 venable enable 0 {vdd}

@@ -7,11 +7,13 @@ vsupply vdd 0 {vdd}
 venable enable 0 pwl(0 0 2n 0 2.1n {vdd})
 renable enable buf_on 100
 
-* tank node: 0.38 V at 5.5 GHz on 0.3 V, through the tank's impedance;
-* it runs before the buffer is enabled, as it does on wake-up. 0.38 V is
-* just under the smallest tank swing of the core bench (0.39 V a side, at
-* ss_hot and code 7).
-vtank tank 0 dc 0.3 sin(0.3 0.38 5.5G)
+* tank node: 0.33 V at 5.5 GHz on 0.3 V, through the tank's impedance;
+* it runs before the buffer is enabled, as it does on wake-up. 0.33 V is
+* the swing the buffer is designed for, below the smallest of the core
+* bench (0.39 V a side, at ss_hot and code 7) so that the core may be
+* retuned; 0.3 V is below the tanks' own dc level at every corner, so the
+* gate starts further from its trip point than it does in the circuit.
+vtank tank 0 dc 0.3 sin(0.3 0.33 5.5G)
 rtank tank in 700
 ctank tank in 0.2p
 

@@ -40,6 +40,7 @@ ikick_q 0 xdut.xanalog.qp pulse(0 {10u*(kick-1)} 14.95n 10p 10p 90p 1)
 save oip oin oqp oqn rdy en vdd supply i(vsupply) vtune
 save xdut.xanalog.vcore xdut.xanalog.ip xdut.xanalog.in xdut.xanalog.qp xdut.xanalog.qn
 save xdut.xanalog.well_ip xdut.xanalog.well_in xdut.xanalog.well_qp xdut.xanalog.well_qn
+save xdut.buf_on xdut.xanalog.xbuffer_ip.gate xdut.xanalog.xbuffer_ip.xstages.psrc xdut.xanalog.xbuffer_ip.xstages.buf_off xdut.xanalog.xbuffer_in.gate xdut.xanalog.xbuffer_in.xstages.psrc xdut.xanalog.xbuffer_in.xstages.buf_off xdut.xanalog.xbuffer_qp.gate xdut.xanalog.xbuffer_qp.xstages.psrc xdut.xanalog.xbuffer_qp.xstages.buf_off xdut.xanalog.xbuffer_qn.gate xdut.xanalog.xbuffer_qn.xstages.psrc xdut.xanalog.xbuffer_qn.xstages.buf_off
 tran 1p 140n 0 2p
 
 * supply
@@ -55,5 +56,5 @@ meas tran vdd_min_v min v(vdd) from=10n to=140n
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(oip) v(oin) v(oqp) v(oqn) v(rdy) v(en)
-wrdata nodes.txt v(vtune) v(xdut.xanalog.vcore) v(xdut.xanalog.ip) v(xdut.xanalog.in) v(xdut.xanalog.qp) v(xdut.xanalog.qn) v(xdut.xanalog.well_ip) v(xdut.xanalog.well_in) v(xdut.xanalog.well_qp) v(xdut.xanalog.well_qn)
+wrdata nodes.txt v(vtune) v(xdut.xanalog.vcore) v(xdut.xanalog.ip) v(xdut.xanalog.in) v(xdut.xanalog.qp) v(xdut.xanalog.qn) v(xdut.xanalog.well_ip) v(xdut.xanalog.well_in) v(xdut.xanalog.well_qp) v(xdut.xanalog.well_qn) v(vdd) v(xdut.buf_on) v(oip) v(oin) v(oqp) v(oqn) v(xdut.xanalog.xbuffer_ip.gate) v(xdut.xanalog.xbuffer_ip.xstages.psrc) v(xdut.xanalog.xbuffer_ip.xstages.buf_off) v(xdut.xanalog.xbuffer_in.gate) v(xdut.xanalog.xbuffer_in.xstages.psrc) v(xdut.xanalog.xbuffer_in.xstages.buf_off) v(xdut.xanalog.xbuffer_qp.gate) v(xdut.xanalog.xbuffer_qp.xstages.psrc) v(xdut.xanalog.xbuffer_qp.xstages.buf_off) v(xdut.xanalog.xbuffer_qn.gate) v(xdut.xanalog.xbuffer_qn.xstages.psrc) v(xdut.xanalog.xbuffer_qn.xstages.buf_off)
 .endc

@@ -18,19 +18,22 @@ xcoil_i ip in cti gusq_coil
 xcoil_q qp qn ctq gusq_coil
 
 * n-wells of the pair devices
-* Estimates for a 6 x 8 um well: 100 ohm of spreading resistance from the
-* well contact to the channel, with the n-well's 3000 ppm/K, and 8 fF to
-* the substrate. Plain elements, since the sign-off command takes neither
-* the kit's Rparasitic nor an n-well capacitance from extraction. spread
-* scales the resistance for the benches that check the sequence against it.
+* Estimates, since the kit's extraction has neither: 100 ohm of spreading
+* resistance from the well contact to the channel, with the n-well's
+* 3000 ppm/K, and 20 fF to the substrate for a device's two drawn islands
+* (34.2 um2 and 36.6 um of edge), at the zero-bias area and edge
+* capacitance of the kit's n-well diode model (0.070 fF/um2, 0.471 fF/um).
+* Plain elements, since the sign-off command does not take the kit's
+* Rparasitic. spread scales the resistance for the benches that check the
+* sequence against it.
 rspread_ip tap_ip well_ip {100*spread} tc1=3e-3
 rspread_in tap_in well_in {100*spread} tc1=3e-3
 rspread_qp tap_qp well_qp {100*spread} tc1=3e-3
 rspread_qn tap_qn well_qn {100*spread} tc1=3e-3
-xwell_ip well_ip vss cparasitic c=8f
-xwell_in well_in vss cparasitic c=8f
-xwell_qp well_qp vss cparasitic c=8f
-xwell_qn well_qn vss cparasitic c=8f
+xwell_ip well_ip vss cparasitic c=20f
+xwell_in well_in vss cparasitic c=20f
+xwell_qp well_qp vss cparasitic c=20f
+xwell_qn well_qn vss cparasitic c=20f
 
 * buffers
 xbuffer_ip vdd vss buf_on ip oip gusq_buf
@@ -39,14 +42,13 @@ xbuffer_qp vdd vss buf_on qp oqp gusq_buf
 xbuffer_qn vdd vss buf_on qn oqn gusq_buf
 
 * wire loads
-* 18 fF on each tank node: 12 fF for the core's own wiring, until the core's
-* extraction gives it, and 6 fF to the coil and the buffer
+* outside the drawn core: 6 fF on each tank node to the coil and the buffer
 xwire_vcore vcore vss cparasitic c=25f
 xwire_vbias vbias vss cparasitic c=15f
-xwire_ip ip vss cparasitic c=18f
-xwire_in in vss cparasitic c=18f
-xwire_qp qp vss cparasitic c=18f
-xwire_qn qn vss cparasitic c=18f
+xwire_ip ip vss cparasitic c=6f
+xwire_in in vss cparasitic c=6f
+xwire_qp qp vss cparasitic c=6f
+xwire_qn qn vss cparasitic c=6f
 xwire_oip oip vss cparasitic c=8f
 xwire_oin oin vss cparasitic c=8f
 xwire_oqp oqp vss cparasitic c=8f

@@ -6,44 +6,54 @@ xstages vdd vss buf_on in out gate gate gusq_buf_open
 
 .subckt gusq_buf_open vdd vss buf_on in out gate feedback
 
+* One self-biased inverter drives the load. At ss_hot an inverter driving
+* its own size has a gain of only about 0.8 at 6 GHz, so an output
+* inverter behind it cost more than it gave. The output is the inverse of
+* its tank node; the phases between the four outputs are unchanged.
+
 * input coupling
-* 400 fF, forty times the gate's load, passes over 90 % of the tank's
-* swing and sets the self-bias loop's dominant pole with the feedback
-* resistor (phase margin 68 degrees or more); bottom plate on the gate side
+* 400 fF, sixteen times the gate's load, passes 94 % of the tank's swing;
+* bottom plate on the gate side
 xccouple in gate cap_cmim w=16.3u l=16.3u
 
 * self bias
-* 29 kohm carries no dc current, so the gate sits at the first stage's
-* trip point; kept short, as its parasitic capacitance loads the tank
-xrfeedback first feedback vss rppd w=0.5u l=57u
+* 52 kohm, no dc current, so the gate sits at the trip point. Its current
+* across the stage's gain loads the tank: 29 kohm gave 3 % more drive for
+* 13 % more tank conductance at ss_hot.
+xrfeedback out feedback vss rppd w=0.5u l=100u
 
-* first stage
-* 2/4 um is the smallest stage that reaches 0.4 Vpp out at ss_hot from a
-* 0.45 V tank swing; the tank sees 12 fF and 7.7 kohm at typical
-xpfirst first gate vdd vdd sg13_lv_pmos w=4u l=0.13u
-xnfirst first gate foot vss sg13_lv_nmos w=2u l=0.13u
-* enable switch twice the nmos width, so it moves the trip point little
-xnenable foot buf_on vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-* off: first and gate rest at vdd, the output stage holds out low and
-* nothing conducts; the gate node has no junction, so the tank's swing
-* on it while the buffer is off forward-biases nothing
-xppullup first buf_on vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-* Hazard: the gate starts from vdd when buf_on rises. With more than
-* 0.45 V of tank swing at ff_cold the first stage then sees up to 1.8 V
-* for about 2 ns. The sequencer enables the buffers after the swing has
-* built, so this stress is still open.
+* stage
+* 10/5 um: 1.2 V of drive at ss_hot and code 7, 0.88 V from a 0.33 V
+* swing at 4.8 GHz. The stage's Miller conductance is most of what the
+* buffer costs the tank (9.8 kohm at ss_hot; 4.4 kohm and 23 fF at
+* typical), so it is no larger than the drive needs. Four fingers halve
+* the drain junctions. The pmos sits in its own well on its source: off,
+* the gate's swing below ground stood 1.62 V against a well at vdd
+* (ff_cold).
+xpstage out gate psrc psrc sg13_lv_pmos w=10u l=0.13u ng=4
+xnstage out gate vss vss sg13_lv_nmos w=5u l=0.13u ng=4
+* enable on the pmos side, so that off, the output is pulled low and
+* nothing conducts; 16 um, most of the buffer's 54 nA off at ff_hot
+xpheader psrc buf_off vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+* 384 fF takes the header out of the stage at 5 GHz: 6 % more drive and
+* 6 % less tank conductance
+xcdecouple psrc vdd cap_cmim w=16u l=16u
 
-* output stage
-* 4/8 um, fanout 2 from the first stage: 1.0 Vpp into 30 fF at typical
-* from a 0.45 V tank swing, 0.41 mW for the buffer. The series nmos,
-* always on, repeats the enable switch so that both stages trip at the
-* same input and the output duty stays near 50 %.
-xpout out first vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xnout out first tail vss sg13_lv_nmos w=4u l=0.13u ng=2
-xnreplica tail vdd vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+* off state
+* The switch ties the gate to its tank node, so the gate rests at the
+* tank's dc level and carries the swing with it, while off and turning
+* on: no device sees more than the tank nodes' own extremes against a
+* rail. An nmos, since it holds the gate to the tank at the bottom of the
+* swing, where the stress is; a pmos let the gate sag 0.3 V below it.
+* The resistor then carries the tank's level into the pulled-down
+* output, about 10 uA while the tanks run before buf_on, none in sleep.
+xninswitch gate buf_off in vss sg13_lv_nmos w=0.5u l=0.13u
+* holds the output low in sleep, when the tank is still
+xnpulldown out buf_off vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpinvert buf_off buf_on vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xninvert buf_off buf_on vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * wire loads
 xcwgate gate vss cparasitic c=1f
-xcwfirst first vss cparasitic c=1f
 
 .ends

@@ -49,8 +49,8 @@ xbias_qn vbias tap_qn vss rppd w=0.5u l=38u
 * centre taps
 * about 300 ohm: 2.6 mA a core and a tank level near 0.55 V at typical,
 * so the gate-source peak stays at 1.46 V at ff_cold and code 7
-xtail_i cti vss vss rppd w=5u l=5.4u
-xtail_q ctq vss vss rppd w=5u l=5.4u
+xtail_i cti vss vss rppd w=5u l=4.4u
+xtail_q ctq vss vss rppd w=5u l=4.4u
 * 0.94 pF holds the tap at ground for the second harmonic
 xtaildecap_i cti vss cap_cmim w=25u l=25u
 xtaildecap_q ctq vss cap_cmim w=25u l=25u
@@ -65,10 +65,10 @@ xvar_qn vtune qn vtune vtune sg13_lv_pmos w=15.4u l=0.5u ng=14
 
 * fixed tank capacitance
 * 127 fF a side puts code 0 at 6.08 GHz and code 7 at 4.99 GHz
-xfixed_ip ip vss cap_cmim w=8.5u l=8.5u
-xfixed_in in vss cap_cmim w=8.5u l=8.5u
-xfixed_qp qp vss cap_cmim w=8.5u l=8.5u
-xfixed_qn qn vss cap_cmim w=8.5u l=8.5u
+xfixed_ip ip vss cap_cmim w=7.2u l=7.2u
+xfixed_in in vss cap_cmim w=7.2u l=7.2u
+xfixed_qp qp vss cap_cmim w=7.2u l=7.2u
+xfixed_qn qn vss cap_cmim w=7.2u l=7.2u
 
 * banks
 xbank_i ip in code2 code1 code0 cti vss gusq_bank

@@ -3,10 +3,11 @@ Design review
 
 The plan was reviewed before any circuit existed by reviewers who had only
 the specification and the plan. A second reading of the plan added three
-cases (S1 to S3). Each row below is a failing case that held for the plan,
-with its severity, the fix and the test or run that covers it. The status
-of each against the current circuit is kept in the project's review status
-page.
+cases (S1 to S3). A review of the first cut, held after it landed on its
+netlists, benches and sign-off figures, added R10 to R21. Each row below is
+a failing case that held, with its severity, the fix or the reason for
+none, and the test or run that covers it. The status of each against the
+current circuit is kept in the project's review status page.
 
 .. list-table::
    :header-rows: 1
@@ -111,3 +112,102 @@ page.
        largest absolute deviation over the codes.
      - Tests of the measurement code (one output 3 dB low reads 3.0;
        mixed signs in both orders).
+   * - R10
+     - The phase error of 30 mismatch samples reads 12.1 degrees worst,
+       12 of them over 5, on the schematic.
+     - High
+     - Decomposition by device group first. It named the pair devices
+       (their 2 nm length draw), then the buffers' output stages, not the
+       fixed cap_cmim that the plan blamed. The pairs are drawn in
+       common-centroid halves and modelled finger by finger, as
+       extracted; the buffers were changed as their own row says.
+     - Row phase_mm (30 samples); the decomposition table in the design
+       failures page.
+   * - R11
+     - The 0.3 V forward-bias budget already binds at ff_cold, so the
+       coupling can't grow.
+     - Medium
+     - Budget of 0.45 V peak at every corner and instant, never DC, from
+       the junction currents of one pair device.
+     - Row core_forward_bias (core.fwd_bias_v, every corner, codes 0 and
+       7); wake prints fwd_bias_v.
+   * - R12
+     - The drive reads 0.63 Vpp at ss_hot against the 0.8 Vpp row.
+     - High
+     - The buffers were redesigned within their 3.0 mW share, and the
+       extra tank load was taken out of the fixed capacitance.
+     - Row drive at every corner (wake).
+   * - R13
+     - The phase-noise margin at ss_hot is about 4 dB by hand estimate,
+       and a change for R10 or R12 could take it.
+     - Medium
+     - No change may lower the ss_hot swing or loaded Q without a hand
+       Leeson estimate at ss_hot; the estimate is given with each change
+       in the design failures page.
+     - Core bench's swing_v at ss_hot; the model's row phase_noise once
+       the model exists.
+   * - R14
+     - After drawing, the wiring adds capacitance beyond the 12 fF
+       estimate, so f_max at ss_hot and f_min at ff_cold lose their
+       margins.
+     - Medium
+     - Margins on the schematic of f_max at least 5.94 GHz at ss_hot and
+       f_min at most 5.07 GHz at ff_cold, with a wider bank step and
+       varactor.
+     - Rows tune_low and tune_high, on the extraction once the core is
+       drawn.
+   * - R15
+     - The n-well estimate is an ideal resistor inside the cell to be
+       drawn, which LVS refuses and Magic does not extract.
+     - High
+     - Pair bulks and coupling-network ends are ports of gusq_core;
+       gusq_analog joins them through the estimates.
+     - LVS of gusq_core; row sequence_spread.
+   * - R16
+     - Enabling the buffers at ff_cold puts 1.78 V across a first-stage
+       gate, and no bench checks the buffers' devices.
+     - High
+     - An off state that holds every buffer device within the oxide
+       limit; the whole circuit's stress figure covers the buffers.
+     - Wake's vgs_peak_v at ff_cold, with the buffers' devices.
+   * - R17
+     - Once drawn, a fault in the core's schematic no longer changes what
+       is simulated.
+     - High
+     - The coupling-sign slip crosses core i's tap-to-well joins in
+       gusq_analog, outside the drawn cell; the layout fault rebuilds the
+       GDS.
+     - The faults check of both configurations.
+   * - R18
+     - The plan's levers give about 2x together, so 12.1 degrees stays
+       near 5.6.
+     - High
+     - The bound was worked again on the decomposition's numbers: the
+       fixed capacitance holds about 1 % of the variance, so taking it
+       off cap_cmim was not tried. Coupling strength and lag were scanned
+       (a 1 fF offset on one core moves the I-lead by 4.0 degrees at 60
+       fF and 1.6 kohm, 3.7 at 90 fF, 4.4 at 2.4 kohm).
+     - Row phase_mm; the attempts in the design failures page.
+   * - R19
+     - The well capacitance estimate leaves the cell with the wire loads,
+       and the kit extracts no n-well capacitance, so the extraction
+       understates the well's load and the forward bias.
+     - Medium
+     - The well estimate sits in gusq_analog with the spreading resistor,
+       sized from the drawn well; a row holds the forward bias.
+     - Row core_forward_bias; sequence and phase_mm on the extraction.
+   * - R20
+     - Extraction multiplies the device count by about 2.5, so the
+       oscillator benches and CI grow by the same.
+     - Medium
+     - One wake run and one quad sample timed on the first extraction and
+       CI re-budgeted.
+     - CI wall time, recorded in the review status page.
+   * - R21
+     - Project files named plan steps; two documentation folders; a bias
+       cell's defaults unlike its use; CODE pins driven with no source
+       impedance.
+     - Low
+     - Fixed: the pending list says what is not built; one folder, doc;
+       gusq_bias has no parameters; every CODE pin goes through 1 kohm.
+     - Reading.

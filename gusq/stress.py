@@ -9,6 +9,21 @@ from gusq.measure import MeasureError, load, report, require_end, rising_crossin
 PAIR = {"ip": ("in", "well_ip"), "in": ("ip", "well_in"),
         "qp": ("qn", "well_qp"), "qn": ("qp", "well_qn")}
 
+# gusq_buf's devices: drain, gate, source, bulk. in, out, buf_on, vdd and vss
+# are the buffer's ports; the rest are its own nodes, named here from the
+# buffer instance. vss is the bench's ground.
+BUFFER_DEVICES = {
+    "xninswitch": ("gate", "buf_off", "in", "vss"),
+    "xpinvert": ("buf_off", "buf_on", "vdd", "vdd"),
+    "xninvert": ("buf_off", "buf_on", "vss", "vss"),
+    "xpheader": ("psrc", "buf_off", "vdd", "vdd"),
+    "xpstage": ("out", "gate", "psrc", "psrc"),
+    "xnstage": ("out", "gate", "vss", "vss"),
+    "xnpulldown": ("out", "buf_off", "vss", "vss"),
+}
+BUFFER_NODES = {"gate": "gate", "psrc": "xstages.psrc", "buf_off": "xstages.buf_off"}
+OUTPUTS = ("oip", "oin", "oqp", "oqn")
+
 
 def stresses(waves, prefix, t0):
     def node(name):
@@ -25,6 +40,29 @@ def stresses(waves, prefix, t0):
         forward.append(max(np.max(vcore - well_voltage), np.max(node(drain) - well_voltage)))
     return {"vgs_peak_v": max(gate_source + gate_drain + varactor),
             "fwd_bias_v": max(forward)}
+
+
+def buffer_stresses(waves, prefix, t0, outputs=OUTPUTS, buf_on="buf_on", vdd="vdd"):
+    """Peak of |Vgs|, |Vgd| and |Vgb| of each buffer device, keyed by its instance path."""
+    keep = waves.time >= t0
+
+    def node(name):
+        return waves.signal(name)[keep]
+
+    rails = {"buf_on": node(buf_on), "vdd": node(vdd), "vss": np.zeros(np.count_nonzero(keep))}
+    peaks = {}
+    for tank, output in zip(("ip", "in", "qp", "qn"), outputs):
+        instance = f"{prefix}.xbuffer_{tank}" if prefix else f"xbuffer_{tank}"
+        nodes = dict(rails)
+        nodes["in"] = node(f"{prefix}.{tank}" if prefix else tank)
+        nodes["out"] = node(output)
+        for role, name in BUFFER_NODES.items():
+            nodes[role] = node(f"{instance}.{name}")
+        for device, terminals in BUFFER_DEVICES.items():
+            drain, gate, source, bulk = (nodes[role] for role in terminals)
+            peaks[f"{instance}.{device}"] = float(max(
+                np.max(np.abs(gate - other)) for other in (drain, source, bulk)))
+    return peaks
 
 
 def lag_deg(time, driver, follower):
@@ -58,19 +96,31 @@ def coupling_lag_deg(waves, prefix, t0):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gusq.stress",
-                                     description="peak gate and junction stress of the core's devices")
+                                     description="peak gate and junction stress of the core's devices "
+                                                 "and, with --buffers, of the buffers'")
     parser.add_argument("file")
     parser.add_argument("--prefix", default="", help="instance path of the core's parent, e.g. xdut.xanalog")
     parser.add_argument("--from-ns", type=float, default=0.0)
     parser.add_argument("--end-ns", type=float, required=True, help="the run's stop time")
     parser.add_argument("--lag", action="store_true",
                         help="also print the lag of the wells behind their driving nodes")
+    parser.add_argument("--buffers", action="store_true",
+                        help="also the four buffers' devices (PREFIX.xbuffer_*), in vgs_peak_v")
+    parser.add_argument("--outputs", nargs=4, default=list(OUTPUTS), metavar=("IP", "IN", "QP", "QN"),
+                        help="the buffers' output nodes")
+    parser.add_argument("--buf-on", default="buf_on", metavar="NODE", help="the buffers' enable")
+    parser.add_argument("--vdd", default="vdd", metavar="NODE", help="the buffers' supply")
     options = parser.parse_args(argv)
 
     def figures():
         waves = load(options.file)
         require_end(waves, options.end_ns)
         found = stresses(waves, options.prefix, options.from_ns * 1e-9)
+        if options.buffers:
+            buffers = max(buffer_stresses(waves, options.prefix, options.from_ns * 1e-9,
+                                          options.outputs, options.buf_on, options.vdd).values())
+            found["vgs_peak_v"] = max(found["vgs_peak_v"], buffers)
+            found["buf_vgs_peak_v"] = buffers
         if options.lag:
             found["coupling_lag_deg"] = coupling_lag_deg(waves, options.prefix, options.from_ns * 1e-9)
         return found

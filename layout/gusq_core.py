@@ -4,12 +4,12 @@ import klayout.db as db
 # device sizes in um, as in cells/gusq_core.spice
 PAIR_W, PAIR_L, PAIR_NG = 16.0, 0.13, 8      # each half of a pair device
 VAR_W, VAR_L, VAR_NG = 15.4, 0.5, 14
-FIXED_C = 8.5                                # cap_cmim side
+FIXED_C = 7.2                                # cap_cmim side
 COUPLE_C = 6.3
 SERIES_W, SERIES_L = 1.0, 6.0                # rppd
 BIAS_W, BIAS_L = 0.5, 38.0
 BIAS_FOLDS = 3                               # drawn in three series segments, an odd number
-TAIL_W, TAIL_L = 5.0, 5.4
+TAIL_W, TAIL_L = 5.0, 4.4
 DECAP_C = 25.0
 UNIT_C = 4.0
 SWITCH_W, SWITCH_L, SWITCH_NG = 4.8, 0.13, 4

@@ -143,6 +143,52 @@ def cases():
         columns[f"v(xdut.well_{node})"] = 1.13 + 0.2 * np.sin(lagged)
     yield "core_nodes.txt", time, columns
 
+    # the core nodes above with the buffers', enabled at 3 ns
+    time = samples(6e-9, next(seeds))
+    columns = buffer_nodes(time)
+    yield "buffer_nodes.txt", time, columns
+
+    # buffer qn's gate jumps to 1.9 V for 0.2 ns as it turns on
+    time = samples(6e-9, next(seeds))
+    columns = buffer_nodes(time)
+    jump = (time >= 3e-9) & (time < 3.2e-9)
+    columns["v(xdut.xbuffer_qn.gate)"][jump] = 1.9
+    yield "buffer_stressed.txt", time, columns
+
+    # buffer in's header node missing
+    time = samples(6e-9, next(seeds))
+    columns = buffer_nodes(time)
+    del columns["v(xdut.xbuffer_in.xstages.psrc)"]
+    yield "buffer_missing.txt", time, columns
+
+
+def buffer_nodes(time):
+    # Core nodes as in core_nodes.txt; vdd 1.2 V. Off, each buffer's gate is
+    # its tank node and its output is low; on, the gate swings 0.5 V about
+    # 0.45 V, down to -0.05 V against the header node at vdd, and the output
+    # 0.5 V about 0.6 V in antiphase.
+    angle = 2 * math.pi * FREQUENCY * time
+    tank = {"ip": 0.0, "in": 180.0, "qp": -90.0, "qn": 90.0}
+    drivers = {"ip": "qp", "in": "qn", "qp": "in", "qn": "ip"}
+    columns = {"v(vtune)": np.full(time.size, 0.6), "v(xdut.vcore)": np.full(time.size, 1.15)}
+    for node, phase in tank.items():
+        columns[f"v(xdut.{node})"] = 0.55 + 0.5 * np.sin(angle + math.radians(phase))
+    for node, driver in drivers.items():
+        lagged = angle + math.radians(tank[driver] - 40.0)
+        columns[f"v(xdut.well_{node})"] = 1.13 + 0.2 * np.sin(lagged)
+    on = edge(time, 3e-9)
+    columns["v(vdd)"] = np.full(time.size, SUPPLY)
+    columns["v(buf_on)"] = on
+    enabled = on / SUPPLY
+    for node, phase in tank.items():
+        wave = np.sin(angle + math.radians(phase))
+        gate = (1 - enabled) * columns[f"v(xdut.{node})"] + enabled * (0.45 + 0.5 * wave)
+        columns[f"v(o{node})"] = enabled * (0.6 - 0.5 * wave)
+        columns[f"v(xdut.xbuffer_{node}.gate)"] = gate
+        columns[f"v(xdut.xbuffer_{node}.xstages.psrc)"] = on
+        columns[f"v(xdut.xbuffer_{node}.xstages.buf_off)"] = SUPPLY - on
+    return columns
+
 
 def main(folder=FOLDER):
     folder = Path(folder)

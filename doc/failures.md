@@ -52,3 +52,79 @@ The kit's Rparasitic is the natural element for an estimated resistance,
 but the sign-off command does not take it as a device and refuses the
 schematic. The estimate is a plain resistor with the n-well's temperature
 coefficient.
+
+## Phase error: the pair, not the capacitors
+The first cut read 12.1 degrees worst of 30 mismatch samples, 12 of them
+over 5 (bench quad, tt). The plan took the fixed cap_cmim for the main
+source. A decomposition in a scratch copy of the quad bench, with the
+kit's mismatch left on in one group of devices at a time (mm_ok=0 on all
+others) over 12 fixed seeds, gave the rms of the I-lead error below.
+
+| group left mismatched | rms of the I-lead error (deg) |
+|---|---|
+| pair devices | 3.91 |
+| buffers | 1.72 |
+| fixed cap_cmim | 0.46 |
+| coupling networks | 0.45 |
+| varactors | 0.43 |
+| centre-tap resistors and decoupling | 0.31 |
+| bank capacitors | 0.29 |
+| bank switches and drivers | 0.04 |
+| header and bias | 0.00 |
+
+The sum of the variances is 4.4 degrees rms, against 5.5 for the full
+30-sample run. Single deterministic offsets on one pair device (mismatch
+off elsewhere) name the cause: its 2 nm length draw, the kit's sigma of
+length on every instance whatever its size, moves I's lead by 1.7
+degrees, while its 1.1 mV threshold draw moves it by 0.03. A shorter or
+longer channel does not help, since the capacitance that a length error
+moves is W x Cox x dL. Worked on these numbers, the plan's bound of R18
+does not hold. Taking the fixed capacitance off cap_cmim would remove
+about 1 % of the variance, so that attempt was not made.
+
+Each pair device is now two common-centroid halves of eight 2 um fingers.
+The kit gives one length draw to an instance however many fingers it
+has, while the extraction of the drawn core has a device for each
+finger, so the schematic now writes each finger as its own instance.
+The pair's share falls by about four times. Worst of 30: 5.34 degrees,
+1 over 5, I-lead sigma 2.05 (scratch run of the quad bench at tt with
+the same seeds, before the tank was retuned). The buffers are the largest
+share left.
+
+## Tank wiring three times the estimate
+The schematic carried 12 fF of wiring on each tank node for the core. The
+drawn core's extraction has 34.7 to 34.9 fF (signoff extract of
+gusq_core), about 7 fF of it the TopMetal2 bus's edge to the substrate.
+With the larger buffers, the whole circuit on the extracted core read
+f_max 5.67 GHz at ss_hot against the 5.85 GHz row (bench tune, scratch
+configuration with the layout key). The fixed capacitors went from 8.5 to
+7.2 um a side (108 to 78 fF), which also widens the tuning ratio: f_max
+5.96 GHz at ss_hot and f_min 5.03 GHz at ff_cold on the extraction.
+
+## Loop gain at ss_hot with the larger buffers
+The larger buffers load each tank node with about 8 kohm at ss_hot, and
+on the extraction the loop gain at ss_hot and code 7 fell to 1.48 with a
+differential amplitude of 0.72 V (bench core), under the 1.5 budget and
+the first cut's 0.78 V. The centre-tap rppd went from 5.4 to 4.4 um long
+(about 300 to 250 ohm): 1.65 and 0.84 V there, with the peak gate voltage
+at 1.52 V at ff_cold and forward bias 0.29 V (bench core on the
+extraction).
+
+## Layout rules met on the way to a clean core
+- EXTB.b and Sal.b: the bank unit's two straight resistor rows were 0.3 um
+  apart. The resistors are now folded under each plate.
+- V2.c1: the inverters' Metal2 risers ended 0.035 um past their Via2. They
+  now leave a 0.05 um end cap.
+- LU.a: varactor fingers lay more than 20 um from the row's one n-tap. A
+  tap strip now runs along the varactor row.
+- NBL.d: ntap1 draws nBuLay, and pair wells 1.9 um apart broke the 2.2 um
+  rule. The pair pitch grew by 0.4 um.
+- NBL.b: the two cores' vtune tap strips were 0.52 um apart across the
+  axis. They are now one strip.
+- TV2.c: the cmim PCell insets its TopMetal1 from the MIM. The TopVia2s are
+  placed from the PCell's own top plate.
+- With a b b a, the outer halves' well line was longer, 6.26 fF against
+  4.52 fF on the other well of the core. Both lines now span the row with
+  identical risers: 5.77 and 5.81 fF.
+- LVS found the folded bias resistors open, since rppd's SegmentSpacing is
+  a pitch and not a gap. The geometry now uses it as a pitch.
