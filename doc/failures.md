@@ -128,3 +128,23 @@ extraction).
   identical risers: 5.77 and 5.81 fF.
 - LVS found the folded bias resistors open, since rppd's SegmentSpacing is
   a pitch and not a gap. The geometry now uses it as a pitch.
+
+## Buffer drive at ss_hot
+The two-stage buffer gave 0.63 Vpp of differential drive at ss_hot
+against the 0.8 Vpp row (first cut, bench wake). At ss_hot an inverter
+driving its own size has a gain of about 0.8 at 6 GHz, so the output
+stage cost more than it gave. The buffer is now one self-biased inverter
+(11/5.5 um, four fingers) that drives the load itself, with its enable on
+the pmos side: 1.05 Vpp at ss_hot and code 7 (scratch wake run on the
+schematic core before the centre-tap change). Its tank load is 24 fF and
+about 8 kohm at ss_hot, which the fixed capacitors and the centre-tap
+resistor now account for.
+
+## Buffer gate stress when enabled
+With buf_on low the first stage's gate rested at VDD while the tank swung
+on it through the coupling capacitor, 1.78 V across the gate at ff_cold.
+In the off state the gate now follows the tank node through a small
+switch, so it carries the swing at the tank's own level. The whole
+circuit's stress figure covers the buffers' devices: 1.62 V at ff_cold in
+a scratch wake run before the centre-tap change, which is listed in
+pending until it is run again.
