@@ -39,11 +39,14 @@ coupling sign and a drawn coupling lag of about 40 degrees make I lead Q.
 
 ## Results
 
-Every figure below is on the schematic (no block is drawn yet) and comes
-from one run of `signoff run signoff/gusq.toml` on 2026-12-23, with the
-benches named in the table; CI's run on a clean clone gave the same
-figures. Where a row holds at every corner the worst
-corner is given beside the typical figure.
+The table below holds the figures of the first cut, on the schematic, from
+one run of `signoff run signoff/gusq.toml` on 2026-12-23. They are not the
+figures of this tree: gusq_core is now drawn (layout/gusq_core.py, signed
+off by signoff/gusq_core.toml with DRC clean and LVS matched), every row
+marked extracted core runs on its extraction, and the buffers and the
+tank were changed. The whole run on this tree has not been recorded yet;
+the figures of the runs made while designing are in doc/failures.md, each
+with its bench.
 
 | row | specification | typical | worst corner | bench |
 |---|---|---|---|---|
