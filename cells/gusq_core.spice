@@ -64,7 +64,8 @@ xvar_qp vtune qp vtune vtune sg13_lv_pmos w=15.4u l=0.5u ng=14
 xvar_qn vtune qn vtune vtune sg13_lv_pmos w=15.4u l=0.5u ng=14
 
 * fixed tank capacitance
-* 127 fF a side puts code 0 at 6.08 GHz and code 7 at 4.99 GHz
+* 78 fF a side: on the extraction, with the buffers, code 0 reaches
+* 5.96 GHz at ss_hot and code 7 5.03 GHz at ff_cold
 xfixed_ip ip vss cap_cmim w=7.2u l=7.2u
 xfixed_in in vss cap_cmim w=7.2u l=7.2u
 xfixed_qp qp vss cap_cmim w=7.2u l=7.2u
