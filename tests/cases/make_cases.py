@@ -132,15 +132,7 @@ def cases():
     # core nodes: tanks 0.5 V about 0.55 V, wells 0.2 V about 1.13 V and 40
     # degrees behind the nodes that drive them
     time = samples(6e-9, next(seeds))
-    angle = 2 * math.pi * FREQUENCY * time
-    tank = {"ip": 0.0, "in": 180.0, "qp": -90.0, "qn": 90.0}
-    drivers = {"ip": "qp", "in": "qn", "qp": "in", "qn": "ip"}
-    columns = {"v(vtune)": np.full(time.size, 0.6), "v(xdut.vcore)": np.full(time.size, 1.15)}
-    for node, phase in tank.items():
-        columns[f"v(xdut.{node})"] = 0.55 + 0.5 * np.sin(angle + math.radians(phase))
-    for node, driver in drivers.items():
-        lagged = angle + math.radians(tank[driver] - 40.0)
-        columns[f"v(xdut.well_{node})"] = 1.13 + 0.2 * np.sin(lagged)
+    columns = core_columns(time)
     yield "core_nodes.txt", time, columns
 
     # the core nodes above with the buffers', enabled at 3 ns
@@ -162,11 +154,7 @@ def cases():
     yield "buffer_missing.txt", time, columns
 
 
-def buffer_nodes(time):
-    # Core nodes as in core_nodes.txt; vdd 1.2 V. Off, each buffer's gate is
-    # its tank node and its output is low; on, the gate swings 0.5 V about
-    # 0.45 V, down to -0.05 V against the header node at vdd, and the output
-    # 0.5 V about 0.6 V in antiphase.
+def core_columns(time):
     angle = 2 * math.pi * FREQUENCY * time
     tank = {"ip": 0.0, "in": 180.0, "qp": -90.0, "qn": 90.0}
     drivers = {"ip": "qp", "in": "qn", "qp": "in", "qn": "ip"}
@@ -176,6 +164,17 @@ def buffer_nodes(time):
     for node, driver in drivers.items():
         lagged = angle + math.radians(tank[driver] - 40.0)
         columns[f"v(xdut.well_{node})"] = 1.13 + 0.2 * np.sin(lagged)
+    return columns
+
+
+def buffer_nodes(time):
+    # Core nodes as in core_nodes.txt; vdd 1.2 V. Off, each buffer's gate is
+    # its tank node and its output is low; on, the gate swings 0.5 V about
+    # 0.45 V, down to -0.05 V against the header node at vdd, and the output
+    # 0.5 V about 0.6 V in antiphase.
+    angle = 2 * math.pi * FREQUENCY * time
+    tank = {"ip": 0.0, "in": 180.0, "qp": -90.0, "qn": 90.0}
+    columns = core_columns(time)
     on = edge(time, 3e-9)
     columns["v(vdd)"] = np.full(time.size, SUPPLY)
     columns["v(buf_on)"] = on
