@@ -200,8 +200,13 @@ current circuit is kept in the project's review status page.
      - Extraction multiplies the device count by about 2.5, so the
        oscillator benches and CI grow by the same.
      - Medium
-     - One wake run and one quad sample timed on the first extraction and
-       CI re-budgeted.
+     - Timed: the device count was not the cost. Magic's 2,096 coupling
+       capacitors made each iteration five times dearer under the default
+       sparse solver. The benches now use ngspice's KLU solver on Magic's
+       netlist as extracted, with 10 Gohm shunts for the operating point
+       at ss_cold; a finger-merged copy was tried and left out, since
+       merging changes the kit's per-instance edge capacitance (design
+       failures, "Sign-off run too slow on the extraction").
      - CI wall time, recorded in the review status page.
    * - R21
      - Project files named plan steps; two documentation folders; a bias

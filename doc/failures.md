@@ -91,6 +91,29 @@ The pair's share falls by about four times. Worst of 30: 5.34 degrees,
 the same seeds, before the tank was retuned). The buffers are the largest
 share left.
 
+Attempt 2, the single-stage buffers (below) and the drawn core: 5.22
+degrees worst of 30, 1 over 5, on Magic's extraction (signoff sim of quad,
+30 samples, tt, on the committed tree with the KLU solver; I-lead error
+mean -0.22, sigma 1.77 degrees).
+
+Attempt 3, a stronger coupling: 7.7 um coupling capacitors (about 90 fF
+against 60), drawn, DRC clean and extracted in a scratch tree. The scan
+had put its sensitivity about 8 % lower (3.66 against 4.0 degrees per fF
+on core I). Over the same 30 seeds on its extraction the I-lead sigma was
+1.75 degrees against 1.77, so the spread did not move and the change was
+not kept. Its worst of 30 read 3.98 degrees, none over 5, but only by the
+draw: a new extraction numbers its devices anew, so each seed falls on
+other devices (sample 17 read 5.22 before and 2.35 after, sample 10 0.94
+and 3.98). The same reshuffle moved the worst of 30 to 4.98 on a
+finger-merged copy of the unchanged core. With an I-lead sigma near 1.8
+degrees and each output's buffer error on top (2.2 degrees rms of the
+row's figure), the worst of 30 falls between about 4 and 5.3 degrees by
+the draw alone, so the row stays pending at 5.22 degrees with its three
+attempts. The lever left is the pair's capacitance that a length error
+moves, W x Cox x dL, which only less pair width (less loop gain, already
+at 1.64 at ss_hot) or a smaller tank swing of the plan's fourth lever
+would cut.
+
 ## Tank wiring three times the estimate
 The schematic carried 12 fF of wiring on each tank node for the core. The
 drawn core's extraction has 34.7 to 34.9 fF (signoff extract of
@@ -148,3 +171,39 @@ switch, so it carries the swing at the tank's own level. The whole
 circuit's stress figure covers the buffers' devices: 1.62 V at ff_cold in
 a scratch wake run before the centre-tap change, which is listed in
 pending until it is run again.
+
+## Sign-off run too slow on the extraction
+Once every extracted-core row ran on Magic's netlist of the drawn core, the
+project's CI did not finish within its two hours: one wake run took over 20
+minutes of wall time with eight runs sharing the cores. Cut to 10 ns and
+run by hand at tt with no mismatch, the quad deck took 15.9 CPU-seconds on
+the schematic and 121 on the extraction, over the same 5,019 time points
+and 16,700 iterations. Without Magic's 2,096 coupling capacitors the
+extraction took 24.5 s: the capacitors, not the 384 devices, made each
+iteration five times dearer, since the default sparse solver fills in the
+matrix that they couple. The fix is in the simulation, not the circuit:
+ngspice's KLU solver (`klu` in the configurations' options) ran the same
+deck in 34.2 s on the extraction and 13.1 s on the schematic, with the same
+waveform to every printed digit (5.4377 GHz, Q 89.681 degrees behind I).
+
+A finger-merged copy of the extraction, the plan's other remedy, was tried
+and left out. Merging the bank switches' fingers saved about 14 % more
+(19.3 against 22.4 s, both timed on the loaded machine) but raised the
+frequency by 8 MHz, and merging the varactors' fingers raised it by 20 MHz
+(0.36 %): the kit's model counts a finger's end capacitance once per
+instance, so fourteen 1.1 um fingers read 2.9 fF more than one 15.4 um
+device of 14 fingers at every bias (AC run of the varactor alone). Merging
+the resistor segments, with each dropped net's capacitance split between
+the ends, moved the I-Q phase by 0.2 degrees and saved no time under KLU.
+The rows therefore run on Magic's netlist as extracted.
+
+Under KLU the wake bench's operating point failed at ss_cold (both kicks;
+signoff run of the whole configuration): with EN low every device of the
+core is off at -40 C, and KLU reported the bank's side nets singular where
+the default solver's gmin stepping got through. Neither more gmin steps,
+a larger gmin, pivoting, tolerances nor ngspice's pseudo-transient start
+helped; 10 Gohm from every node to ground (`rshunt=1e10`) did, at all five
+corners (0.1 and 1,000 Gohm did not, at ss_cold), giving the default solver's solution (VCORE 0.16 uV at ss_cold,
+operating point alone). Those resistors draw at most 0.13 nA each from a
+node at VDD, which only adds to the sleep figure, and are negligible
+beside a tank of a few kohm.

@@ -30,3 +30,6 @@ times are jittered by up to 30 % about a 5 ps step.
 | garbled.txt | a letter O in a number | fails |
 | quad_drifting.txt | 24 ns, OQP's lag growing by 0.15 degrees a ns | refused by a 0.2 degree settling check over 16 to 24 ns |
 | core_nodes.txt | 6 ns of core nodes: tanks 0.5 V about 0.55 V, vcore 1.15 V, vtune 0.6 V, wells 0.2 V about 1.13 V and 40 degrees behind their driving nodes | peak gate voltage 1.10 V, forward bias 0.22 V, well lag 40 degrees |
+| buffer_nodes.txt | 6 ns of the core nodes above with the four buffers' nodes, buf_on rising at 3 ns: off, each buffer's gate follows its tank node and its output is low; on, the gate swings 0.5 V about 0.45 V against the header node at 1.2 V | buffers' peak 1.25 V (the output stage's pmos); the core alone reads 1.10 V |
+| buffer_stressed.txt | as buffer_nodes, with buffer qn's gate at 1.9 V for 0.2 ns as it turns on | 1.9 V on qn's stage and its switch; every other buffer under 1.26 V; missed by a window that starts after the jump |
+| buffer_missing.txt | as buffer_nodes, without buffer in's header node | fails with --buffers; the core alone still reads |
