@@ -39,41 +39,57 @@ coupling sign and a drawn coupling lag of about 40 degrees make I lead Q.
 
 ## Results
 
-The table below holds the figures of the first cut, on the schematic, from
-one run of `signoff run signoff/gusq.toml` on 2026-12-23. They are not the
-figures of this tree: gusq_core is now drawn (layout/gusq_core.py, signed
-off by signoff/gusq_core.toml with DRC clean and LVS matched), every row
-marked extracted core runs on its extraction, and the buffers and the
-tank were changed. The whole run on this tree has not been recorded yet;
-the figures of the runs made while designing are in doc/failures.md, each
-with its bench.
+Figures from one clean-clone run of `.ci/run` (`signoff run
+signoff/gusq.toml`) on 2026-12-23 at commit 78ed56a; the analog circuits
+and their configuration have not changed since. gusq_core is drawn
+(layout/gusq_core.py) and every row marked "extracted core" below ran on
+Magic's extraction of it (capacitance only); the header, bias, buffers and
+sequencer are simulated from their schematics (signoff labels such a mixed
+run "schematic"). The sequencer's rows come from `signoff sim
+signoff/gusq.toml seqtest seqflow` on this tree, the same day.
 
-| row | specification | typical | worst corner | bench |
-|---|---|---|---|---|
-| wake: I lead at ready | 45 to 135 deg | 90.0 deg | 90.1 deg (ss_hot) | wake |
-| wake: amplitude at ready | within 1 dB | 0.013 dB | 0.043 dB (ss_hot) | wake |
-| wake: quadrature at ready | within 5 deg | 0.07 deg | 0.20 deg (ss_hot) | wake |
-| ready after enable | 75 to 100 ns | 76.3 and 99.3 ns | 99.5 ns (ss_cold) | ready |
-| lowest frequency, code 7, 1.0 V | at most 5.15 GHz | 4.98 GHz | 5.13 GHz (ff_cold) | tune |
-| highest frequency, code 0, 0.2 V | at least 5.85 GHz | 6.08 GHz | 5.99 GHz (ss_hot) | tune |
-| band overlap | at least 20 MHz | 66.5 MHz (least, codes 6 and 7) | typical only | bands |
-| phase error, 30 mismatch samples | at most 5 deg | 12.1 deg, **missed** | typical only | quad |
-| sleep current, clock running | at most 2 uA | 0.48 uA | 1.19 uA (ff_hot) | sleep |
-| differential drive per phase | at least 0.8 Vpp | 2.22 Vpp | 0.63 Vpp (ss_hot), **missed** | wake |
-| running power | at most 10 mW | 6.46 mW | typical only | wake |
-| buffer loop phase margin | at least 60 deg | 71.2 deg | 71.2 deg (tt) | bufloop |
-| buffer settled after enable | at most 50 ns | 16.9 ns | 20.7 ns (ss_hot) | bufstart |
-| phase noise at 1 MHz | -105 dBc/Hz | not built yet | | model |
+| row | specification | typical | worst corner | netlist | bench |
+|---|---|---|---|---|---|
+| wake: I lead at ready | 45 to 135 deg | 89.7 deg | 89.74 deg (ss_cold) | extracted core | wake |
+| wake: amplitude at ready | within 1 dB | 0.008 dB | 0.020 dB (ss_hot) | extracted core | wake |
+| wake: quadrature at ready | within 5 deg | 0.32 deg | 0.33 deg (ss_hot) | extracted core | wake |
+| ready after enable | 75 to 100 ns | 76.3 and 99.3 ns | 99.5 ns (ss_cold) | schematic | ready |
+| lowest frequency, code 7, 1.0 V | at most 5.15 GHz | 4.97 GHz | 5.076 GHz (ff_cold) | extracted core | tune |
+| highest frequency, code 0, 0.2 V | at least 5.85 GHz | 6.12 GHz | 6.078 GHz (ss_hot) | extracted core | tune |
+| band overlap | at least 20 MHz | 79.6 MHz (least, codes 6 and 7) | typical only | extracted core | bands |
+| phase error, 30 mismatch samples | at most 5 deg | 5.22 deg, **missed** (1 of 30 over 5) | typical only | extracted core | quad |
+| sleep current, clock running | at most 2 uA | 0.50 uA | 1.27 uA (ff_hot) | schematic | sleep |
+| differential drive per phase | at least 0.8 Vpp | 2.3 Vpp | 1.21 Vpp (ss_hot) | extracted core | wake |
+| running power | at most 10 mW | 6.68 mW | typical only | extracted core | wake |
+| buffer loop phase margin | at least 60 deg | | 79.3 deg (ss_cold) | schematic | bufloop |
+| buffer settled after enable | at most 50 ns | | 17.6 ns (ss_hot) | schematic | bufstart |
+| sequencer against its model | 0 failures | 0 | no corners | RTL with the kit's cell models | seqtest |
+| unknown outputs after reset | 0 | 0 | no corners | RTL, Icarus | seqtest |
+| sequencer routing violations | 0 | 0 | flow's slow and fast corners | routed | seqflow |
+| sequencer setup and hold slack, 5 % derate | at least 0 ns | 0.062 and 0.121 ns | flow's slow and fast corners | routed | seqflow |
+| phase noise at 1 MHz | -105 dBc/Hz | not built yet | | | model |
 
 The project's own rows, from the same run:
 
-| row | limit | typical | worst corner | bench |
+| row | limit | worst corner | netlist | bench |
 |---|---|---|---|---|
-| core loop gain at start-up | at least 1.5 | 2.94 (code 0), 2.67 (code 7) | 1.56 (ss_hot, code 7) | core |
-| peak gate voltage, pair and varactors | at most 1.65 V | 1.25 V | 1.46 V (ff_cold, code 7) | core |
-| I lead, launched in the wrong sequence | 45 to 135 deg | 90.0 deg | 89.7 deg (ss_hot, code 7) | sequence |
-| the same at half and twice the n-well resistance | 45 to 135 deg | 90.0 deg | | sequence |
-| coil Q at 5.5 GHz | 11.5 to 12.5 | 12.06 (4.44 nH) | typical only | coil |
+| core loop gain at start-up | at least 1.5 | 1.64 (ss_hot, code 7) | extracted core | core |
+| peak gate voltage, pair and varactors | at most 1.65 V | 1.51 V (ff_cold, code 0) | extracted core | core |
+| forward bias of a pair device to its well | at most 0.45 V | 0.23 V (ff_cold, code 7) | extracted core | core |
+| I lead, launched in the wrong sequence | 45 to 135 deg | 90.3 deg (ss_hot, code 7) | extracted core | sequence |
+| the same at half and twice the n-well resistance | 45 to 135 deg | 89.9 deg (tt) | extracted core | sequence |
+| coil Q at 5.5 GHz | 11.5 to 12.5 | 12.06 (tt only) | model | coil |
+| drawn core's own quadrature (block alone) | 45 to 135 deg | met at tt, ss_hot, ff_cold | extracted core | drawn_core (signoff/gusq_core.toml: SIGNOFF PASS, DRC 0, LVS matched) |
+
+The whole circuit's gate-stress figure, buffers included, is 1.57 V at
+ff_cold (wake, the same run, printed beside the rows). The sequencer's
+flow counts routing, antenna, layout-rule and electrical markers; the
+chip-level density rules (15 markers on a 48 um macro) are left out of the
+count and printed, since the kit's fill has no active or poly shapes and
+the chip's fill meets them. The phase error stays over its row after three
+recorded attempts (doc/failures.md); its sample spread and the reason are
+in signoff/pending. The crossings of the corners, run outside CI, are in
+doc/crossings.md.
 
 The cores start from the header's turn-on step, before the wake bench's
 kick: the bank switches' unequal source and drain junctions turn the
@@ -88,17 +104,19 @@ signoff/pending, which CI prints. The main curves are in doc/plots.
 ## Use
 
 ```
-make          # synthesises the sequencer to the kit's cells (build/seq/gusq_seq.spice)
+make          # synthesises the sequencer (build/seq/gusq_seq.spice) and draws the core (build/layout/gusq_core.gds)
 make wake     # the whole macro waking at typical, its figures and doc/plots/wake.png
 make test     # builds from source, runs pytest and signoff run on every configuration
 ```
 
-`make test` is what CI runs (.ci/run). A whole run takes about 100
-CPU-minutes: 15 to 19 minutes on 8 cores and 53 minutes on 2 (taskset -c 0,1).
+`make test` is what CI runs (.ci/run). A whole run takes about 42 minutes
+of wall time on 8 cores (clean-clone run of 2026-12-23, with another
+process's eight simulations sharing the cores for about ten minutes of it).
 It needs the sign-off command
 `signoff` (tested, installed on the machine), ngspice 45, Yosys with
-read_slang, the IHP SG13G2 kit under PDK_ROOT, and Python 3 with numpy,
-scipy, matplotlib and pytest. The last line of `signoff run` is its
+read_slang, Magic, Netgen, KLayout, Verilator, Icarus Verilog,
+OpenROAD-flow-scripts under FLOW_HOME, the IHP SG13G2 kit under PDK_ROOT,
+and Python 3 with numpy, scipy, matplotlib and pytest. The last line of `signoff run` is its
 verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that
 failed is on the pending list.
 
@@ -108,8 +126,12 @@ failed is on the pending list.
 |---|---|
 | cells | one SPICE file for each block; gusq.spice holds the top and its analog part |
 | rtl | the sequencer in SystemVerilog |
+| tb | the sequencer's Verilator bench against its reference model, and its Icarus reset test |
+| flow | the sequencer's OpenROAD flow (the kit's stock flow, slow and fast corners) |
+| layout | the drawn core, a KLayout script of the kit's PCells |
 | benches | ngspice decks, one for each bench of the configuration |
 | gusq | measurement of phases, amplitudes and device stress from saved waveforms |
 | signoff | the configuration, the locked limits and the pending list |
 | tests | pytest tests, their synthetic inputs and the planted faults |
+| scripts | synthesis, netlist conversion, the crossings run, plots, the sequencer's bench |
 | doc | design review, review status, design failures, crossings, plots |

@@ -207,3 +207,20 @@ corners (0.1 and 1,000 Gohm did not, at ss_cold), giving the default solver's so
 operating point alone). Those resistors draw at most 0.13 nA each from a
 node at VDD, which only adds to the sleep figure, and are negligible
 beside a tank of a few kohm.
+
+## The sequencer's flow and benches
+- The kit's stock power grid needs a core at least 53.6 um wide
+  (PDN-0185); the sequencer's core is about 30 x 26 um, so flow/pdn.tcl
+  draws a TopMetal ring with Metal1 rails.
+- Cells marked dont_touch are skipped by global_connect (ODB-0383) and
+  lost their supplies: flow/preserve.tcl connects first, then marks the
+  clock gate and the drivers.
+- A dont_touch on the gated clock stops the clock-tree build (ODB-0372),
+  so the tree stays; the net clk itself is kept, so that no buffer ahead
+  of the gate toggles in sleep.
+- `make drc` alone does not write the final SDC: the flow runs
+  `finish drc`.
+- Verilator refused the bench's variable delays (ZERODLY) until built with
+  --no-sched-zero-delay; Icarus refuses the kit's `ifnone` edge paths
+  under -gspecify, so the reset test runs without specify blocks, whose
+  delays are zero in the kit's models anyway.
