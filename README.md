@@ -109,9 +109,9 @@ make wake     # the whole macro waking at typical, its figures and doc/plots/wak
 make test     # builds from source, runs pytest and signoff run on every configuration
 ```
 
-`make test` is what CI runs (.ci/run). A whole run takes about 42 minutes
-of wall time on 8 cores (clean-clone run of 2026-12-23, with another
-process's eight simulations sharing the cores for about ten minutes of it).
+`make test` is what CI runs (.ci/run). A whole run takes 40 minutes of
+wall time on 8 cores (clean-clone run of 2026-12-23 at commit 5545eaa),
+over the 30-minute aim (signoff/pending).
 It needs the sign-off command
 `signoff` (tested, installed on the machine), ngspice 45, Yosys with
 read_slang, Magic, Netgen, KLayout, Verilator, Icarus Verilog,

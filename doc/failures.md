@@ -195,7 +195,11 @@ instance, so fourteen 1.1 um fingers read 2.9 fF more than one 15.4 um
 device of 14 fingers at every bias (AC run of the varactor alone). Merging
 the resistor segments, with each dropped net's capacitance split between
 the ends, moved the I-Q phase by 0.2 degrees and saved no time under KLU.
-The rows therefore run on Magic's netlist as extracted.
+The rows therefore run on Magic's netlist as extracted. Under a whole
+run's full load the difference is larger than those hand timings: the rows
+took 1,149 s on the merged copy (an earlier whole run) and 1,833 s on
+Magic's netlist (clean-clone CI at commit 5545eaa), so CI stays over its
+30-minute aim.
 
 Under KLU the wake bench's operating point failed at ss_cold (both kicks;
 signoff run of the whole configuration): with EN low every device of the

@@ -16,7 +16,7 @@ case are in design_review.rst.
 | R6 ready at the ends of EN's window | rows ready_time, seq_bench, seq_setup, seq_hold | met: 76.2 to 99.5 ns; the sequencer's bench 0 failures; the flow's slacks 0.062 and 0.121 ns (signoff sim of seqtest and seqflow on the final tree); the EN-phase sweep is not built yet |
 | R7 sleep with the clock running | row sleep | met: 1.27 uA at ff_hot; the sequencer's own share, 0.69 uA in a scratch run, is over its 0.6 uA budget (pending) |
 | R8 ff_cold corner | every row at ff_cold | in place |
-| R9 simulation cost | CI timed | a quad sample 130 CPU-s and a wake run 452 CPU-s on the extraction (signoff sim, one thread, tt), over their budgets (pending); the clean-clone CI run took 42.5 minutes of wall time on 8 cores, about ten of them shared with another process's eight simulations |
+| R9 simulation cost | CI timed | a quad sample 130 CPU-s and a wake run 452 CPU-s on the extraction (signoff sim, one thread, tt), over their budgets (pending); the clean-clone CI run at commit 5545eaa took 40 minutes of wall time on 8 cores, over the 30-minute aim (pending) |
 | S1 n-well resistance lost on extraction | row sequence_spread | met on the extraction: the estimate sits in gusq_analog, outside the drawn cell |
 | S2 mismatch error still building up | quad refuses a sample still moving by more than 0.2 degrees | in place; all 30 samples settled |
 | S3 error figures as magnitudes | tests of gusq/measure.py | met for amp_err_db, quad_err_deg, phase_err_deg; f_err_pct comes with the model |
