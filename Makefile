@@ -2,16 +2,27 @@ PYTHON ?= python3
 CONFIG := signoff/gusq.toml
 WAKE_RUN := build/signoff/gusq.sim.wake/spec/wake
 
-.PHONY: all seq layout plot-layout wake test crossings clean
+.PHONY: all seq en-sweep layout plot-layout wake test crossings clean
 
 all: seq layout
 
 seq: build/seq/gusq_seq.spice
 
-build/seq/gusq_seq.spice: rtl/gusq_seq.sv scripts/seq_synth.tcl scripts/seq_spice.py
-	mkdir -p build/seq
-	TMPDIR=/tmp yosys -q -l build/seq/synth.log -c scripts/seq_synth.tcl
-	$(PYTHON) scripts/seq_spice.py build/seq/gusq_seq.json $@
+# the routed sequencer, from the kit's stock flow (flow/run.sh), with its
+# clock tree and wire loads; the analog benches simulate this netlist
+SEQ_FLOW := build/seq/flow
+SEQ_FINAL := $(SEQ_FLOW)/orfs/results/ihp-sg13g2/gusq_seq/base/6_final
+
+build/seq/gusq_seq.spice: rtl/gusq_seq.sv $(wildcard flow/*) scripts/seq_spice.py
+	mkdir -p $(SEQ_FLOW)
+	SIGNOFF_DIR=$(abspath $(SEQ_FLOW)) bash flow/run.sh
+	$(PYTHON) scripts/seq_spice.py $(SEQ_FINAL).v --def $(SEQ_FINAL).def --spef $(SEQ_FINAL).spef $@
+
+# ready against EN's phase, 250 points over one CLK period at typical,
+# outside CI: doc/en_phase.md and doc/en_phase.csv
+en-sweep: seq
+	$(PYTHON) scripts/en_sweep.py --netlist build/seq/gusq_seq.spice --work build/en_sweep \
+	  --table doc/en_phase.md --csv doc/en_phase.csv
 
 # the drawn core, from the kit's PCells
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz

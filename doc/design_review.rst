@@ -176,8 +176,12 @@ current circuit is kept in the project's review status page.
      - High
      - The coupling-sign slip crosses core i's tap-to-well joins in
        gusq_analog, outside the drawn cell; the layout fault rebuilds the
-       GDS.
-     - The faults check of both configurations.
+       GDS; the bank-weight slip edits layout script and schematic
+       together and rebuilds the GDS.
+     - The faults check of both configurations: coupling sign caught by
+       sequence_spread (the cores lock near in phase), the missing via by
+       lvs, bank weight by model_overlap, ready on the third edge by
+       seq_bench.
    * - R18
      - The plan's levers give about 2x together, so 12.1 degrees stays
        near 5.6.

@@ -24,7 +24,7 @@ def main(runs, picture):
     whole.plot(time, waves.signal("rdy"), label="RDY")
     whole.set_xlabel("time (ns)")
     whole.set_ylabel("V")
-    whole.set_title("gusq waking at tt, schematic, kick into core I")
+    whole.set_title("gusq waking at tt, extracted core, kick into core I")
     whole.legend(loc="upper left", fontsize=8)
 
     window = (time > ready - 0.5) & (time < ready + 0.2)

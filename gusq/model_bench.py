@@ -1,0 +1,222 @@
+"""The model's benches: characterise the blocks at this corner, run the model, print its figures.
+
+    python3 -m gusq.model_bench model   every corner: overlap_mhz, pn1m_dbc and the rest
+    python3 -m gusq.model_bench agree   typical, SIGNOFF_CODE = k: the model against two
+                                        transistor transients as in tune; f_err_pct
+
+Run by signoff as command benches (signoff/gusq.toml): the corner comes from
+its environment, the circuit from $SIGNOFF_HEADER and $SIGNOFF_NETLIST. What
+the model took and found goes to model.json in $SIGNOFF_DIR.
+"""
+
+import argparse
+import json
+import math
+import os
+import sys
+
+from gusq import characterise, model
+from gusq.characterise import (AMPLITUDES_V, BITS, DRIVE_HZ, MID_TUNE_V, TUNE_ENDS_V,
+                               CharacterisationError)
+from gusq.model import ModelError
+
+CODES = range(8)
+OFFSET_HZ = 1e6
+# the wake bench's kick: 10 uA for 100 ps into one node of one core
+KICK_COULOMB = 1e-15
+POINTS = [(0, vtune) for vtune in TUNE_ENDS_V] + [(0, MID_TUNE_V)] + [(bit, MID_TUNE_V) for bit in BITS]
+
+
+def bits_of(code):
+    return [bit for bit in BITS if code & bit]
+
+
+class Characterised:
+    """The model's parameters at one corner, all from this run's simulations."""
+
+    def __init__(self, folder, header, netlist, temp_c):
+        self.temp_kelvin = model.kelvin(temp_c)
+        self.coil = characterise.coil_sweep(folder, header)
+        self.driven = characterise.drive(folder, header, netlist, POINTS)
+        large, small = self.driven.large, self.driven.small
+        a1 = AMPLITUDES_V[0]
+        # coupling: half the difference of the two sequences at mid tune
+        self.couple_siemens = (large[(0, MID_TUNE_V, a1, 1)] - large[(0, MID_TUNE_V, a1, -1)]) / 2
+        coil_at_drive = self.coil.admittance_siemens(DRIVE_HZ)
+        self.tanks = {}
+        for vtune in TUNE_ENDS_V + (MID_TUNE_V,):
+            rest = [large[(0, vtune, amplitude, 1)] - self.couple_siemens - coil_at_drive
+                    for amplitude in AMPLITUDES_V]
+            self.tanks[vtune] = model.Tank(DRIVE_HZ, [2 * a for a in AMPLITUDES_V], rest)
+        self.steps = {bit: large[(bit, MID_TUNE_V, a1, 1)] - large[(0, MID_TUNE_V, a1, 1)] for bit in BITS}
+        self.small = small
+
+    def tank(self, code, vtune):
+        return self.tanks[vtune].plus(sum(self.steps[bit] for bit in bits_of(code)))
+
+    def small_signal(self, code, vtune, freq_hz, coupled):
+        """Y at the operating point, coil included: the tank's own, or with core q's coupling."""
+        def at(key):
+            freqs, values = self.small[key]
+            return complex(model.np.interp(freq_hz, freqs, values.real),
+                           model.np.interp(freq_hz, freqs, values.imag))
+        own = at((0, vtune, 0)) + sum(at((bit, MID_TUNE_V, 0)) - at((0, MID_TUNE_V, 0))
+                                      for bit in bits_of(code))
+        couple = at((0, MID_TUNE_V, 1)) - at((0, MID_TUNE_V, 0))
+        return own + couple if coupled else own
+
+
+def end_figures(char, device, code, vtune):
+    """Frequency, swing, start-up and phase noise of one code at one end of the tune range."""
+    tank = char.tank(code, vtune)
+    point = model.operating_point(char.coil, tank, char.couple_siemens)
+    f = point.freq_hz
+    capacitance = point.capacitance_farad
+    whole_farad = model.susceptance_slope_farad(char.coil, capacitance, f)
+    # the tank's loss: its own small-signal conductance less the pair's
+    loss = char.small_signal(code, vtune, f, False).real - device.pair_siemens.real
+    if loss <= 0:
+        raise ModelError(f"code {code}, {vtune} V: the tank's loss reads {loss * 1e3:.3f} mS")
+    m, q, predicted = model.coupling_offset(char.coil, capacitance, loss, char.couple_siemens.imag)
+
+    coil_g = char.coil.admittance_siemens(f).real
+    def large(amplitude):
+        return coil_g + tank.conductance_at(amplitude) + char.couple_siemens.real
+    amplitudes = [2 * a for a in AMPLITUDES_V]
+    net = model.net_conductance(char.small_signal(code, vtune, f, True).real, amplitudes,
+                                [large(a) for a in amplitudes], large)
+    start_v = KICK_COULOMB / (2 * whole_farad)
+    startup = model.startup_sec(net, whole_farad, start_v, point.amplitude_v)
+
+    factor = model.noise_factor(model.pair_differential_a2_per_hz(device.drain_a2_per_hz), loss,
+                                char.temp_kelvin)
+    q_eff = model.loaded_q(char.coil, capacitance, loss, f)
+    power = model.signal_power_w(point.amplitude_v, loss)
+    core = model.leeson_dbc_per_hz(OFFSET_HZ, f, q_eff, factor, power, char.temp_kelvin)
+    return {
+        "freq_hz": f, "tank_hz": point.tank_hz, "amplitude_v": point.amplitude_v,
+        "capacitance_farad": capacitance, "whole_farad": whole_farad, "loss_siemens": loss,
+        "m": m, "q": q, "offset_predicted": predicted, "offset": f / point.tank_hz - 1,
+        "startup_sec": startup, "noise_factor": factor, "q_eff": q_eff, "power_w": power,
+        "pn_core_dbc": core, "pn_dbc": model.quadrature_pair_dbc_per_hz(core),
+    }
+
+
+def characterise_corner():
+    header, netlist, folder = characterise.environment()
+    char = Characterised(folder, header, netlist, characterise.temperature_c())
+    # the pair device: gain at the operating point and noise at the running
+    # bias, both of the mid-tune drive; one varactor at each end of the range
+    key = (0, MID_TUNE_V, AMPLITUDES_V[0], 1)
+    varactors = []
+    for vtune in TUNE_ENDS_V:
+        point = model.operating_point(char.coil, char.tank(0, vtune), char.couple_siemens)
+        level = char.driven.levels[(0, vtune, AMPLITUDES_V[0], 1)]["ip"]
+        varactors.append((vtune, level, point.amplitude_v / 2))
+    device = characterise.device(folder, header, char.driven.operating[key], char.driven.levels[key],
+                                 DRIVE_HZ, varactors)
+    if not 0.8 < device.resistor_ratio < 1.25:
+        raise CharacterisationError(f"a poly resistor's noise reads {device.resistor_ratio:.2f} of 4kTR")
+    return folder, char, device
+
+
+def record(folder, char, device, ends, extra):
+    data = {
+        "drive_hz": DRIVE_HZ, "amplitudes_v": AMPLITUDES_V,
+        "couple_siemens": [char.couple_siemens.real, char.couple_siemens.imag],
+        "steps_siemens": {str(bit): [y.real, y.imag] for bit, y in char.steps.items()},
+        "pair_siemens": [device.pair_siemens.real, device.pair_siemens.imag],
+        "drain_a2_per_hz": device.drain_a2_per_hz, "channel_a2_per_hz": device.channel_a2_per_hz,
+        "resistor_noise_ratio": device.resistor_ratio,
+        "varactor_farad": {str(v): list(c) for v, c in device.varactor_farad.items()},
+        "ends": {f"{code} {vtune}": figures for (code, vtune), figures in ends.items()},
+        **extra,
+    }
+    (folder / "model.json").write_text(json.dumps(data, indent=1) + "\n")
+
+
+def run_model(out):
+    folder, char, device = characterise_corner()
+    ends = {(code, vtune): end_figures(char, device, code, vtune) for code in CODES for vtune in TUNE_ENDS_V}
+    overlap, overlaps = model.band_overlap_mhz({key: figures["freq_hz"] for key, figures in ends.items()})
+    worst_pn = max(ends, key=lambda key: ends[key]["pn_dbc"])
+    slowest = max(ends, key=lambda key: ends[key]["startup_sec"])
+    # mid tune too, for the datasheet's curves
+    mid = {code: end_figures(char, device, code, MID_TUNE_V)["freq_hz"] for code in CODES}
+    record(folder, char, device, ends, {"overlaps_mhz": overlaps, "mid_tune_hz": mid})
+    for code, value in overlaps.items():
+        out(f"overlap_{code}{code + 1}_mhz = {value:.2f}")
+    out(f"overlap_mhz = {overlap:.2f}")
+    out(f"pn1m_dbc = {ends[worst_pn]['pn_dbc']:.2f}")
+    out(f"pn1m_code = {worst_pn[0]}")
+    out(f"pn1m_vtune_v = {worst_pn[1]}")
+    out(f"noise_factor = {ends[worst_pn]['noise_factor']:.3f}")
+    out(f"q_eff = {ends[worst_pn]['q_eff']:.2f}")
+    out(f"f_min_ghz = {ends[(7, 1.0)]['freq_hz'] / 1e9:.4f}")
+    out(f"f_max_ghz = {ends[(0, 0.2)]['freq_hz'] / 1e9:.4f}")
+    out(f"coupling_m = {ends[(0, 0.2)]['m']:.4f}")
+    out(f"coupling_offset_mhz = {(ends[(0, 0.2)]['freq_hz'] - ends[(0, 0.2)]['tank_hz']) / 1e6:.2f}")
+    out(f"startup_ns = {ends[slowest]['startup_sec'] * 1e9:.3f}")
+    out(f"swing_min_v = {min(figures['amplitude_v'] for figures in ends.values()):.4f}")
+    well_share = 1 - device.channel_a2_per_hz / device.drain_a2_per_hz
+    out(f"well_noise_pct = {100 * well_share:.2f}")
+    out(f"rppd_noise_ratio = {device.resistor_ratio:.3f}")
+    for vtune, (small, large) in device.varactor_farad.items():
+        tag = f"{vtune:.1f}".replace(".", "")
+        out(f"varactor_small_{tag}_ff = {small * 1e15:.2f}")
+        out(f"varactor_large_{tag}_ff = {large * 1e15:.2f}")
+
+
+def tune_transients(folder, header, netlist, code):
+    """Two transients as in tune: code k at each end of the tune range, kicked into its swing."""
+    cards = [f".include {header}", f".include {netlist}"]
+    cards += [f".include {path}" for path in characterise.SCHEMATICS]
+    cards += [f".param step=0 set_code={code} set_vtune={{0.2+0.8*step}} i_first=1",
+              f".include {characterise.ROOT / 'benches' / 'running.inc'}"]
+    control = ["save xdut.ip xdut.in"]
+    for step in (0, 1):
+        control += [f"alterparam step={step}", "reset", "tran 1p 15n 0 2p",
+                    f"meas tran start_{step} when v(xdut.ip)=v(xdut.in) rise=30",
+                    f"meas tran stop_{step} when v(xdut.ip)=v(xdut.in) rise=60",
+                    f"let f_{step} = 30 / (stop_{step} - start_{step})",
+                    f"print f_{step}"]
+    text = characterise.run_ngspice(folder, "transients", cards, control)
+    return {TUNE_ENDS_V[step]: characterise.printed(text, f"f_{step}") for step in (0, 1)}
+
+
+def run_agree(out):
+    code = os.environ.get("SIGNOFF_CODE")
+    if code is None:
+        raise CharacterisationError("SIGNOFF_CODE is not set: agree runs once for each code")
+    code = int(float(code))
+    if code not in CODES:
+        raise CharacterisationError(f"code {code} is not 0 to 7")
+    folder, char, device = characterise_corner()
+    header, netlist, _ = characterise.environment()
+    ends = {vtune: end_figures(char, device, code, vtune) for vtune in TUNE_ENDS_V}
+    transistors = tune_transients(folder, header, netlist, code)
+    errors = {vtune: 100 * (ends[vtune]["freq_hz"] - transistors[vtune]) / transistors[vtune]
+              for vtune in TUNE_ENDS_V}
+    record(folder, char, device, {(code, v): figures for v, figures in ends.items()},
+           {"transistor_hz": {str(v): f for v, f in transistors.items()}, "error_pct": errors})
+    for vtune in TUNE_ENDS_V:
+        tag = f"{vtune:.1f}".replace(".", "")
+        out(f"f_model_{tag}_ghz = {ends[vtune]['freq_hz'] / 1e9:.4f}")
+        out(f"f_transistors_{tag}_ghz = {transistors[vtune] / 1e9:.4f}")
+    out(f"f_err_pct = {max(abs(e) for e in errors.values()):.3f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", choices=["model", "agree"])
+    args = parser.parse_args(argv)
+    try:
+        (run_model if args.bench == "model" else run_agree)(print)
+    except (CharacterisationError, ModelError) as error:
+        print(f"model_bench: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

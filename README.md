@@ -101,6 +101,41 @@ signoff/pending, which CI prints. The main curves are in doc/plots.
 
 ![wake at typical](doc/plots/wake.png)
 
+## Model
+
+gusq/model.py holds the model's relations, one function each: the
+oscillation frequency from the coil's impedance, the tank's capacitance at
+its running swing and the coupling current of the other core; the settled
+swing where the pair's large-signal conductance cancels the tank's loss;
+the start-up envelope from the kick to within 1 dB of that swing; and a
+Leeson estimate of phase noise. Its parameters come from simulations at the
+corner of the run (gusq/characterise.py, decks in benches/model):
+
+- the coil's differential impedance, an AC sweep;
+- the running circuit with each tank held to a sinusoid by a floating
+  source, the common mode left to the circuit: at the operating point (AC)
+  and at 0.35 and 0.70 V a node (transients), read as admittances. Code 0 is
+  driven at each end of the tune range and at mid tune, each bank bit alone
+  at mid tune, and the coupling from the two sequences' difference;
+- one pair device at its running bias with its well network, for its gain
+  and drain noise (the kit's rppd is checked to make 4kTR of noise), and one
+  varactor, small- and large-signal.
+
+The frequency of the coupled cores follows from B_coil(w) + w C + B_couple
+= 0, which for a small coupling is the tank's resonance raised by m/2Q. The
+phase noise is Leeson's, per core, with F = 1 + S_pair / 4kT G_loss from
+the device's drain noise at its running bias, the tank's loss and swing at
+each code, and the tank's loaded Q where the coupling makes it run; two
+cores locked to each other share one phase, 3 dB below a core's. The
+pair's noise at its balanced bias overstates a switching pair's average, so
+the estimate leans high; flicker noise and the tail resistor's noise are
+left out. Every phase-noise figure is an estimate.
+
+The bench `model` runs at every corner and prints the least band overlap
+and the worst phase noise over the codes; `agree` holds the model's
+frequency against two transistor transients (as in tune) for each code at
+typical.
+
 ## Use
 
 ```

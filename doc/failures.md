@@ -228,3 +228,35 @@ beside a tank of a few kohm.
   --no-sched-zero-delay; Icarus refuses the kit's `ifnone` edge paths
   under -gspecify, so the reset test runs without specify blocks, whose
   delays are zero in the kit's models anyway.
+
+## The model's swing from drives below it
+The model first drove each tank at 0.35 and 0.55 V a node and put the
+settled swing where the conductance, extended past 0.55 V by the limiting
+law G = g - k/A, reached zero. At tt that gave 1.41 V of differential
+amplitude at code 0 and 77 MHz for the least band overlap (model bench, tt,
+2026-12-23). The real swing lies above both drives, and the law bends
+less than the pair does: with 0.35 and 0.70 V a node, which bracket the
+zero, the same bench reads 1.23 V and 90 MHz. The second drive is now
+0.70 V, so the swing is interpolated at every corner and code; the model
+fails where the swing falls more than half their spacing outside the two
+drives.
+
+## Noise spectra in one ngspice run
+A second `noise` analysis in one ngspice run puts its spectrum in a plot
+whose number depends on the analyses before it (noise2 after two AC
+analyses and resets, noise1 in a fresh run), so a fixed `setplot noise1`
+read the wrong plot or none. Each noise analysis of the model runs in a
+process of its own.
+
+## Sequencer sleep current over its share
+The routed sequencer alone, EN low and CLK running at 40 MHz, draws
+0.72 uA at ff_hot against its 0.6 uA share of the sleep budget (ngspice
+deck of the sequencer with the ready bench's loads, 2026-12-23): 0.16 uA
+of it is the twelve cells' leakage (CLK stopped) and 0.57 uA the clock
+gate's own switching, which the budget took as the whole share (the
+Liberty's 18 fJ a cycle). Cause: the budget left no room for leakage;
+routing added 0.03 uA (the clock-tree and repair buffers) to the
+synthesised netlist's 0.70 uA. Fix: not made yet; the macro's sleep row
+is met whole (1.30 uA of 2 at ff_hot), so the share is to be restated
+from the margin, or the clock gate replaced by one whose clock input
+drives fewer nodes.
