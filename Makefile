@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/gusq.toml
 WAKE_RUN := build/signoff/gusq.sim.wake/spec/wake
 
-.PHONY: all seq en-sweep layout plot-layout wake test crossings clean
+.PHONY: all seq en-sweep layout plot-layout wake test crossings datasheet clean
 
 all: seq layout
 
@@ -58,3 +58,9 @@ test: seq layout
 
 clean:
 	rm -rf build
+
+# doc/datasheet.md and its plots from the last whole run of both
+# configurations (make test); RUN names that run in the datasheet
+datasheet:
+	test -n "$(RUN)" || { echo "make datasheet RUN='the run, in words'" >&2; exit 1; }
+	$(PYTHON) scripts/datasheet.py build/signoff/gusq build/signoff/gusq_core --run "$(RUN)"

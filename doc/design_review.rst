@@ -48,8 +48,11 @@ current circuit is kept in the project's review status page.
        its small-signal span, so bands overlap by less than designed.
      - Medium
      - Bank step and varactor sized from transient frequencies at the
-       running swing; overlap budget 55 MHz at typical.
-     - Row band_overlap; the model's rows once the model exists.
+       running swing; overlap budget 55 MHz at typical. The model takes
+       each capacitance from a drive at the running swing (0.63 of the
+       varactor's small-signal span at tt) and the coupling's m/2Q offset.
+     - Rows band_overlap, model_overlap and model_agreement; the model
+       bench prints the varactor's small- and large-signal capacitance.
    * - R5
      - On wake-up the sources rise above wells clamped to ground, and the
        supply sees about 100 mA of inrush.
@@ -144,8 +147,8 @@ current circuit is kept in the project's review status page.
      - No change may lower the ss_hot swing or loaded Q without a hand
        Leeson estimate at ss_hot; the estimate is given with each change
        in the design failures page.
-     - Core bench's swing_v at ss_hot; the model's row phase_noise once
-       the model exists.
+     - Core bench's swing_v at ss_hot; row phase_noise (-110.4 dBc/Hz
+       at ss_hot, an estimate, against -105).
    * - R14
      - After drawing, the wiring adds capacitance beyond the 12 fF
        estimate, so f_max at ss_hot and f_min at ff_cold lose their

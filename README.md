@@ -39,65 +39,43 @@ coupling sign and a drawn coupling lag of about 40 degrees make I lead Q.
 
 ## Results
 
-Figures from one clean-clone run of `.ci/run` (`signoff run
-signoff/gusq.toml`) on 2026-12-23 at commit 78ed56a; the analog circuits
-and their configuration have not changed since. gusq_core is drawn
-(layout/gusq_core.py) and every row marked "extracted core" below ran on
-Magic's extraction of it (capacitance only); the header, bias, buffers and
-sequencer are simulated from their schematics (signoff labels such a mixed
-run "schematic"). The sequencer's rows come from `signoff sim
-signoff/gusq.toml seqtest seqflow` on this tree, the same day.
+doc/datasheet.md holds every row of the specification with its limit,
+typical and worst figure, the corner of the worst and the figure's source
+(extracted core, schematic, routed netlist or model estimate), written by
+scripts/datasheet.py from one whole run: `signoff run` of both
+configurations on 2026-12-23, on the tree of commit f6e9100. gusq_core is
+drawn (layout/gusq_core.py) and every row on it ran on Magic's extraction
+(capacitance only); the header, bias and buffers are simulated from their
+schematics and the sequencer from the routed netlist of its flow (signoff
+labels such a mixed run "schematic").
 
-| row | specification | typical | worst corner | netlist | bench |
-|---|---|---|---|---|---|
-| wake: I lead at ready | 45 to 135 deg | 89.7 deg | 89.74 deg (ss_cold) | extracted core | wake |
-| wake: amplitude at ready | within 1 dB | 0.008 dB | 0.020 dB (ss_hot) | extracted core | wake |
-| wake: quadrature at ready | within 5 deg | 0.32 deg | 0.33 deg (ss_hot) | extracted core | wake |
-| ready after enable | 75 to 100 ns | 76.3 and 99.3 ns | 99.5 ns (ss_cold) | schematic | ready |
-| lowest frequency, code 7, 1.0 V | at most 5.15 GHz | 4.97 GHz | 5.076 GHz (ff_cold) | extracted core | tune |
-| highest frequency, code 0, 0.2 V | at least 5.85 GHz | 6.12 GHz | 6.078 GHz (ss_hot) | extracted core | tune |
-| band overlap | at least 20 MHz | 79.6 MHz (least, codes 6 and 7) | typical only | extracted core | bands |
-| phase error, 30 mismatch samples | at most 5 deg | 5.22 deg, **missed** (1 of 30 over 5) | typical only | extracted core | quad |
-| sleep current, clock running | at most 2 uA | 0.50 uA | 1.27 uA (ff_hot) | schematic | sleep |
-| differential drive per phase | at least 0.8 Vpp | 2.3 Vpp | 1.21 Vpp (ss_hot) | extracted core | wake |
-| running power | at most 10 mW | 6.68 mW | typical only | extracted core | wake |
-| buffer loop phase margin | at least 60 deg | | 79.3 deg (ss_cold) | schematic | bufloop |
-| buffer settled after enable | at most 50 ns | | 17.6 ns (ss_hot) | schematic | bufstart |
-| sequencer against its model | 0 failures | 0 | no corners | RTL with the kit's cell models | seqtest |
-| unknown outputs after reset | 0 | 0 | no corners | RTL, Icarus | seqtest |
-| sequencer routing violations | 0 | 0 | flow's slow and fast corners | routed | seqflow |
-| sequencer setup and hold slack, 5 % derate | at least 0 ns | 0.062 and 0.121 ns | flow's slow and fast corners | routed | seqflow |
-| phase noise at 1 MHz | -105 dBc/Hz | not built yet | | | model |
+Every row is met but one. The untrimmed phase error reads 5.22 degrees,
+worst of the 30 mismatch samples (one over 5), after three recorded
+attempts (doc/failures.md and signoff/pending); the phase-noise stretch row
+reads -111.9 dBc/Hz at tt against -112 and gates nothing. Headline
+figures of that run:
 
-The project's own rows, from the same run:
+| figure | typical | worst |
+|---|---|---|
+| wake: I lead, amplitude and quadrature at ready | 89.7 deg, 0.009 dB, 0.36 deg | 0.020 dB (ss_hot), 0.36 deg (tt) |
+| ready after enable | 76.3 and 99.5 ns | 99.7 ns (ss_cold) |
+| frequency, code 7 at 1.0 V and code 0 at 0.2 V | 4.97 and 6.12 GHz | 5.076 GHz (ff_cold), 6.078 GHz (ss_hot) |
+| band overlap, transistors and model | 79.6 and 90.0 MHz | 69.0 MHz, model (ff_hot) |
+| model against transistors, 8 codes, both ends | | 0.40 % (code 4) |
+| phase noise at 1 MHz, model estimate | -111.9 dBc/Hz | -110.4 dBc/Hz (ss_hot) |
+| sleep current, clock running | 0.50 uA | 1.30 uA (ff_hot) |
+| drive, running power | 2.3 Vpp, 6.68 mW | 1.21 Vpp (ss_hot) |
 
-| row | limit | worst corner | netlist | bench |
-|---|---|---|---|---|
-| core loop gain at start-up | at least 1.5 | 1.64 (ss_hot, code 7) | extracted core | core |
-| peak gate voltage, pair and varactors | at most 1.65 V | 1.51 V (ff_cold, code 0) | extracted core | core |
-| forward bias of a pair device to its well | at most 0.45 V | 0.23 V (ff_cold, code 7) | extracted core | core |
-| I lead, launched in the wrong sequence | 45 to 135 deg | 90.3 deg (ss_hot, code 7) | extracted core | sequence |
-| the same at half and twice the n-well resistance | 45 to 135 deg | 89.9 deg (tt) | extracted core | sequence |
-| coil Q at 5.5 GHz | 11.5 to 12.5 | 12.06 (tt only) | model | coil |
-| drawn core's own quadrature (block alone) | 45 to 135 deg | met at tt, ss_hot, ff_cold | extracted core | drawn_core (signoff/gusq_core.toml: SIGNOFF PASS, DRC 0, LVS matched) |
-
-The whole circuit's gate-stress figure, buffers included, is 1.57 V at
-ff_cold (wake, the same run, printed beside the rows). The sequencer's
-flow counts routing, antenna, layout-rule and electrical markers; the
-chip-level density rules (15 markers on a 48 um macro) are left out of the
-count and printed, since the kit's fill has no active or poly shapes and
-the chip's fill meets them. The phase error stays over its row after three
-recorded attempts (doc/failures.md); its sample spread and the reason are
-in signoff/pending. The crossings of the corners, run outside CI, are in
-doc/crossings.md.
+The project's own rows (loop gain 1.64 at ss_hot and code 7, gate stress
+1.51 V and forward bias 0.23 V at ff_cold, the sequence from the wrong
+start at every corner and at half and twice the n-well resistance) are in
+the same table. The crossings of the corners, run outside CI, are in
+doc/crossings.md; EN's phase against the clock in doc/en_phase.md.
 
 The cores start from the header's turn-on step, before the wake bench's
 kick: the bank switches' unequal source and drain junctions turn the
 common-mode step into a differential one. Both kicks therefore give the
 same figures.
-
-Rows not met, and parts not built yet, are listed with their figures in
-signoff/pending, which CI prints. The main curves are in doc/plots.
 
 ![wake at typical](doc/plots/wake.png)
 
@@ -139,9 +117,12 @@ typical.
 ## Use
 
 ```
-make          # synthesises the sequencer (build/seq/gusq_seq.spice) and draws the core (build/layout/gusq_core.gds)
-make wake     # the whole macro waking at typical, its figures and doc/plots/wake.png
-make test     # builds from source, runs pytest and signoff run on every configuration
+make            # routes the sequencer (flow/run.sh) into build/seq/gusq_seq.spice and draws the core (build/layout/gusq_core.gds)
+make wake       # the whole macro waking at typical, its figures and doc/plots/wake.png
+make test       # builds from source, runs pytest and signoff run on every configuration
+make datasheet RUN="..."   # doc/datasheet.md and its plots from the last make test
+make crossings  # each block's shortest bench at the crossings of the corners (doc/crossings.md)
+make en-sweep   # ready against EN's phase at typical (doc/en_phase.md)
 ```
 
 `make test` is what CI runs (.ci/run). A whole run takes 40 minutes of
