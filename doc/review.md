@@ -14,7 +14,7 @@ case are in design_review.rst.
 | R3 phase measurement | tests of gusq/measure.py | met |
 | R4 band overlap from large-signal tuning | rows band_overlap, model_overlap, model_agreement; the model bench's varactor figures | met: 79.6 MHz least on transistors at typical, 69.0 MHz least of the model (ff_hot); the model within 0.40 % of the transistors; the varactor's span from 0.2 to 1.0 V at tt is 50.1 fF small-signal and 31.6 fF at the running swing (0.63 of it) |
 | R5 wake-up forward bias and inrush | row core_forward_bias; wake prints fwd_bias_v | met: 0.23 V at worst (ff_cold, code 7) against 0.45 V |
-| R6 ready at the ends of EN's window | rows ready_time, seq_bench, seq_setup, seq_hold; the EN-phase sweep | met: 76.3 to 99.7 ns on the routed netlist; the sequencer's bench 0 failures; the flow's slacks 0.062 and 0.121 ns; the sweep in doc/en_phase.md |
+| R6 ready at the ends of EN's window | rows ready_time, seq_bench, seq_setup, seq_hold; the EN-phase sweep | met: 76.3 to 99.7 ns on the routed netlist; the sequencer's bench 0 failures; the flow's slacks 0.062 and 0.121 ns; the EN-phase sweep (doc/en_phase.md) puts ready within 75.8 to 99.5 ns at all 238 phases outside the window, never metastable, and one edge late only for EN 0.06 ns or less before an edge |
 | R7 sleep with the clock running | row sleep, on the routed sequencer | met: 1.30 uA at ff_hot; the sequencer's own share is listed against its 0.6 uA budget (pending) |
 | R8 ff_cold corner | every row at ff_cold | in place |
 | R9 simulation cost | CI timed | a quad sample 130 CPU-s and a wake run 452 CPU-s on the extraction (signoff sim, one thread, tt), over their budgets (pending); the clean-clone CI run at commit 5545eaa took 40 minutes of wall time on 8 cores, over the 30-minute aim (pending) |
