@@ -199,7 +199,10 @@ The rows therefore run on Magic's netlist as extracted. Under a whole
 run's full load the difference is larger than those hand timings: the rows
 took 1,149 s on the merged copy (an earlier whole run) and 1,833 s on
 Magic's netlist (clean-clone CI at commit 5545eaa), so CI stays over its
-30-minute aim.
+30-minute aim. With the model's two benches the rows took 2,599 s
+(clean-clone CI at commit 138e018); the run is bound by CPU (about 20,500
+CPU-seconds of simulation, eight runs at once), and each run takes longer
+with eight beside it than alone (a wake run about 750 s against 452).
 
 Under KLU the wake bench's operating point failed at ss_cold (both kicks;
 signoff run of the whole configuration): with EN low every device of the
