@@ -156,6 +156,18 @@ def agree_runs(run):
     return found
 
 
+def startup_words(models):
+    slowest = []
+    for corner, data in models.items():
+        key, end = max(data["ends"].items(), key=lambda item: item[1]["startup_sec"])
+        slowest.append((end["startup_sec"], corner, key))
+    time, corner, key = max(slowest)
+    code, vtune = key.split()
+    typical = max(end["startup_sec"] for end in models["tt"]["ends"].values())
+    return (f"{time * 1e9:.1f} ns at its slowest ({corner}, code {code} at Vtune {vtune} V; "
+            f"{typical * 1e9:.1f} ns at tt)")
+
+
 def plot_tune(models, agrees, picture):
     tt = models["tt"]
     figure, axis = plt.subplots(figsize=(6.5, 4.5), constrained_layout=True)
@@ -225,7 +237,7 @@ def main(argv=None):
     if core_missed != "- none":
         missed += "\n" + core_missed
     text = TEMPLATE.read_text()
-    for key, value in {"{{RUN}}": args.words, "{{TABLE}}": rows_table, "{{CORE_TABLE}}": core_table, "{{MISSED}}": missed}.items():
+    for key, value in {"{{RUN}}": args.words, "{{TABLE}}": rows_table, "{{CORE_TABLE}}": core_table, "{{STARTUP}}": startup_words(models), "{{MISSED}}": missed}.items():
         if key not in text:
             fail(f"the template has no {key}")
         text = text.replace(key, value)

@@ -51,9 +51,9 @@ late (doc/en_phase.md has the sweep). The sequence is:
 | fourth rising CLK edge, 75 to 100 ns | RDY high; outputs within 1 dB of their settled swing and 5 degrees of quadrature |
 
 The cores start from the kick of the wake bench (10 uA for 100 ps into either
-core) or from noise. The model puts the swing within 1 dB of its settled value
-a few nanoseconds after the start (startup_ns in the table of the model's
-own figures below), far inside the 75 ns before RDY.
+core) or from noise. From that kick the model's envelope reaches 1 dB of the
+settled swing within 4.2 ns at its slowest (ss_hot, code 7 at Vtune 1.0 V; 1.9 ns at tt), far inside the 75 ns before RDY; the wake bench finds the
+outputs within 0.02 dB of their settled swing at RDY.
 
 ![wake](plots/wake.png)
 
