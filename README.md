@@ -149,5 +149,5 @@ failed is on the pending list.
 | gusq | measurement of phases, amplitudes and device stress from saved waveforms |
 | signoff | the configuration, the locked limits and the pending list |
 | tests | pytest tests, their synthetic inputs and the planted faults |
-| scripts | synthesis, netlist conversion, the crossings run, plots, the sequencer's bench |
+| scripts | the routed sequencer's netlist conversion, the crossings run, the EN-phase sweep, the datasheet and its plots, the sequencer's bench |
 | doc | design review, review status, design failures, crossings, plots |
