@@ -145,8 +145,8 @@ failed is on the pending list.
 | tb | the sequencer's Verilator bench against its reference model, and its Icarus reset test |
 | flow | the sequencer's OpenROAD flow (the kit's stock flow, slow and fast corners) |
 | layout | the drawn core, a KLayout script of the kit's PCells |
-| benches | ngspice decks, one for each bench of the configuration |
-| gusq | measurement of phases, amplitudes and device stress from saved waveforms |
+| benches | ngspice decks, one for each bench of the configuration; benches/model holds the circuits that the model drives |
+| gusq | measurement of phases, amplitudes and device stress from saved waveforms; the model, its characterisation and its benches |
 | signoff | the configuration, the locked limits and the pending list |
 | tests | pytest tests, their synthetic inputs and the planted faults |
 | scripts | the routed sequencer's netlist conversion, the crossings run, the EN-phase sweep, the datasheet and its plots, the sequencer's bench |
