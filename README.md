@@ -125,8 +125,8 @@ make crossings  # each block's shortest bench at the crossings of the corners (d
 make en-sweep   # ready against EN's phase at typical (doc/en_phase.md)
 ```
 
-`make test` is what CI runs (.ci/run). A whole run takes 50 minutes of
-wall time on 8 cores (clean-clone run of 2026-12-23 at commit 138e018),
+`make test` is what CI runs (.ci/run). A whole run takes 37 minutes of
+wall time on 8 cores (clean-clone run of 2026-12-24 at commit 41815ae),
 over the 30-minute aim (signoff/pending).
 It needs the sign-off command
 `signoff` (tested, installed on the machine), ngspice 45, Yosys with

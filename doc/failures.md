@@ -202,7 +202,9 @@ Magic's netlist (clean-clone CI at commit 5545eaa), so CI stays over its
 30-minute aim. With the model's two benches the rows took 2,599 s
 (clean-clone CI at commit 138e018); the run is bound by CPU (about 20,500
 CPU-seconds of simulation, eight runs at once), and each run takes longer
-with eight beside it than alone (a wake run about 750 s against 452).
+with eight beside it than alone (a wake run about 750 s against 452). On
+an otherwise idle machine the whole CI run took 2,228 s, rows 1,893 s
+(clean-clone CI at commit 41815ae).
 
 Under KLU the wake bench's operating point failed at ss_cold (both kicks;
 signoff run of the whole configuration): with EN low every device of the
