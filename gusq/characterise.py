@@ -47,6 +47,8 @@ TUNE_ENDS_V = (0.2, 1.0)
 MID_TUNE_V = 0.6
 BITS = (1, 2, 4)
 AC_SWEEP = "ac lin 61 4e9 7.5e9"
+# the dc levels that a driven run saves, for the device's bias
+LEVELS = ("ip", "in", "vcore", "well_ip", "vbias")
 ERRORS = ("error", "timestep too small", "interrupted", "unable to", "singular", "no such")
 
 
@@ -157,8 +159,7 @@ def drive_control(runs):
             control += [AC_SWEEP, f"wrdata {run.name}.txt i(vdrive_i)"]
         else:
             control += [STEP.format(end=DRIVE_NS),
-                        f"wrdata {run.name}.txt i(vdrive_i) v(xdut.ip) v(xdut.in) v(xdut.vcore) "
-                        "v(xdut.well_ip) v(xdut.vbias)"]
+                        f"wrdata {run.name}.txt i(vdrive_i) " + " ".join(f"v(xdut.{name})" for name in LEVELS)]
     return control
 
 
@@ -200,10 +201,8 @@ def drive(folder, header, netlist, points):
         driven.large[key] = model.admittance_siemens(-current, voltage)
         start = time[-1] - CYCLES / DRIVE_HZ
         window = time >= start
-        driven.levels[key] = {name: float(np.mean(waves.signal(f"xdut.{name}")[window]))
-                              for name in ("ip", "in", "vcore", "well_ip", "vbias")}
-        driven.operating[key] = {name: float(waves.signal(f"xdut.{name}")[0])
-                                 for name in ("ip", "in", "vcore", "well_ip", "vbias")}
+        driven.levels[key] = {name: float(np.mean(waves.signal(f"xdut.{name}")[window])) for name in LEVELS}
+        driven.operating[key] = {name: float(waves.signal(f"xdut.{name}")[0]) for name in LEVELS}
     return driven
 
 
@@ -283,7 +282,8 @@ def device(folder, header, operating, running, freq_hz, varactors):
 
 
 def complex_at(data, freq_hz):
-    return complex(np.interp(freq_hz, data[:, 0], data[:, 1]), np.interp(freq_hz, data[:, 0], data[:, 2]))
+    """The complex column pair of a wrdata sweep (frequency, real, imaginary) at freq_hz."""
+    return model.interpolate_complex(freq_hz, data[:, 0], data[:, 1] + 1j * data[:, 2])
 
 
 def printed(text, name):

@@ -62,6 +62,12 @@ def fundamental(time_sec, signal, freq_hz, cycles, end_sec=None):
     return 2.0 * np.mean(values * np.exp(-2j * math.pi * freq_hz * grid))
 
 
+def interpolate_complex(freq_hz, freqs_hz, values):
+    """A complex quantity of a sweep at freq_hz, real and imaginary parts apart."""
+    values = np.asarray(values, dtype=complex)
+    return complex(np.interp(freq_hz, freqs_hz, values.real), np.interp(freq_hz, freqs_hz, values.imag))
+
+
 def admittance_siemens(current_into_circuit_a, voltage_v):
     return current_into_circuit_a / voltage_v
 
@@ -84,9 +90,7 @@ class Coil:
     def admittance_siemens(self, freq_hz):
         if freq_hz < self.freq_hz[0] or freq_hz > self.freq_hz[-1]:
             raise ModelError(f"{freq_hz / 1e9:.3f} GHz is outside the coil's sweep")
-        z = (np.interp(freq_hz, self.freq_hz, self.impedance_ohm.real)
-             + 1j * np.interp(freq_hz, self.freq_hz, self.impedance_ohm.imag))
-        return 1.0 / z
+        return 1.0 / interpolate_complex(freq_hz, self.freq_hz, self.impedance_ohm)
 
     def inductance_h(self, freq_hz):
         z = 1.0 / self.admittance_siemens(freq_hz)
@@ -179,16 +183,13 @@ def settled_amplitude_v(tank, coil, freq_hz, couple_conductance_siemens=0.0):
 
 
 class Operating:
-    """Where one core runs: frequency, swing, and the tank's figures there."""
+    """Where one core runs: frequency, swing, and the tank's resonance and capacitance there."""
 
-    def __init__(self, freq_hz, amplitude_v, tank_hz, capacitance_farad, loss_siemens,
-                 couple_siemens):
+    def __init__(self, freq_hz, amplitude_v, tank_hz, capacitance_farad):
         self.freq_hz = freq_hz
         self.amplitude_v = amplitude_v
         self.tank_hz = tank_hz
         self.capacitance_farad = capacitance_farad
-        self.loss_siemens = loss_siemens
-        self.couple_siemens = couple_siemens
 
 
 def operating_point(coil, tank, couple_siemens, iterations=8):
@@ -199,7 +200,7 @@ def operating_point(coil, tank, couple_siemens, iterations=8):
         capacitance_farad = tank.capacitance_at(amplitude_v)
         freq_hz = oscillation_hz(coil, capacitance_farad, couple_siemens.imag)
     tank_hz = tank_resonance_hz(coil, capacitance_farad)
-    return Operating(freq_hz, amplitude_v, tank_hz, capacitance_farad, None, couple_siemens)
+    return Operating(freq_hz, amplitude_v, tank_hz, capacitance_farad)
 
 
 def coupling_offset(coil, capacitance_farad, loss_siemens, couple_susceptance_siemens):

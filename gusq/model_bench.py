@@ -57,9 +57,7 @@ class Characterised:
     def small_signal(self, code, vtune, freq_hz, coupled):
         """Y at the operating point, coil included: the tank's own, or with core q's coupling."""
         def at(key):
-            freqs, values = self.small[key]
-            return complex(model.np.interp(freq_hz, freqs, values.real),
-                           model.np.interp(freq_hz, freqs, values.imag))
+            return model.interpolate_complex(freq_hz, *self.small[key])
         own = at((0, vtune, 0)) + sum(at((bit, MID_TUNE_V, 0)) - at((0, MID_TUNE_V, 0))
                                       for bit in bits_of(code))
         couple = at((0, MID_TUNE_V, 1)) - at((0, MID_TUNE_V, 0))
@@ -82,9 +80,8 @@ def end_figures(char, device, code, vtune):
     coil_g = char.coil.admittance_siemens(f).real
     def large(amplitude):
         return coil_g + tank.conductance_at(amplitude) + char.couple_siemens.real
-    amplitudes = [2 * a for a in AMPLITUDES_V]
-    net = model.net_conductance(char.small_signal(code, vtune, f, True).real, amplitudes,
-                                [large(a) for a in amplitudes], large)
+    net = model.net_conductance(char.small_signal(code, vtune, f, True).real, tank.amplitudes_v,
+                                [large(a) for a in tank.amplitudes_v], large)
     start_v = KICK_COULOMB / (2 * whole_farad)
     startup = model.startup_sec(net, whole_farad, start_v, point.amplitude_v)
 
@@ -117,7 +114,7 @@ def characterise_corner():
                                  DRIVE_HZ, varactors)
     if not 0.8 < device.resistor_ratio < 1.25:
         raise CharacterisationError(f"a poly resistor's noise reads {device.resistor_ratio:.2f} of 4kTR")
-    return folder, char, device
+    return folder, header, netlist, char, device
 
 
 def record(folder, char, device, ends, extra):
@@ -136,7 +133,7 @@ def record(folder, char, device, ends, extra):
 
 
 def run_model(out):
-    folder, char, device = characterise_corner()
+    folder, _, _, char, device = characterise_corner()
     ends = {(code, vtune): end_figures(char, device, code, vtune) for code in CODES for vtune in TUNE_ENDS_V}
     overlap, overlaps = model.band_overlap_mhz({key: figures["freq_hz"] for key, figures in ends.items()})
     worst_pn = max(ends, key=lambda key: ends[key]["pn_dbc"])
@@ -191,8 +188,7 @@ def run_agree(out):
     code = int(float(code))
     if code not in CODES:
         raise CharacterisationError(f"code {code} is not 0 to 7")
-    folder, char, device = characterise_corner()
-    header, netlist, _ = characterise.environment()
+    folder, header, netlist, char, device = characterise_corner()
     ends = {vtune: end_figures(char, device, code, vtune) for vtune in TUNE_ENDS_V}
     transistors = tune_transients(folder, header, netlist, code)
     errors = {vtune: 100 * (ends[vtune]["freq_hz"] - transistors[vtune]) / transistors[vtune]

@@ -186,12 +186,17 @@ def plot_tune(models, agrees, picture):
     figure.savefig(picture, dpi=100)
 
 
+def corner_temps():
+    corners = tomllib.loads(CONFIGS[0].read_text())["corner"]
+    return {corner["name"]: corner["temp"] for corner in corners}
+
+
 def plot_phase_noise(models, picture):
     figure, axis = plt.subplots(figsize=(6.5, 4.2), constrained_layout=True)
     offsets = [10 ** (5 + k / 20) for k in range(41)]
     for corner, data in models.items():
         worst = max(data["ends"].values(), key=lambda end: end["pn_dbc"])
-        temp = model.kelvin({"tt": 27, "ss_cold": -40, "ss_hot": 85, "ff_cold": -40, "ff_hot": 85}[corner])
+        temp = model.kelvin(corner_temps()[corner])
         curve = [model.quadrature_pair_dbc_per_hz(model.leeson_dbc_per_hz(
             offset, worst["freq_hz"], worst["q_eff"], worst["noise_factor"], worst["power_w"], temp))
             for offset in offsets]
