@@ -46,13 +46,17 @@ crossings: seq
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# the configurations run side by side, so that gusq_core's short checks
+# share the cores with gusq's run instead of adding their time after it;
+# each log is printed whole once both have ended
 test: seq layout
 	$(PYTHON) -m pytest -q tests
-	status=0; for config in $(CONFIGS); do \
+	status=0; pids=; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  signoff run $$config > build/signoff-$$name.log 2>&1 || status=1; \
-	  cat build/signoff-$$name.log; \
+	  signoff run $$config > build/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/signoff-$$(basename $$config .toml).log; done; \
 	echo "---- signoff/pending"; cat signoff/pending; \
 	exit $$status
 

@@ -3,12 +3,17 @@ gusq untrimmed phase error, launched in the stated sequence
 .param set_code=4 set_vtune=0.6 i_first=1
 .include benches/running.inc
 
-* Mismatch pulls the phases away at the locking rate, with a time constant
-* of about 13 ns, so the run lasts 60 ns and the post script refuses a
-* sample whose error still moves by more than 0.2 degrees over 10 ns.
+* The kicks start both cores near their locked phases, so mismatch's error
+* is there within the first 10 ns; what is left settles with a time
+* constant of about 11 ns and amounts to a few hundredths of a degree. Over
+* the 30 samples at tt (extracted core, 60 ns runs of the clean-clone CI at
+* commit 7e1c064) the 20-30 ns window read at most 0.024 degrees below the
+* 50-60 ns one, and moved at most 0.035 degrees from the 10-20 ns one. The
+* run lasts 30 ns, and the post script refuses a sample whose error moves
+* by more than 0.05 degrees (1 % of the limit) from the 10 ns before.
 .control
 save oip oin oqp oqn
-tran 1p 60n 0 2p
+tran 1p 30n 0 2p
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(oip) v(oin) v(oqp) v(oqn)

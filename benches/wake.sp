@@ -8,12 +8,13 @@ vsupply supply 0 {vdd}
 rpackage supply package 1
 lpackage package vdd 1n
 
-* clock, 40 MHz, rising edges at 11 ns + k 25 ns
-vclock clock_source 0 pulse(0 {vdd} 10.95n 100p 100p 12.4n 25n)
+* clock, 40 MHz, rising edges at 2 ns + k 25 ns
+vclock clock_source 0 pulse(0 {vdd} 1.95n 100p 100p 12.4n 25n)
 rclock clock_source clk 50
 
-* enable at 10 ns, 1 ns before a rising clock edge
-venable enable_source 0 pwl(0 0 9.95n 0 10.05n {vdd})
+* enable at 1 ns, 1 ns before a rising clock edge: until then the circuit
+* holds its sleeping operating point, so the run need not start earlier
+venable enable_source 0 pwl(0 0 0.95n 0 1.05n {vdd})
 renable enable_source en 50
 
 * code 4, mid tune
@@ -33,24 +34,24 @@ xload_qn oqn 0 cparasitic c=30f
 xload_ready rdy 0 cparasitic c=10f
 
 * 10 uA, 100 ps into core i (kick 1) or core q (kick 2), 5 ns after enable
-ikick_i 0 xdut.xanalog.ip pulse(0 {10u*(2-kick)} 14.95n 10p 10p 90p 1)
-ikick_q 0 xdut.xanalog.qp pulse(0 {10u*(kick-1)} 14.95n 10p 10p 90p 1)
+ikick_i 0 xdut.xanalog.ip pulse(0 {10u*(2-kick)} 5.95n 10p 10p 90p 1)
+ikick_q 0 xdut.xanalog.qp pulse(0 {10u*(kick-1)} 5.95n 10p 10p 90p 1)
 
 .control
 save oip oin oqp oqn rdy en vdd supply i(vsupply) vtune
 save xdut.xanalog.vcore xdut.xanalog.ip xdut.xanalog.in xdut.xanalog.qp xdut.xanalog.qn
 save xdut.xanalog.well_ip xdut.xanalog.well_in xdut.xanalog.well_qp xdut.xanalog.well_qn
 save xdut.buf_on xdut.xanalog.xbuffer_ip.gate xdut.xanalog.xbuffer_ip.xstages.psrc xdut.xanalog.xbuffer_ip.xstages.buf_off xdut.xanalog.xbuffer_in.gate xdut.xanalog.xbuffer_in.xstages.psrc xdut.xanalog.xbuffer_in.xstages.buf_off xdut.xanalog.xbuffer_qp.gate xdut.xanalog.xbuffer_qp.xstages.psrc xdut.xanalog.xbuffer_qp.xstages.buf_off xdut.xanalog.xbuffer_qn.gate xdut.xanalog.xbuffer_qn.xstages.psrc xdut.xanalog.xbuffer_qn.xstages.buf_off
-tran 1p 140n 0 2p
+tran 1p 131n 0 2p
 
 * supply
-meas tran supply_a avg i(vsupply) from=120n to=140n
+meas tran supply_a avg i(vsupply) from=111n to=131n
 let power_mw = -supply_a * v(supply)[0] * 1e3
 print power_mw
-meas tran inrush_a min i(vsupply) from=10n to=20n
+meas tran inrush_a min i(vsupply) from=1n to=11n
 let inrush_ma = -inrush_a * 1e3
 print inrush_ma
-meas tran vdd_min_v min v(vdd) from=10n to=140n
+meas tran vdd_min_v min v(vdd) from=1n to=131n
 
 
 set wr_singlescale

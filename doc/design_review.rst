@@ -102,9 +102,14 @@ current circuit is kept in the project's review status page.
        with a time constant near 13 ns, so a 25 ns run reads only 64 to
        85 % of the true error.
      - High
-     - Each sample runs 60 ns, and its figure is refused unless the phase
-       error over the last 10 ns is within 0.2 degrees of that over the
-       10 ns before.
+     - Each sample's figure is refused unless the phase error over the
+       last 10 ns is within 0.05 degrees (1 % of the limit) of that over
+       the 10 ns before. On the drawn core the kicks start the cores near
+       their locked phases and the error is built within 10 ns: over the
+       30 samples of 60 ns runs (clean-clone CI at commit 7e1c064) the
+       20-30 ns window read at most 0.024 degrees below the 50-60 ns one,
+       so each sample now runs 30 ns (60 ns with a 0.2 degree check
+       before, which the extraction's cost did not allow).
      - Bench quad (post script); tests of the settling check.
    * - S3
      - Error figures with only an upper limit were not defined as

@@ -133,16 +133,21 @@ class Run:
         self.amplitude_v, self.seq, self.qac = amplitude_v, seq, qac
 
 
-def drive_runs(points):
-    """Small-signal runs at each (code, vtune) point; large-signal ones as the model needs them."""
+def drive_runs(points, tunes=TUNE_ENDS_V + (MID_TUNE_V,), bits=BITS):
+    """Small-signal runs at each (code, vtune) point; large-signal ones at both
+    swings for code 0 at each of tunes, and at the first swing for each of bits
+    and for code 0 at mid tune in both sequences (the coupling, and the base of
+    the bank's steps)."""
     runs = []
     for code, vtune in points:
         runs.append(Run(f"ac_{code}_{vtune}", code, vtune, None, 1, 1))
         runs.append(Run(f"acself_{code}_{vtune}", code, vtune, None, 1, 0))
-    for vtune in TUNE_ENDS_V + (MID_TUNE_V,):
+    for vtune in tunes:
         for amplitude in AMPLITUDES_V:
             runs.append(Run(f"tran_0_{vtune}_{amplitude}", 0, vtune, amplitude))
-    for code in BITS:
+    if MID_TUNE_V not in tunes:
+        runs.append(Run(f"tran_0_{MID_TUNE_V}_{AMPLITUDES_V[0]}", 0, MID_TUNE_V, AMPLITUDES_V[0]))
+    for code in bits:
         runs.append(Run(f"tran_{code}_{MID_TUNE_V}_{AMPLITUDES_V[0]}", code, MID_TUNE_V, AMPLITUDES_V[0]))
     runs.append(Run(f"tranback_0_{MID_TUNE_V}_{AMPLITUDES_V[0]}", 0, MID_TUNE_V, AMPLITUDES_V[0], -1))
     return runs
@@ -173,8 +178,8 @@ class Driven:
         self.operating = {}  # (code, vtune, amplitude, seq) -> dc levels at the operating point
 
 
-def drive(folder, header, netlist, points):
-    runs = drive_runs(points)
+def drive(folder, header, netlist, points, tunes=TUNE_ENDS_V + (MID_TUNE_V,), bits=BITS):
+    runs = drive_runs(points, tunes, bits)
     cards = [f".include {header}", f".include {netlist}"]
     cards += [f".include {path}" for path in SCHEMATICS]
     cards += [f".include {DECKS / 'drive.sp'}"]

@@ -32,24 +32,27 @@ def bits_of(code):
 
 
 class Characterised:
-    """The model's parameters at one corner, all from this run's simulations."""
+    """The model's parameters at one corner, all from this run's simulations:
+    the tanks at each of tunes, the bank's steps of bits, and with small the
+    small-signal runs that loss, start-up and noise need."""
 
-    def __init__(self, folder, header, netlist, temp_c):
+    def __init__(self, folder, header, netlist, temp_c, tunes=TUNE_ENDS_V + (MID_TUNE_V,), bits=BITS,
+                 small=True):
         self.temp_kelvin = model.kelvin(temp_c)
         self.coil = characterise.coil_sweep(folder, header)
-        self.driven = characterise.drive(folder, header, netlist, POINTS)
-        large, small = self.driven.large, self.driven.small
+        self.driven = characterise.drive(folder, header, netlist, POINTS if small else [], tunes, bits)
+        large = self.driven.large
         a1 = AMPLITUDES_V[0]
         # coupling: half the difference of the two sequences at mid tune
         self.couple_siemens = (large[(0, MID_TUNE_V, a1, 1)] - large[(0, MID_TUNE_V, a1, -1)]) / 2
         coil_at_drive = self.coil.admittance_siemens(DRIVE_HZ)
         self.tanks = {}
-        for vtune in TUNE_ENDS_V + (MID_TUNE_V,):
+        for vtune in tunes:
             rest = [large[(0, vtune, amplitude, 1)] - self.couple_siemens - coil_at_drive
                     for amplitude in AMPLITUDES_V]
             self.tanks[vtune] = model.Tank(DRIVE_HZ, [2 * a for a in AMPLITUDES_V], rest)
-        self.steps = {bit: large[(bit, MID_TUNE_V, a1, 1)] - large[(0, MID_TUNE_V, a1, 1)] for bit in BITS}
-        self.small = small
+        self.steps = {bit: large[(bit, MID_TUNE_V, a1, 1)] - large[(0, MID_TUNE_V, a1, 1)] for bit in bits}
+        self.small = self.driven.small
 
     def tank(self, code, vtune):
         return self.tanks[vtune].plus(sum(self.steps[bit] for bit in bits_of(code)))
@@ -64,10 +67,16 @@ class Characterised:
         return own + couple if coupled else own
 
 
+def running_point(char, code, vtune):
+    """Frequency and swing of one code at one Vtune, where the tank's large-signal
+    admittance, the coil's and the coupling's cancel."""
+    return model.operating_point(char.coil, char.tank(code, vtune), char.couple_siemens)
+
+
 def end_figures(char, device, code, vtune):
     """Frequency, swing, start-up and phase noise of one code at one end of the tune range."""
     tank = char.tank(code, vtune)
-    point = model.operating_point(char.coil, tank, char.couple_siemens)
+    point = running_point(char, code, vtune)
     f = point.freq_hz
     capacitance = point.capacitance_farad
     whole_farad = model.susceptance_slope_farad(char.coil, capacitance, f)
@@ -165,14 +174,18 @@ def run_model(out):
 
 
 def tune_transients(folder, header, netlist, code):
-    """Two transients as in tune: code k at each end of the tune range, kicked into its swing."""
+    """Two transients as in tune: code k at each end of the tune range, kicked into its swing.
+
+    At typical the 60th rising crossing comes by 10.5 ns (code 7 at 1.0 V), so
+    each run ends at 12 ns.
+    """
     cards = [f".include {header}", f".include {netlist}"]
     cards += [f".include {path}" for path in characterise.SCHEMATICS]
     cards += [f".param step=0 set_code={code} set_vtune={{0.2+0.8*step}} i_first=1",
               f".include {characterise.ROOT / 'benches' / 'running.inc'}"]
     control = ["save xdut.ip xdut.in"]
     for step in (0, 1):
-        control += [f"alterparam step={step}", "reset", "tran 1p 15n 0 2p",
+        control += [f"alterparam step={step}", "reset", "tran 1p 12n 0 2p",
                     f"meas tran start_{step} when v(xdut.ip)=v(xdut.in) rise=30",
                     f"meas tran stop_{step} when v(xdut.ip)=v(xdut.in) rise=60",
                     f"let f_{step} = 30 / (stop_{step} - start_{step})",
@@ -188,16 +201,29 @@ def run_agree(out):
     code = int(float(code))
     if code not in CODES:
         raise CharacterisationError(f"code {code} is not 0 to 7")
-    folder, header, netlist, char, device = characterise_corner()
-    ends = {vtune: end_figures(char, device, code, vtune) for vtune in TUNE_ENDS_V}
+    # the model's frequency needs the tanks at the two ends, the coupling and
+    # this code's bank steps: the small-signal runs and the device are for
+    # loss, start-up and noise, which agree does not judge
+    header, netlist, folder = characterise.environment()
+    char = Characterised(folder, header, netlist, characterise.temperature_c(), tunes=TUNE_ENDS_V,
+                         bits=bits_of(code), small=False)
+    points = {vtune: running_point(char, code, vtune) for vtune in TUNE_ENDS_V}
     transistors = tune_transients(folder, header, netlist, code)
-    errors = {vtune: 100 * (ends[vtune]["freq_hz"] - transistors[vtune]) / transistors[vtune]
+    errors = {vtune: 100 * (points[vtune].freq_hz - transistors[vtune]) / transistors[vtune]
               for vtune in TUNE_ENDS_V}
-    record(folder, char, device, {(code, v): figures for v, figures in ends.items()},
-           {"transistor_hz": {str(v): f for v, f in transistors.items()}, "error_pct": errors})
+    data = {
+        "drive_hz": DRIVE_HZ, "amplitudes_v": AMPLITUDES_V, "code": code,
+        "couple_siemens": [char.couple_siemens.real, char.couple_siemens.imag],
+        "steps_siemens": {str(bit): [y.real, y.imag] for bit, y in char.steps.items()},
+        "ends": {str(vtune): {"freq_hz": point.freq_hz, "tank_hz": point.tank_hz,
+                              "amplitude_v": point.amplitude_v, "capacitance_farad": point.capacitance_farad}
+                 for vtune, point in points.items()},
+        "transistor_hz": {str(v): f for v, f in transistors.items()}, "error_pct": errors,
+    }
+    (folder / "model.json").write_text(json.dumps(data, indent=1) + "\n")
     for vtune in TUNE_ENDS_V:
         tag = f"{vtune:.1f}".replace(".", "")
-        out(f"f_model_{tag}_ghz = {ends[vtune]['freq_hz'] / 1e9:.4f}")
+        out(f"f_model_{tag}_ghz = {points[vtune].freq_hz / 1e9:.4f}")
         out(f"f_transistors_{tag}_ghz = {transistors[vtune] / 1e9:.4f}")
     out(f"f_err_pct = {max(abs(e) for e in errors.values()):.3f}")
 

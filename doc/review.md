@@ -19,7 +19,7 @@ case are in design_review.rst.
 | R8 ff_cold corner | every row at ff_cold | in place |
 | R9 simulation cost | CI timed | a quad sample 130 CPU-s and a wake run 452 CPU-s on the extraction (signoff sim, one thread, tt), over their budgets (pending); the clean-clone CI run at commit 41815ae took 37 minutes of wall time on 8 cores, over the 30-minute aim (pending) |
 | S1 n-well resistance lost on extraction | row sequence_spread | met on the extraction: the estimate sits in gusq_analog, outside the drawn cell |
-| S2 mismatch error still building up | quad refuses a sample still moving by more than 0.2 degrees | in place; all 30 samples settled |
+| S2 mismatch error still building up | quad refuses a sample still moving by more than 0.05 degrees over 10 ns (30 ns runs) | in place; all 30 samples settled |
 | S3 error figures as magnitudes | tests of gusq/measure.py; agree | met for amp_err_db, quad_err_deg, phase_err_deg; f_err_pct is the largest absolute deviation |
 | R10, R11, R18 phase error | row phase_mm, the decomposition | missed: 5.22 degrees worst of 30, 1 over 5, after three recorded attempts (design failures) |
 | R12 drive | row drive | met: 1.21 Vpp at worst (ss_hot) |
