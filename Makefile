@@ -46,17 +46,21 @@ crossings: seq
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# the configurations run side by side, so that gusq_core's short checks
-# share the cores with gusq's run instead of adding their time after it;
-# each log is printed whole once both have ended
-test: seq layout
-	$(PYTHON) -m pytest -q tests
-	status=0; pids=; for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  signoff run $$config > build/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
-	done; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(CONFIGS); do cat build/signoff-$$(basename $$config .toml).log; done; \
+# gusq_core's checks need only the drawn core, so they run while the
+# sequencer is routed and share the cores with gusq's run instead of adding
+# their time after it; each log is printed whole once both have ended
+test: layout
+	@test "$(CONFIGS)" = "signoff/gusq.toml signoff/gusq_core.toml" || \
+	  { echo "make test: runs gusq and gusq_core, not $(CONFIGS)" >&2; exit 1; }
+	@mkdir -p build
+	status=0; \
+	signoff run signoff/gusq_core.toml > build/signoff-gusq_core.log 2>&1 & core=$$!; \
+	if $(MAKE) seq && $(PYTHON) -m pytest -q tests; then \
+	  signoff run signoff/gusq.toml > build/signoff-gusq.log 2>&1 || status=1; \
+	  cat build/signoff-gusq.log; \
+	else status=1; fi; \
+	wait $$core || status=1; \
+	cat build/signoff-gusq_core.log; \
 	echo "---- signoff/pending"; cat signoff/pending; \
 	exit $$status
 

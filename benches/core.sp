@@ -23,12 +23,18 @@ let loss = 1 / vecmax(real(v(xdut.ip) - v(xdut.in)))
 let loop_gain = 1 - $running_s / loss
 print loop_gain
 
+* The kicks start the tank within 0.6 % of its settled swing, and 10-15 ns
+* reads within 0.2 % of 20-25 ns at every corner (25 ns runs of the
+* clean-clone CI at commit 7e1c064); stress, forward bias and coupling lag
+* over 10-20 ns read within 1 mV, 0.2 mV and 0.3 degrees of 15-25 ns. So the
+* run lasts 20 ns, the swing is read over its last 5 ns and the post script
+* reads the rest from 10 ns.
 alterparam power=1
 reset
 save xdut.ip xdut.in xdut.qp xdut.qn xdut.vcore vtune xdut.well_ip xdut.well_in xdut.well_qp xdut.well_qn
-tran 1p 25n 0 2p
+tran 1p 20n 0 2p
 let tank = v(xdut.ip) - v(xdut.in)
-meas tran swing_pp pp tank from=20n to=25n
+meas tran swing_pp pp tank from=15n to=20n
 let swing_v = swing_pp / 2
 print swing_v
 set wr_singlescale
