@@ -218,7 +218,11 @@ current circuit is kept in the project's review status page.
        netlist as extracted, with 10 Gohm shunts for the operating point
        at ss_cold; a finger-merged copy was tried and left out, since
        merging changes the kit's per-instance edge capacitance (design
-       failures, "Sign-off run too slow on the extraction").
+       failures, "Sign-off run too slow on the extraction"). Under KLU the
+       kit's device models are the cost, so the benches simulate no time
+       that a figure does not read (quad 30 ns with a 0.05 degree settling
+       check, core 20 ns, sleep 150 ns; design failures, "Sign-off run
+       still over 30 minutes with the model's benches").
      - CI wall time, recorded in the review status page.
    * - R21
      - Project files named plan steps; two documentation folders; a bias

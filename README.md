@@ -125,9 +125,9 @@ make crossings  # each block's shortest bench at the crossings of the corners (d
 make en-sweep   # ready against EN's phase at typical (doc/en_phase.md)
 ```
 
-`make test` is what CI runs (.ci/run). A whole run takes 37 minutes of
-wall time on 8 cores (clean-clone run of 2026-12-24 at commit 41815ae),
-over the 30-minute aim (signoff/pending).
+`make test` is what CI runs (.ci/run). A whole run takes 30 to 31 minutes
+of wall time on 8 cores (clean-clone runs of 2026-12-24 at commits a701af7
+and ad32cad), over the 30-minute aim (signoff/pending).
 It needs the sign-off command
 `signoff` (tested, installed on the machine), ngspice 45, Yosys with
 read_slang, Magic, Netgen, KLayout, Verilator, Icarus Verilog,

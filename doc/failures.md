@@ -217,6 +217,60 @@ operating point alone). Those resistors draw at most 0.13 nA each from a
 node at VDD, which only adds to the sleep figure, and are negligible
 beside a tank of a few kohm.
 
+## Sign-off run still over 30 minutes with the model's benches
+With the model's two benches the clean-clone CI run took 2,122 s (commit
+7e1c064: setup 43 s, rows 1,795 s, planted faults 219 s, then gusq_core
+65 s), against the 30-minute aim. Where the time goes, from ngspice's
+`rusage` on scratch copies of the run's decks (tt, alone):
+- A quad sample on the extraction, 10 ns: 83 % of the time loading the
+  matrix, that is evaluating the kit's device models, 9 % factoring it.
+  Swapping the 130 rppd segments (r3_cmc, each with its thermal node) for
+  plain resistors saved 17 %; the rest is PSP, 216 transistors in the
+  core and those of the buffers, header and bias.
+- The 2 ps step limit sets every step (5,018 points in 10 ns), each of
+  3.3 Newton iterations. ngspice's default reltol (1e-3) saved 8 % of the
+  iterations of the quad deck and 4 % of the time of 20 ns of wake, so
+  1e-4 stays, as the kit's traps ask.
+- In a wake run the routed sequencer's 176 transistors cost about two
+  fifths of each iteration (1.7 ms of model evaluation an iteration,
+  against 1.05 ms for the analog part alone in the quad deck).
+A run's cost therefore goes with the time that it simulates, and what was
+cut is simulated time that no figure reads, each checked against the
+longer runs (60 ns quad and 25 ns core runs of the CI run at 7e1c064):
+- quad: 30 ns instead of 60, with the settling check tightened from 0.2 to
+  0.05 degrees over 10 ns. The kicks start the cores near their locked
+  phases, so the error is built within 10 ns; over the 30 samples the
+  20-30 ns window read at most 0.024 degrees below the 50-60 ns one
+  (worst sample 5.200 against 5.224 degrees) and moved at most 0.035
+  degrees from the 10-20 ns one.
+- core: 20 ns instead of 25; 10-15 ns reads the swing within 0.2 % of
+  20-25 ns at every corner, and stress, forward bias and coupling lag over
+  10-20 ns within 1 mV, 0.2 mV and 0.3 degrees of 15-25 ns.
+- sleep: 150 ns instead of 200; at ff_hot the averages over 25-125,
+  50-150, 75-175 and 100-200 ns agree within 0.001 uA.
+- wake: enable at 1 ns instead of 10 (the circuit sits at its sleeping
+  operating point before it); every printed figure the same (tt, kick 1).
+- tune, bands and agree's transients end 1.3 to 2 ns after the last
+  crossing that they read at their lowest frequency; ngspice's steps do
+  not depend on the end time, so the figures are the same.
+- agree characterises only what its code's frequency needs (the two ends
+  at both swings, the coupling and its own bank bits: 6 to 9 driven runs
+  instead of 10, and no small-signal or device runs); codes 0 and 7 read
+  the same figures.
+- gusq_core's checks run while the sequencer is routed, and the project's
+  own rows put the 40 ns sequence runs ahead of the shorter core runs.
+The clean-clone CI run then took 1,812 s (commit a701af7, before the core,
+sleep and ordering changes: rows 1,518 s, faults 236 s) and 1,866 s
+(commit ad32cad: setup 68 s, rows 1,559 s, faults 238 s); every bench ran
+5 to 15 % slower in the second, on the same tree but for those changes,
+so the machine's speed moves the total by about a minute. The aim is
+still missed by up to a minute. What is left is not the project's to cut
+without a plan decision: the wake runs are 43 % of the rows (ten runs of
+130 ns after enable, as the plan states; 120 ns would save about 50 s),
+and signoff gives each of the three planted faults 8 // 3 = 2 cores, so
+the bank-weight fault runs the model's five corners in three rounds of
+about 80 s while four cores wait.
+
 ## The sequencer's flow and benches
 - The kit's stock power grid needs a core at least 53.6 um wide
   (PDN-0185); the sequencer's core is about 30 x 26 um, so flow/pdn.tcl
