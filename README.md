@@ -42,14 +42,14 @@ coupling sign and a drawn coupling lag of about 40 degrees make I lead Q.
 doc/datasheet.md holds every row of the specification with its limit,
 typical and worst figure, the corner of the worst and the figure's source
 (extracted core, schematic, routed netlist or model estimate), written by
-scripts/datasheet.py from one whole run: `signoff run` of both
-configurations on 2026-12-23, on the tree of commit f6e9100. gusq_core is
+scripts/datasheet.py from one whole run: the clean-clone CI run of
+2026-12-24 at commit 73d4bb5 (`signoff run` of both configurations). gusq_core is
 drawn (layout/gusq_core.py) and every row on it ran on Magic's extraction
 (capacitance only); the header, bias and buffers are simulated from their
 schematics and the sequencer from the routed netlist of its flow (signoff
 labels such a mixed run "schematic").
 
-Every row is met but one. The untrimmed phase error reads 5.22 degrees,
+Every row is met but one. The untrimmed phase error reads 5.20 degrees,
 worst of the 30 mismatch samples (one over 5), after three recorded
 attempts (doc/failures.md and signoff/pending); the phase-noise stretch row
 reads -111.9 dBc/Hz at tt against -112 and gates nothing. Headline
@@ -125,9 +125,10 @@ make crossings  # each block's shortest bench at the crossings of the corners (d
 make en-sweep   # ready against EN's phase at typical (doc/en_phase.md)
 ```
 
-`make test` is what CI runs (.ci/run). A whole run takes 30 to 31 minutes
-of wall time on 8 cores (clean-clone runs of 2026-12-24 at commits a701af7
-and ad32cad), over the 30-minute aim (signoff/pending).
+`make test` is what CI runs (.ci/run). A whole run takes 30 to 35 minutes
+of wall time on 8 cores, as the machine's own speed varies (clean-clone
+runs of 2026-12-24 at commits a701af7, ad32cad and 73d4bb5), over the
+30-minute aim (signoff/pending).
 It needs the sign-off command
 `signoff` (tested, installed on the machine), ngspice 45, Yosys with
 read_slang, Magic, Netgen, KLayout, Verilator, Icarus Verilog,

@@ -62,7 +62,7 @@ to VSS and the wells are held at VDD, and the outputs are low.
 
 ## Figures
 
-All figures come from `signoff run` of signoff/gusq.toml and of signoff/gusq_core.toml on 2026-12-23, on the tree of commit f6e9100 (gusq read SIGNOFF FAIL only because the model's three rows were still listed as pending, not yet built; gusq_core read SIGNOFF PASS). Each row names its source: transistor figures
+All figures come from the clean-clone CI run of 2026-12-24 at commit 73d4bb5 (signoff run of both configurations). Each row names its source: transistor figures
 of the core come from Magic's extraction of the drawn core (capacitance only),
 simulated with the schematics of the header, bias divider and buffers and the
 sequencer's netlist; model figures are estimates from the model (gusq/model.py),
@@ -81,8 +81,8 @@ pair device at its running bias, labelled as an estimate.
 | tune_high | Highest frequency, highest-frequency setting | at least 5.85 GHz | 6.122 | 6.078 (ss_hot) | extracted core with the other blocks' schematics | met |
 | band_overlap | Overlap of adjacent bands, transistors | at least 20 MHz | 79.64 | 79.64 (tt code=6) | extracted core with the other blocks' schematics | met |
 | model_overlap | Overlap of adjacent bands, model | at least 20 MHz | 90.03 | 69.02 (ff_hot) | model estimate, characterised on the extracted core | met |
-| phase_mm | Untrimmed phase error, worst mismatch sample | at most 5 deg | 5.224 | 5.224 (tt sample 17) | extracted core with the other blocks' schematics | **missed** |
-| sleep | Supply current with enable low, clock running | at most 2 uA | 0.5006 | 1.297 (ff_hot) | whole macro: extracted core, routed sequencer, other blocks' schematics | met |
+| phase_mm | Untrimmed phase error, worst mismatch sample | at most 5 deg | 5.2 | 5.2 (tt sample 17) | extracted core with the other blocks' schematics | **missed** |
+| sleep | Supply current with enable low, clock running | at most 2 uA | 0.501 | 1.296 (ff_hot) | whole macro: extracted core, routed sequencer, other blocks' schematics | met |
 | drive | Differential swing per phase into the load, worst phase | at least 0.8 V | 2.298 | 1.207 (ss_hot kick=1) | whole macro: extracted core, routed sequencer, other blocks' schematics | met |
 | power | Running power from the supply, settled | at most 10 mW | 6.678 | 6.678 (tt kick=1) | whole macro: extracted core, routed sequencer, other blocks' schematics | met |
 | phase_noise | Phase noise at 1 MHz offset, Leeson estimate from .noise | at most -105 dBc/Hz | -111.9 | -110.4 (ss_hot) | model estimate, characterised on the extracted core | met |
@@ -95,12 +95,12 @@ pair device at its running bias, labelled as an estimate.
 | seq_route | Routing violations of the sequencer's flow | at most 0 markers | 0 | 0 (tt) | routed sequencer, flow's slow and fast corners | met |
 | seq_setup | Worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 0.062 | 0.062 (tt) | routed sequencer, flow's slow and fast corners | met |
 | seq_hold | Worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.1208 | 0.1208 (tt) | routed sequencer, flow's slow and fast corners | met |
+| sequence | I leads Q within 40 ns when launched in the wrong sequence | 45 to 135 deg | 89.92 | 90.34 (ss_hot code=7) | extracted core with the other blocks' schematics | met |
+| sequence_spread | As sequence, with half and twice the estimated n-well spreading resistance | 45 to 135 deg | 89.92 | 89.92 (tt code=7 spread=0.5) | extracted core with the other blocks' schematics | met |
 | core_gain | Small-signal loop gain of each core at start-up, loaded | at least 1.5 | 2.739 | 1.643 (ss_hot code=7) | extracted core with the other blocks' schematics | met |
 | core_stress | Peak gate-source and gate-drain voltage of the pair and varactors | at most 1.65 V | 1.319 | 1.507 (ff_cold code=0) | extracted core with the other blocks' schematics | met |
-| core_forward_bias | Peak forward bias of a pair device's source or drain to its well | at most 0.45 V | 0.1486 | 0.2286 (ff_cold code=7) | extracted core with the other blocks' schematics | met |
-| sequence | I leads Q within 40 ns when launched in the wrong sequence | 45 to 135 deg | 89.92 | 90.34 (ss_hot code=7) | extracted core with the other blocks' schematics | met |
+| core_forward_bias | Peak forward bias of a pair device's source or drain to its well | at most 0.45 V | 0.1486 | 0.2288 (ff_cold code=7) | extracted core with the other blocks' schematics | met |
 | coil_q | Coil quality factor at 5.5 GHz and 27 C | 11.5 to 12.5 | 12.06 | 12.06 (tt) | coil model | met |
-| sequence_spread | As sequence, with half and twice the estimated n-well spreading resistance | 45 to 135 deg | 89.92 | 89.92 (tt code=7 spread=0.5) | extracted core with the other blocks' schematics | met |
 
 The drawn core alone (signoff/gusq_core.toml, with its layout checks):
 
@@ -110,7 +110,7 @@ The drawn core alone (signoff/gusq_core.toml, with its layout checks):
 
 Rows not met:
 
-- phase_mm: 5.22 deg worst of 30 samples at tt on the extracted core, 1 of 30 over 5 deg (signoff sim of quad, 30 samples, on this tree); first cut 12.1 deg. A decomposition by device group named the pair devices' length draw (3.9 deg rms) and the buffers (1.7), not the fixed cap_cmim (0.5). Attempt 1, pair devices in common-centroid halves modelled finger by finger as extracted: 5.34 deg on the schematic. Attempt 2, single-stage buffers and the drawn core: 5.22 deg on the extraction. Attempt 3, coupling capacitors 90 fF instead of 60 (drawn and extracted, scratch tree): sigma of the I lead 1.75 against 1.77 deg, so not kept; its worst of 30 read 3.98 deg only because a new extraction numbers the devices anew and the same seeds fall on other devices. With sigma near 1.8 deg of I lead and each output's own buffer error, the worst of 30 lands between about 4 and 5.3 deg by the draw alone
+- phase_mm: 5.20 deg worst of 30 samples at tt on the extracted core, 1 of 30 over 5 deg (clean-clone CI run at commit ad32cad, 30 ns runs; 5.22 deg in the 60 ns runs before); first cut 12.1 deg. A decomposition by device group named the pair devices' length draw (3.9 deg rms) and the buffers (1.7), not the fixed cap_cmim (0.5). Attempt 1, pair devices in common-centroid halves modelled finger by finger as extracted: 5.34 deg on the schematic. Attempt 2, single-stage buffers and the drawn core: 5.22 deg on the extraction. Attempt 3, coupling capacitors 90 fF instead of 60 (drawn and extracted, scratch tree): sigma of the I lead 1.75 against 1.77 deg, so not kept; its worst of 30 read 3.98 deg only because a new extraction numbers the devices anew and the same seeds fall on other devices. With sigma near 1.8 deg of I lead and each output's own buffer error, the worst of 30 lands between about 4 and 5.3 deg by the draw alone
 
 ## Curves
 

@@ -1,8 +1,8 @@
 # Review status
 
 The cases of the design review stand against the current circuit as below.
-Figures are from `signoff run` of both configurations on 2026-12-23 on
-the tree of commit f6e9100 (gusq_core on Magic's extraction, the sequencer
+Figures are from the clean-clone CI run of 2026-12-24 at commit 73d4bb5
+(`signoff run` of both configurations; gusq_core on Magic's extraction, the sequencer
 on its routed netlist, the other blocks on their schematics), unless
 another run is named. The reasons and fixes of each
 case are in design_review.rst.
@@ -17,11 +17,11 @@ case are in design_review.rst.
 | R6 ready at the ends of EN's window | rows ready_time, seq_bench, seq_setup, seq_hold; the EN-phase sweep | met: 76.3 to 99.7 ns on the routed netlist; the sequencer's bench 0 failures; the flow's slacks 0.062 and 0.121 ns; the EN-phase sweep (doc/en_phase.md) puts ready within 75.8 to 99.5 ns at all 238 phases outside the window, never metastable, and one edge late only for EN 0.06 ns or less before an edge |
 | R7 sleep with the clock running | row sleep, on the routed sequencer | met: 1.30 uA at ff_hot; the sequencer's own share is listed against its 0.6 uA budget (pending) |
 | R8 ff_cold corner | every row at ff_cold | in place |
-| R9 simulation cost | CI timed | a quad sample (30 ns) 72 to 75 CPU-s and a wake run 508 to 518 CPU-s on the extraction in whole runs, over their budgets (pending); the clean-clone CI runs at commits a701af7 and ad32cad took 30.2 and 31.1 minutes of wall time on 8 cores, over the 30-minute aim (pending) |
+| R9 simulation cost | CI timed | a quad sample (30 ns) 72 to 89 CPU-s and a wake run 508 to 592 CPU-s on the extraction in whole runs, over their budgets (pending); the clean-clone CI runs at commits a701af7, ad32cad and 73d4bb5 took 30.2, 31.1 and 35.0 minutes of wall time on 8 cores, over the 30-minute aim (pending) |
 | S1 n-well resistance lost on extraction | row sequence_spread | met on the extraction: the estimate sits in gusq_analog, outside the drawn cell |
 | S2 mismatch error still building up | quad refuses a sample still moving by more than 0.05 degrees over 10 ns (30 ns runs) | in place; all 30 samples settled |
 | S3 error figures as magnitudes | tests of gusq/measure.py; agree | met for amp_err_db, quad_err_deg, phase_err_deg; f_err_pct is the largest absolute deviation |
-| R10, R11, R18 phase error | row phase_mm, the decomposition | missed: 5.22 degrees worst of 30, 1 over 5, after three recorded attempts (design failures) |
+| R10, R11, R18 phase error | row phase_mm, the decomposition | missed: 5.20 degrees worst of 30 (30 ns runs; 5.22 in the 60 ns runs before), 1 over 5, after three recorded attempts (design failures) |
 | R12 drive | row drive | met: 1.21 Vpp at worst (ss_hot) |
 | R13 ss_hot swing and Q | row core_gain; row phase_noise | differential amplitude at ss_hot, code 7, 0.83 V (core bench), 0.74 V in the model; phase noise -110.4 dBc/Hz at ss_hot (model estimate, code 0 at 0.2 V, F 3.67 from the pair's noise at its balanced bias) against -105; by hand, with a loaded Q of 6.4, 0.9 V of differential swing and F = 1 + gamma = 2.3, -111.6 dBc/Hz |
 | R14 extraction margin | rows tune_low, tune_high | met on the extraction: 5.076 GHz at ff_cold, 6.078 GHz at ss_hot |
