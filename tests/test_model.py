@@ -233,3 +233,21 @@ def test_the_device_deck_copies_the_pair_device_and_its_well_network():
     assert instance(deck, "xwell")[2:] == instance(top, "xwell_ip")[2:]
     varactor = instance(deck, "xvaractor")
     assert varactor[4:] == instance(core, "xvar_ip")[4:]
+
+
+def test_agree_drives_only_what_its_code_s_frequency_needs():
+    # code 5 = bits 4 and 1: both ends at both swings, mid tune at the first
+    # swing in both sequences (coupling and the steps' base), its two bits
+    runs = characterise.drive_runs([], characterise.TUNE_ENDS_V, model_bench.bits_of(5))
+    keys = {(run.code, run.vtune_v, run.amplitude_v, run.seq) for run in runs}
+    a1, a2 = characterise.AMPLITUDES_V
+    assert keys == {(0, 0.2, a1, 1), (0, 0.2, a2, 1), (0, 1.0, a1, 1), (0, 1.0, a2, 1),
+                    (0, 0.6, a1, 1), (0, 0.6, a1, -1), (1, 0.6, a1, 1), (4, 0.6, a1, 1)}
+
+
+def test_the_model_drives_every_point_of_its_characterisation():
+    runs = characterise.drive_runs(model_bench.POINTS)
+    small = [run for run in runs if run.amplitude_v is None]
+    large = [run for run in runs if run.amplitude_v is not None]
+    assert len(small) == 2 * len(model_bench.POINTS)
+    assert len(large) == 10 and len({run.name for run in runs}) == len(runs)

@@ -263,10 +263,10 @@ The clean-clone CI run then took 1,812 s (commit a701af7, before the core,
 sleep and ordering changes: rows 1,518 s, faults 236 s), 1,866 s (commit
 ad32cad: setup 68 s, rows 1,559 s, faults 238 s) and 2,099 s (commit
 73d4bb5, which only reorders the rows: rows 1,761 s, faults 259 s). Every
-bench ran 5 to 15 % slower in the second run than in the first and 15 to
+bench that was not changed ran 5 to 15 % slower in the second run than in the first and 15 to
 20 % slower in the third, and so did pytest (2.8, 3.2 and 4.2 s), with
 nothing else started on the machine: its own speed moves the total by
-five minutes. The aim is met on the machine at its fastest only. What is
+five minutes. Even at its fastest the run missed the aim by 12 s. What is
 left is not the project's to cut
 without a plan decision: the wake runs are 43 % of the rows (ten runs of
 130 ns after enable, as the plan states; 120 ns would save about 50 s),
