@@ -125,10 +125,10 @@ make crossings  # each block's shortest bench at the crossings of the corners (d
 make en-sweep   # ready against EN's phase at typical (doc/en_phase.md)
 ```
 
-`make test` is what CI runs (.ci/run). A whole run takes 30 to 35 minutes
+`make test` is what CI runs (.ci/run). A whole run takes 30 to 40 minutes
 of wall time on 8 cores, as the machine's own speed varies (clean-clone
-runs of 2026-12-24 at commits a701af7, ad32cad and 73d4bb5), over the
-30-minute aim (signoff/pending).
+runs of 2026-12-24 at commits a701af7, ad32cad, 73d4bb5 and bb92053), over
+the 30-minute aim (signoff/pending).
 It needs the sign-off command
 `signoff` (tested, installed on the machine), ngspice 45, Yosys with
 read_slang, Magic, Netgen, KLayout, Verilator, Icarus Verilog,

@@ -261,12 +261,13 @@ longer runs (60 ns quad and 25 ns core runs of the CI run at 7e1c064):
   own rows put the 40 ns sequence runs ahead of the shorter core runs.
 The clean-clone CI run then took 1,812 s (commit a701af7, before the core,
 sleep and ordering changes: rows 1,518 s, faults 236 s), 1,866 s (commit
-ad32cad: setup 68 s, rows 1,559 s, faults 238 s) and 2,099 s (commit
-73d4bb5, which only reorders the rows: rows 1,761 s, faults 259 s). Every
-bench that was not changed ran 5 to 15 % slower in the second run than in the first and 15 to
-20 % slower in the third, and so did pytest (2.8, 3.2 and 4.2 s), with
-nothing else started on the machine: its own speed moves the total by
-five minutes. Even at its fastest the run missed the aim by 12 s. What is
+ad32cad: setup 68 s, rows 1,559 s, faults 238 s), 2,099 s (commit 73d4bb5,
+which only reorders the rows: rows 1,761 s, faults 259 s) and 2,405 s
+(commit bb92053, which adds two pytest cases: rows 1,986 s, faults 336 s).
+The same simulations ran each time, with nothing else started on the
+machine, but the wake runs averaged 508, 518, 592 and 670 s and pytest
+took 2.8, 3.2, 4.2 and 4.2 s: the machine's own speed moves the total by
+ten minutes. Even at its fastest the run missed the aim by 12 s. What is
 left is not the project's to cut
 without a plan decision: the wake runs are 43 % of the rows (ten runs of
 130 ns after enable, as the plan states; 120 ns would save about 50 s),

@@ -17,7 +17,7 @@ case are in design_review.rst.
 | R6 ready at the ends of EN's window | rows ready_time, seq_bench, seq_setup, seq_hold; the EN-phase sweep | met: 76.3 to 99.7 ns on the routed netlist; the sequencer's bench 0 failures; the flow's slacks 0.062 and 0.121 ns; the EN-phase sweep (doc/en_phase.md) puts ready within 75.8 to 99.5 ns at all 238 phases outside the window, never metastable, and one edge late only for EN 0.06 ns or less before an edge |
 | R7 sleep with the clock running | row sleep, on the routed sequencer | met: 1.30 uA at ff_hot; the sequencer's own share is listed against its 0.6 uA budget (pending) |
 | R8 ff_cold corner | every row at ff_cold | in place |
-| R9 simulation cost | CI timed | a quad sample (30 ns) 72 to 89 CPU-s and a wake run 508 to 592 CPU-s on the extraction in whole runs, over their budgets (pending); the clean-clone CI runs at commits a701af7, ad32cad and 73d4bb5 took 30.2, 31.1 and 35.0 minutes of wall time on 8 cores, over the 30-minute aim (pending) |
+| R9 simulation cost | CI timed | a quad sample (30 ns) 72 to 101 CPU-s and a wake run 508 to 670 CPU-s on the extraction in whole runs, over their budgets (pending); the clean-clone CI runs at commits a701af7, ad32cad, 73d4bb5 and bb92053 took 30.2, 31.1, 35.0 and 40.1 minutes of wall time on 8 cores, as the machine's speed varied, over the 30-minute aim (pending) |
 | S1 n-well resistance lost on extraction | row sequence_spread | met on the extraction: the estimate sits in gusq_analog, outside the drawn cell |
 | S2 mismatch error still building up | quad refuses a sample still moving by more than 0.05 degrees over 10 ns (30 ns runs) | in place; all 30 samples settled |
 | S3 error figures as magnitudes | tests of gusq/measure.py; agree | met for amp_err_db, quad_err_deg, phase_err_deg; f_err_pct is the largest absolute deviation |
