@@ -45,6 +45,8 @@ CYCLES = 8
 STEP = "tran 1p {end}n 0 2p"
 TUNE_ENDS_V = (0.2, 1.0)
 MID_TUNE_V = 0.6
+# code 0 is driven at both swings at each of these
+TUNES_V = TUNE_ENDS_V + (MID_TUNE_V,)
 BITS = (1, 2, 4)
 AC_SWEEP = "ac lin 61 4e9 7.5e9"
 # the dc levels that a driven run saves, for the device's bias
@@ -133,7 +135,7 @@ class Run:
         self.amplitude_v, self.seq, self.qac = amplitude_v, seq, qac
 
 
-def drive_runs(points, tunes=TUNE_ENDS_V + (MID_TUNE_V,), bits=BITS):
+def drive_runs(points, tunes=TUNES_V, bits=BITS):
     """Small-signal runs at each (code, vtune) point; large-signal ones at both
     swings for code 0 at each of tunes, and at the first swing for each of bits
     and for code 0 at mid tune in both sequences (the coupling, and the base of
@@ -178,7 +180,7 @@ class Driven:
         self.operating = {}  # (code, vtune, amplitude, seq) -> dc levels at the operating point
 
 
-def drive(folder, header, netlist, points, tunes=TUNE_ENDS_V + (MID_TUNE_V,), bits=BITS):
+def drive(folder, header, netlist, points, tunes=TUNES_V, bits=BITS):
     runs = drive_runs(points, tunes, bits)
     cards = [f".include {header}", f".include {netlist}"]
     cards += [f".include {path}" for path in SCHEMATICS]

@@ -16,7 +16,7 @@ import os
 import sys
 
 from gusq import characterise, model
-from gusq.characterise import (AMPLITUDES_V, BITS, DRIVE_HZ, MID_TUNE_V, TUNE_ENDS_V,
+from gusq.characterise import (AMPLITUDES_V, BITS, DRIVE_HZ, MID_TUNE_V, TUNE_ENDS_V, TUNES_V,
                                CharacterisationError)
 from gusq.model import ModelError
 
@@ -36,8 +36,7 @@ class Characterised:
     the tanks at each of tunes, the bank's steps of bits, and with small the
     small-signal runs that loss, start-up and noise need."""
 
-    def __init__(self, folder, header, netlist, temp_c, tunes=TUNE_ENDS_V + (MID_TUNE_V,), bits=BITS,
-                 small=True):
+    def __init__(self, folder, header, netlist, temp_c, tunes=TUNES_V, bits=BITS, small=True):
         self.temp_kelvin = model.kelvin(temp_c)
         self.coil = characterise.coil_sweep(folder, header)
         self.driven = characterise.drive(folder, header, netlist, POINTS if small else [], tunes, bits)
@@ -126,19 +125,24 @@ def characterise_corner():
     return folder, header, netlist, char, device
 
 
-def record(folder, char, device, ends, extra):
+def record(folder, char, extra):
+    """model.json: the driven parameters that both benches take, and extra."""
     data = {
         "drive_hz": DRIVE_HZ, "amplitudes_v": AMPLITUDES_V,
         "couple_siemens": [char.couple_siemens.real, char.couple_siemens.imag],
         "steps_siemens": {str(bit): [y.real, y.imag] for bit, y in char.steps.items()},
+        **extra,
+    }
+    (folder / "model.json").write_text(json.dumps(data, indent=1) + "\n")
+
+
+def device_record(device):
+    return {
         "pair_siemens": [device.pair_siemens.real, device.pair_siemens.imag],
         "drain_a2_per_hz": device.drain_a2_per_hz, "channel_a2_per_hz": device.channel_a2_per_hz,
         "resistor_noise_ratio": device.resistor_ratio,
         "varactor_farad": {str(v): list(c) for v, c in device.varactor_farad.items()},
-        "ends": {f"{code} {vtune}": figures for (code, vtune), figures in ends.items()},
-        **extra,
     }
-    (folder / "model.json").write_text(json.dumps(data, indent=1) + "\n")
 
 
 def run_model(out):
@@ -149,7 +153,9 @@ def run_model(out):
     slowest = max(ends, key=lambda key: ends[key]["startup_sec"])
     # mid tune too, for the datasheet's curves
     mid = {code: end_figures(char, device, code, MID_TUNE_V)["freq_hz"] for code in CODES}
-    record(folder, char, device, ends, {"overlaps_mhz": overlaps, "mid_tune_hz": mid})
+    record(folder, char, {**device_record(device),
+                          "ends": {f"{code} {vtune}": figures for (code, vtune), figures in ends.items()},
+                          "overlaps_mhz": overlaps, "mid_tune_hz": mid})
     for code, value in overlaps.items():
         out(f"overlap_{code}{code + 1}_mhz = {value:.2f}")
     out(f"overlap_mhz = {overlap:.2f}")
@@ -211,16 +217,13 @@ def run_agree(out):
     transistors = tune_transients(folder, header, netlist, code)
     errors = {vtune: 100 * (points[vtune].freq_hz - transistors[vtune]) / transistors[vtune]
               for vtune in TUNE_ENDS_V}
-    data = {
-        "drive_hz": DRIVE_HZ, "amplitudes_v": AMPLITUDES_V, "code": code,
-        "couple_siemens": [char.couple_siemens.real, char.couple_siemens.imag],
-        "steps_siemens": {str(bit): [y.real, y.imag] for bit, y in char.steps.items()},
+    record(folder, char, {
+        "code": code,
         "ends": {str(vtune): {"freq_hz": point.freq_hz, "tank_hz": point.tank_hz,
                               "amplitude_v": point.amplitude_v, "capacitance_farad": point.capacitance_farad}
                  for vtune, point in points.items()},
         "transistor_hz": {str(v): f for v, f in transistors.items()}, "error_pct": errors,
-    }
-    (folder / "model.json").write_text(json.dumps(data, indent=1) + "\n")
+    })
     for vtune in TUNE_ENDS_V:
         tag = f"{vtune:.1f}".replace(".", "")
         out(f"f_model_{tag}_ghz = {points[vtune].freq_hz / 1e9:.4f}")
