@@ -1,5 +1,9 @@
 import os
+import sys
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import ly, snap, box, label, array, vias, stack, cont, device, mos, gate_strap, rppd, rppd_folded, rppd_even, cmim, write  # noqa: E402
 
 # device sizes in um, as in cells/gusq_core.spice
 PAIR_W, PAIR_L, PAIR_NG = 16.0, 0.13, 8      # each half of a pair device
@@ -23,135 +27,8 @@ BANK_ORDER = [2, 1, 2, 0, 2, 1, 2]
 
 OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "layout", "gusq_core.gds")
 
-LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
-    "m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0), "m5": (67, 0), "tm1": (126, 0), "tm2": (134, 0),
-    "v1": (19, 0), "v2": (29, 0), "v3": (49, 0), "v4": (66, 0), "tv1": (125, 0), "tv2": (133, 0),
-}
-METAL = [None, "m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
-# via above metal k: layer, size, space, enclosure below, enclosure above
-VIA = [None, ("v1", 0.19, 0.29, 0.05, 0.05), ("v2", 0.19, 0.29, 0.05, 0.05), ("v3", 0.19, 0.29, 0.05, 0.05),
-       ("v4", 0.19, 0.29, 0.05, 0.05), ("tv1", 0.42, 0.42, 0.1, 0.42), ("tv2", 0.9, 1.06, 0.5, 0.5)]
-PAD = [None, 0.3, 0.4, 0.4, 0.4, 0.62, 1.9, 2.0]   # smallest pad on each metal
-
-ly = db.Layout()
-ly.dbu = 0.001
-ly.technology_name = "sg13g2"
 top = ly.create_cell("gusq_core")
 core = ly.create_cell("gusq_core_q")   # core q; core i is its mirror image
-
-
-def snap(v):
-    return round(v / 0.005) * 0.005
-
-
-def box(cell, layer, x1, y1, x2, y2):
-    cell.shapes(ly.layer(*LAYERS[layer])).insert(
-        db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
-
-
-def label(text, layer, x, y):
-    number = LAYERS[layer][0]
-    top.shapes(ly.layer(number, 25)).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
-
-
-# cuts of one size filling a box, centred
-def array(cell, layer, size, space, x1, y1, x2, y2):
-    pitch = size + space
-    nx, ny = int((x2 - x1 + space) / pitch + 1e-6), int((y2 - y1 + space) / pitch + 1e-6)
-    assert nx > 0 and ny > 0, (layer, x1, y1, x2, y2)
-    x0 = (x1 + x2) / 2 - (nx * pitch - space) / 2
-    y0 = (y1 + y2) / 2 - (ny * pitch - space) / 2
-    for i in range(nx):
-        for j in range(ny):
-            box(cell, layer, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
-
-
-# vias from metal k to k+1 inside a box both metals cover
-def vias(cell, k, x1, y1, x2, y2):
-    layer, size, space, below, above = VIA[k]
-    e = max(below, above)
-    array(cell, layer, size, space, x1 + e, y1 + e, x2 - e, y2 - e)
-
-
-# pads on metals lo..hi centred on x, y, with the vias between
-def stack(cell, x, y, lo, hi, w=0.4, h=0.4):
-    pads = {}
-    for k in range(lo, hi + 1):
-        pw, ph = max(w, PAD[k]), max(h, PAD[k])
-        if k == 6 and hi == 6:
-            pw, ph = max(w, 1.64), max(h, 1.64)
-        pads[k] = (x - pw / 2, y - ph / 2, x + pw / 2, y + ph / 2)
-        box(cell, METAL[k], *pads[k])
-    for k in range(lo, hi):
-        layer, size, space, below, above = VIA[k]
-        a, b = pads[k], pads[k + 1]
-        array(cell, layer, size, space, max(a[0] + below, b[0] + above), max(a[1] + below, b[1] + above),
-              min(a[2] - below, b[2] - above), min(a[3] - below, b[3] - above))
-
-
-def cont(cell, x1, y1, x2, y2):
-    array(cell, "cont", 0.16, 0.18, x1, y1, x2, y2)
-
-
-def device(cell, name, params, x, y, rot=0, mirror=False):
-    pcell = ly.create_cell(name, "SG13_dev", {k: (f"{v:g}u" if isinstance(v, float) else v) for k, v in params.items()})
-    assert pcell is not None, name
-    cell.insert(db.DCellInstArray(pcell.cell_index(), db.DCplxTrans(1, rot, mirror, snap(x), snap(y))))
-    return pcell
-
-
-# origin at the active's lower left; strips' and gates' left edges, finger width
-def mos(cell, kind, w, l, ng, x, y):
-    device(cell, kind, {"w": w, "l": l, "ng": ng}, x, y)
-    pitch = l + 0.38
-    strips = [x + 0.07 + j * pitch for j in range(ng + 1)]      # left edges, 0.16 wide
-    gates = [x + 0.34 + k * pitch for k in range(ng)]           # left edges, l wide
-    return strips, gates, w / ng
-
-
-# fingers joined below the active, contacted along a strap; its metal1
-def gate_strap(cell, gates, l, y, drop=0.75):
-    for g in gates:
-        box(cell, "poly", g, y - drop, g + l, y - 0.18)
-    x1, x2 = gates[0], gates[-1] + l
-    box(cell, "poly", x1, y - drop - 0.4, x2, y - drop)
-    cont(cell, x1 + 0.07, y - drop - 0.28, x2 - 0.07, y - drop - 0.12)
-    m1 = (x1, y - drop - 0.38, x2, y - drop - 0.02)
-    box(cell, "m1", *m1)
-    return m1
-
-
-# body from x, y; heads (lower, upper)
-def rppd(cell, w, l, x, y):
-    device(cell, "rppd", {"w": w, "l": l}, x, y)
-    return (x + 0.02, y - 0.43, x + w - 0.02, y - 0.13), (x + 0.02, y + l + 0.13, x + w - 0.02, y + l + 0.43)
-
-
-# n series segments, the first on the right; heads (first's lower, last's upper)
-def rppd_folded(cell, w, l, n, x, y, spacing=1.5):
-    ls = round(l / n, 2)
-    span = (n - 1) * spacing + w                # the PCell spaces segments by pitch
-    device(cell, "rppd", {"w": w, "l": ls, "NumberOfSegments": n, "SegmentConnection": "Serial",
-                          "SegmentSpacing": spacing}, x + span, y, rot=180, mirror=True)
-    return ((x + span - w + 0.02, y - 0.43, x + span - 0.02, y - 0.13),
-            (x + 0.02, y + ls + 0.13, x + w - 0.02, y + ls + 0.43))
-
-
-# an even number of series segments; heads, both below (left, right)
-def rppd_even(cell, w, l, n, x, y, spacing=1.5):
-    ls = round(l / n, 2)
-    span = (n - 1) * spacing + w
-    device(cell, "rppd", {"w": w, "l": ls, "NumberOfSegments": n, "SegmentConnection": "Serial",
-                          "SegmentSpacing": spacing}, x, y)
-    return ((x + 0.02, y - 0.43, x + w - 0.02, y - 0.13), (x + span - w + 0.02, y - 0.43, x + span - 0.02, y - 0.13))
-
-
-# mim from x, y; metal5 bottom plate and top plate
-def cmim(cell, c, x, y):
-    pcell = device(cell, "cmim", {"w": c, "l": c}, x, y)
-    tm1 = pcell.dbbox_per_layer(ly.layer(*LAYERS["tm1"])).moved(snap(x), snap(y))
-    return (x - 0.6, y - 0.6, x + c + 0.6, y + c + 0.6), (tm1.left, tm1.bottom, tm1.right, tm1.top)
 
 
 def bus_vias(cell, bus_x, plate):
@@ -438,7 +315,7 @@ def network(x, name):
     b_low, b_high = rppd_folded(top, BIAS_W, BIAS_L, BIAS_FOLDS, x + 1.5 - BIAS_W / 2, bt - round(BIAS_L / BIAS_FOLDS, 2))
     box(top, "m1", s_low[0], s_low[1], b_high[2], s_low[3])             # tap
     box(top, "m1", b_low[0], CYB, b_low[2], b_low[3])
-    label(f"tap_{name}", "m1", (s_low[0] + b_high[2]) / 2, (s_low[1] + s_low[3]) / 2)
+    label(top, f"tap_{name}", "m1", (s_low[0] + b_high[2]) / 2, (s_low[1] + s_low[3]) / 2)
     return (x - 1.5, drive_y)
 
 
@@ -456,7 +333,7 @@ drives = {name: network(x, name) for name, x in NETWORKS.items()}
 for name in NETWORKS:
     drive_via(drives[name])
 box(top, "m1", -BM - 3.0, CYB, BM + 1.5 + (BIAS_FOLDS - 1) * 1.5 + BIAS_W, CYB + 0.5)
-label("vbias", "m1", 0.0, CYB + 0.25)
+label(top, "vbias", "m1", 0.0, CYB + 0.25)
 
 # cores joined: vss below, code lines across the axis
 box(top, "m4", -SPINE - 2.0, TY - 3.0, SPINE + 2.0, TY - 1.0)
@@ -469,16 +346,15 @@ for n, x in enumerate(CODE_X):
         array(top, "v2", 0.19, 0.29, s - 0.095, y + 0.055, s + 0.095, y + 0.245)
 
 for sign, plus, minus, side in ((1, "qp", "qn", "q"), (-1, "ip", "in", "i")):
-    label(plus, "tm2", sign * BP, BY + 3.0)
-    label(minus, "tm2", sign * BM, BY + 3.0)
-    label(f"well_{plus}", "m2", sign * ports["well_p"][0], ports["well_p"][1])
-    label(f"well_{minus}", "m2", sign * ports["well_m"][0], ports["well_m"][1])
-    label(f"ct{side}", "tm1", sign * ports["ct"][0], ports["ct"][1])
-label("vcore", "m3", *ports["vcore"])
-label("vtune", "m1", *ports["vtune"])
-label("vss", "m4", SPINE + 1.0, TY - 2.0)
+    label(top, plus, "tm2", sign * BP, BY + 3.0)
+    label(top, minus, "tm2", sign * BM, BY + 3.0)
+    label(top, f"well_{plus}", "m2", sign * ports["well_p"][0], ports["well_p"][1])
+    label(top, f"well_{minus}", "m2", sign * ports["well_m"][0], ports["well_m"][1])
+    label(top, f"ct{side}", "tm1", sign * ports["ct"][0], ports["ct"][1])
+label(top, "vcore", "m3", *ports["vcore"])
+label(top, "vtune", "m1", *ports["vtune"])
+label(top, "vss", "m4", SPINE + 1.0, TY - 2.0)
 for n, x in enumerate(CODE_X):
-    label(f"code{2 - n}", "m2", x, BY - 1.0)
+    label(top, f"code{2 - n}", "m2", x, BY - 1.0)
 
-os.makedirs(os.path.dirname(OUT), exist_ok=True)
-ly.write(OUT)
+write(OUT)
