@@ -11,9 +11,15 @@ gusq untrimmed phase error, launched in the stated sequence
 * 50-60 ns one, and moved at most 0.035 degrees from the 10-20 ns one. The
 * run lasts 30 ns, and the post script refuses a sample whose error moves
 * by more than 0.05 degrees (1 % of the limit) from the 10 ns before.
+
+* Trapezoidal at 3.5 ps: over the three worst mismatch seeds it reads the
+* phase error within 0.04 degrees of a 1 ps run, where gear at 2 ps read
+* 0.04 low and at 3 ps 0.09 low (time-step study, design failures).
+.option method=trap
+
 .control
 save oip oin oqp oqn
-tran 1p 30n 0 2p
+tran 1p 30n 0 3.5p
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(oip) v(oin) v(oqp) v(oqn)
