@@ -24,16 +24,20 @@ en-sweep: seq
 	$(PYTHON) scripts/en_sweep.py --netlist build/seq/gusq_seq.spice --work build/en_sweep \
 	  --table doc/en_phase.md --csv doc/en_phase.csv
 
-# the drawn core, from the kit's PCells
+# the drawn core and buffer, from the kit's PCells
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-layout: build/layout/gusq_core.gds
+layout: build/layout/gusq_core.gds build/layout/gusq_buf.gds
 
-build/layout/gusq_core.gds: layout/gusq_core.py
+build/layout/gusq_core.gds: layout/gusq_core.py layout/draw.py
 	$(KLAYOUT) -r layout/gusq_core.py
+
+build/layout/gusq_buf.gds: layout/gusq_buf.py layout/draw.py
+	$(KLAYOUT) -r layout/gusq_buf.py
 
 plot-layout: layout
 	$(KLAYOUT) -r scripts/plot_layout.py -rd gds=build/layout/gusq_core.gds -rd png=doc/plots/gusq_core.png
+	$(KLAYOUT) -r scripts/plot_layout.py -rd gds=build/layout/gusq_buf.gds -rd png=doc/plots/gusq_buf.png
 
 # the whole macro waking at typical, its figures and the plot of the datasheet
 wake: seq

@@ -30,11 +30,24 @@ xrfeedback out feedback vss rppd w=0.5u l=100u
 * the drain junctions. The pmos sits in its own well on its source: off,
 * the gate's swing below ground stood 1.62 V against a well at vdd
 * (ff_cold).
-xpstage out gate psrc psrc sg13_lv_pmos w=10u l=0.13u ng=4
-xnstage out gate vss vss sg13_lv_nmos w=5u l=0.13u ng=4
+* Each finger is its own device, as in the extraction, so that each takes
+* its own draw of the kit's length mismatch. Junctions are those of the
+* drawn rows, whose end sources lie beside the dummy gates.
+xpstage1 out gate psrc psrc sg13_lv_pmos w=2.5u l=0.13u as=0.7125p ad=0.475p ps=4.32u pd=2.88u
+xpstage2 out gate psrc psrc sg13_lv_pmos w=2.5u l=0.13u as=0.7125p ad=0.475p ps=4.32u pd=2.88u
+xpstage3 out gate psrc psrc sg13_lv_pmos w=2.5u l=0.13u as=0.7125p ad=0.475p ps=4.32u pd=2.88u
+xpstage4 out gate psrc psrc sg13_lv_pmos w=2.5u l=0.13u as=0.7125p ad=0.475p ps=4.32u pd=2.88u
+xnstage1 out gate vss vss sg13_lv_nmos w=1.25u l=0.13u as=0.35625p ad=0.2375p ps=2.445u pd=1.63u
+xnstage2 out gate vss vss sg13_lv_nmos w=1.25u l=0.13u as=0.35625p ad=0.2375p ps=2.445u pd=1.63u
+xnstage3 out gate vss vss sg13_lv_nmos w=1.25u l=0.13u as=0.35625p ad=0.2375p ps=2.445u pd=1.63u
+xnstage4 out gate vss vss sg13_lv_nmos w=1.25u l=0.13u as=0.35625p ad=0.2375p ps=2.445u pd=1.63u
 * enable on the pmos side, so that off, the output is pulled low and
-* nothing conducts; 16 um, most of the buffer's 54 nA off at ff_hot
-xpheader psrc buf_off vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+* nothing conducts; 16 um, most of the buffer's 54 nA off at ff_hot. A
+* finger an instance as well, its end sources outside.
+xpheader1 psrc buf_off vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.06p ad=0.76p ps=6.53u pd=4.38u
+xpheader2 psrc buf_off vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.06p ad=0.76p ps=6.53u pd=4.38u
+xpheader3 psrc buf_off vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.06p ad=0.76p ps=6.53u pd=4.38u
+xpheader4 psrc buf_off vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.06p ad=0.76p ps=6.53u pd=4.38u
 * 384 fF takes the header out of the stage at 5 GHz: 6 % more drive and
 * 6 % less tank conductance
 xcdecouple psrc vdd cap_cmim w=16u l=16u
@@ -52,8 +65,5 @@ xninswitch gate buf_off in vss sg13_lv_nmos w=0.5u l=0.13u
 xnpulldown out buf_off vss vss sg13_lv_nmos w=0.5u l=0.13u
 xpinvert buf_off buf_on vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xninvert buf_off buf_on vss vss sg13_lv_nmos w=0.5u l=0.13u
-
-* wire loads
-xcwgate gate vss cparasitic c=1f
 
 .ends

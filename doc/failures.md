@@ -172,6 +172,26 @@ circuit's stress figure covers the buffers' devices: 1.62 V at ff_cold in
 a scratch wake run before the centre-tap change, which is listed in
 pending until it is run again.
 
+## Drawn buffer's drive lost to its own wiring
+The first drawing of gusq_buf put the feedback rppd under the decoupling
+capacitor at the far end of the cell, so out reached it over 25 um of
+Metal2 with the gate's Metal1 running beside it. On Magic's extraction a
+phase pair driven with 0.33 V a side gave 0.762 Vpp at ss_hot against
+0.832 on the schematic and the 0.8 Vpp row (signoff sim of drawn_buf in
+signoff/gusq_buf.toml, ss_hot, with and without --schematic, 2026-12-24).
+Out carried 7.5 fF of wiring, the gate 12.2 fF, and 1.1 fF joined the
+two. The schematic with added capacitance lost about 1.9 % of drive a
+femtofarad on out and 0.7 % on the gate (scratch copies of the deck). The
+resistor now lies folded across under the coupling capacitor, its out
+end beside the stage and its gate end under the capacitor's own plate,
+and out's route keeps clear of the gate's via stack: out 5.0 fF, gate
+10.8 fF (4 fF of it the capacitor's Metal5 plate), 0.811 Vpp at ss_hot
+(signoff run signoff/gusq_buf.toml).
+
+## Layout rules met on the way to a clean buffer
+- V1.b: the psrc rail's Via1 array ran into the psrc stack's own. The
+  rail's array now stops short of the stack.
+
 ## Sign-off run too slow on the extraction
 Once every extracted-core row ran on Magic's netlist of the drawn core, the
 project's CI did not finish within its two hours: one wake run took over 20
