@@ -9,15 +9,12 @@ xdut vcore vbias vtune code2 code1 code0 ip in qp qn cti ctq 0
 xcoil_i ip in cti gusq_coil
 xcoil_q qp qn ctq gusq_coil
 
-* n-well estimates, as in gusq_analog
-rspread_ip tap_ip well_ip 100 tc1=3e-3
-rspread_in tap_in well_in 100 tc1=3e-3
-rspread_qp tap_qp well_qp 100 tc1=3e-3
-rspread_qn tap_qn well_qn 100 tc1=3e-3
-xwell_ip well_ip 0 cparasitic c=8f
-xwell_in well_in 0 cparasitic c=8f
-xwell_qp well_qp 0 cparasitic c=8f
-xwell_qn well_qn 0 cparasitic c=8f
+* n-well estimates, those of gusq_analog
+.include cells/gusq.spice
+xnwell_ip tap_ip well_ip 0 gusq_nwell
+xnwell_in tap_in well_in 0 gusq_nwell
+xnwell_qp tap_qp well_qp 0 gusq_nwell
+xnwell_qn tap_qn well_qn 0 gusq_nwell
 
 * vcore and vbias at their nominal levels, header and bias left out
 vcore vcore 0 {vdd}

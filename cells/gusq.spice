@@ -17,23 +17,11 @@ xcore vcore vbias vtune code2 code1 code0 ip in qp qn cti ctq vss
 xcoil_i ip in cti gusq_coil
 xcoil_q qp qn ctq gusq_coil
 
-* n-wells of the pair devices
-* Estimates, since the kit's extraction has neither: 100 ohm of spreading
-* resistance from the well contact to the channel, with the n-well's
-* 3000 ppm/K, and 20 fF to the substrate for a device's two drawn islands
-* (34.2 um2 and 36.6 um of edge), at the zero-bias area and edge
-* capacitance of the kit's n-well diode model (0.070 fF/um2, 0.471 fF/um).
-* Plain elements, since the sign-off command does not take the kit's
-* Rparasitic. spread scales the resistance for the benches that check the
-* sequence against it.
-rspread_ip tap_ip well_ip {100*spread} tc1=3e-3
-rspread_in tap_in well_in {100*spread} tc1=3e-3
-rspread_qp tap_qp well_qp {100*spread} tc1=3e-3
-rspread_qn tap_qn well_qn {100*spread} tc1=3e-3
-xwell_ip well_ip vss cparasitic c=20f
-xwell_in well_in vss cparasitic c=20f
-xwell_qp well_qp vss cparasitic c=20f
-xwell_qn well_qn vss cparasitic c=20f
+* n-wells of the pair devices, each network's end joined to its well
+xnwell_ip tap_ip well_ip vss gusq_nwell spread={spread}
+xnwell_in tap_in well_in vss gusq_nwell spread={spread}
+xnwell_qp tap_qp well_qp vss gusq_nwell spread={spread}
+xnwell_qn tap_qn well_qn vss gusq_nwell spread={spread}
 
 * buffers
 xbuffer_ip vdd vss buf_on ip oip gusq_buf
@@ -54,3 +42,16 @@ xwire_oin oin vss cparasitic c=8f
 xwire_oqp oqp vss cparasitic c=8f
 xwire_oqn oqn vss cparasitic c=8f
 .ends gusq_analog
+
+.subckt gusq_nwell tap well vss spread=1
+* Estimates, since the kit's extraction has neither: 100 ohm of spreading
+* resistance from the well contact to the channel, with the n-well's
+* 3000 ppm/K, and 22 fF to the substrate for a device's two drawn islands
+* (39.6 um2 and 40.7 um of edge, each half's well with its dummy gates and
+* tap), at the zero-bias area and edge capacitance of the kit's n-well
+* diode model (0.070 fF/um2, 0.471 fF/um). Plain elements, since the
+* sign-off command does not take the kit's Rparasitic. spread scales the
+* resistance for the benches that check the sequence against it.
+rspread tap well {100*spread} tc1=3e-3
+xwell well vss cparasitic c=22f
+.ends gusq_nwell

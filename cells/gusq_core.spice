@@ -46,6 +46,13 @@ xcouple_qn ip drive_qn cap_cmim w=6.3u l=6.3u
 xseries_qn drive_qn tap_qn vss rppd w=1u l=6u
 xbias_qn vbias tap_qn vss rppd w=0.5u l=38u
 
+* vcore decoupling
+* 2 pF of vcore's 4 pF, one plate under each core's pair row, so the
+* pairs' supply current at twice the tank frequency closes inside the
+* cell; gusq_header holds the other 2 pF
+xdecap_i vss vcore cap_cmim w=31.5u l=21.1u
+xdecap_q vss vcore cap_cmim w=31.5u l=21.1u
+
 * centre taps
 * about 300 ohm: 2.6 mA a core and a tank level near 0.55 V at typical,
 * so the gate-source peak stays at 1.46 V at ff_cold and code 7
@@ -74,6 +81,11 @@ xfixed_qn qn vss cap_cmim w=7.2u l=7.2u
 * banks
 xbank_i ip in code2 code1 code0 cti vss gusq_bank
 xbank_q qp qn code2 code1 code0 ctq vss gusq_bank
+
+* The drawing adds dummies that are tied off and not netlisted (LVS drops
+* shorted devices): a poly gate on the field at each end of every pair
+* half, a shorted finger at each end of every varactor, and a unit at each
+* end of each bank with all its nets on vss.
 
 .ends gusq_core
 

@@ -28,9 +28,8 @@ xpclamp vbias pwr_on vdd vdd sg13_lv_pmos w=2u l=0.3u
 
 * vcore decoupling
 * The cores' supply current carries about 5 mA at 11 GHz. It must close
-* here, not through the header and the bond wire; 4 pF holds the ripple
-* on vcore near 14 mV.
+* on vcore, not through the header and the bond wire: 2 pF here and 2 pF
+* in gusq_core beside the pair rows.
 xcdecouple1 vcore vss cap_cmim w=36.5u l=36.5u
-xcdecouple2 vcore vss cap_cmim w=36.5u l=36.5u
 
 .ends

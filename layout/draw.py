@@ -133,3 +133,33 @@ def cmim(cell, c, x, y):
 def write(path):
     os.makedirs(os.path.dirname(path), exist_ok=True)
     ly.write(path)
+
+
+# one box on metals lo..hi with full via arrays between each pair
+def plates(cell, lo, hi, x1, y1, x2, y2):
+    for k in range(lo, hi + 1):
+        box(cell, METAL[k], x1, y1, x2, y2)
+    for k in range(lo, hi):
+        vias(cell, k, x1, y1, x2, y2)
+
+
+# fingers joined beyond the active's edge (side -1 below, +1 above) on a strap of one or two contact rows; its metal1
+def strap(cell, gates, l, edge, side, drop=0.75, rows=2):
+    height = 0.4 if rows == 1 else 0.78
+    near, far = edge + side * drop, edge + side * (drop + height)
+    for g in gates:
+        box(cell, "poly", g, edge + side * 0.18, g + l, near)
+    x1, x2 = gates[0], gates[-1] + l
+    box(cell, "poly", x1, near, x2, far)
+    lo, hi = min(near, far), max(near, far)
+    cont(cell, x1 + 0.07, lo + 0.12, x2 - 0.07, hi - 0.12)
+    m1 = (x1, lo + 0.02, x2, hi - 0.02)
+    box(cell, "m1", *m1)
+    return m1
+
+
+# mim of w x l from x, y; metal5 bottom plate and top plate
+def cmim_rect(cell, w, l, x, y):
+    pcell = device(cell, "cmim", {"w": w, "l": l}, x, y)
+    tm1 = pcell.dbbox_per_layer(ly.layer(*LAYERS["tm1"])).moved(snap(x), snap(y))
+    return (x - 0.6, y - 0.6, x + w + 0.6, y + l + 0.6), (tm1.left, tm1.bottom, tm1.right, tm1.top)

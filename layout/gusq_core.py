@@ -3,7 +3,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import ly, snap, box, label, array, vias, stack, cont, device, mos, gate_strap, rppd, rppd_folded, rppd_even, cmim, write  # noqa: E402
+from draw import ly, box, label, array, vias, stack, device, mos, rppd, rppd_folded, rppd_even, cmim, cmim_rect, write, plates, strap  # noqa: E402
 
 # device sizes in um, as in cells/gusq_core.spice
 PAIR_W, PAIR_L, PAIR_NG = 16.0, 0.13, 8      # each half of a pair device
@@ -15,6 +15,7 @@ BIAS_W, BIAS_L = 0.5, 38.0
 BIAS_FOLDS = 3                               # drawn in three series segments, an odd number
 TAIL_W, TAIL_L = 5.0, 4.4
 DECAP_C = 25.0
+VCORE_W, VCORE_L = 31.5, 21.1                # vcore decap, one a core
 UNIT_C = 4.0
 SWITCH_W, SWITCH_L, SWITCH_NG = 4.8, 0.13, 4
 GROUND_W, GROUND_L = 0.5, 0.13
@@ -31,175 +32,229 @@ top = ly.create_cell("gusq_core")
 core = ly.create_cell("gusq_core_q")   # core q; core i is its mirror image
 
 
-def bus_vias(cell, bus_x, plate):
-    x1, y1, x2, y2 = plate
-    vias(cell, 6, max(x1 + 0.02, bus_x - BUS / 2), y1 + 0.02, min(x2 - 0.02, bus_x + BUS / 2), y2 - 0.02)
-
-
 # floor plan of core q (x from the axis outward, y upward); core i is its mirror about x = 0
 BUS = 3.0                      # TopMetal2 tank buses, the width
 PLATE_U = UNIT_C + 1.2
 BP = max(7.0, (PLATE_U + 9.0) / 2, COUPLE_C / 2 + 3.5)   # plus bus (qp) centre
-BM = 3 * BP                    # minus bus (qn): the four coupling networks at one pitch
+BM = 3 * BP                    # minus bus (qn)
+NET_B, NET_A = (BP + BM) / 2, BM + (BM - BP) / 2          # coupling networks fed from in and from ip
+# a dummy gate at each end of every pair half and varactor
 PAIR_ACT = PAIR_NG * (PAIR_L + 0.38) + 0.3
-PAIR_PITCH = PAIR_ACT + 4.5    # n-wells 2.3 um apart, past the taps' buried layer (NBL.d)
-SPINE = max(BM + PLATE_U / 2 + 2.0, 4.0 + DECAP_C + 2.0, 1.5 + 3 * PAIR_PITCH + PAIR_ACT + 3.0,
-            BM + FIXED_C / 2 + 2.0, BM + COUPLE_C / 2 + 2.0)   # vss spine, Metal4, 2 um
+PAIR_PITCH = PAIR_ACT + 4.5    # n-wells 2.35 um apart, past the taps' buried layer (NBL.d)
+PAIR_X0 = 1.5
+RING_X = PAIR_X0 + 3 * PAIR_PITCH + PAIR_ACT + 0.6 + 1.24 + 0.5   # ring's outer strip, 0.5 from the buried layer
+SPINE = RING_X                 # vss spine, Metal4, 2 um
+VAR_ACT = (VAR_NG + 2) * (VAR_L + 0.38) + 0.3
 CODE_X = [0.8, 1.4, 2.0]       # code2, code1, code0 lines, Metal2
 CODEB_X = [2.6, 3.2, 3.8]      # their inverses in this bank
 
-TY = 0.0                                    # decap
+TY = 0.0                                    # centre-tap decap
 IY = TY + DECAP_C + 5.0                     # inverters and tail
-UNIT_H = max(PLATE_U, round(UNIT_R_L / UNIT_R_FOLDS, 2) + 0.2) + 2.6
-assert (UNIT_R_FOLDS - 1) * 1.5 + UNIT_R_W <= PLATE_U and UNIT_R_FOLDS % 2 == 0
-CYB = IY + max(8.0, TAIL_L + 2.6)           # coupling networks (top cell), resistors below their caps
-CYT = CYB + 3.1 + round(BIAS_L / BIAS_FOLDS, 2) + SERIES_L + COUPLE_C   # top of the coupling caps, where the tank buses end
-BY = CYT + 2.0                              # bank
-FY = BY + 7 * UNIT_H + 1.0                  # fixed caps
-VY = FY + FIXED_C + 3.6                     # varactors
-PY = VY + 7.0                               # pair
+UNIT_H = 7.8
+BY = IY + 8.5 + UNIT_H                      # bank, above its lower dummy row
+FY = BY + 8 * UNIT_H + 1.0                  # fixed caps, above the upper dummy row
+VY = FY + FIXED_C + 4.5                     # varactors
+DY = VY + 3.64                              # vcore decap
+PY = DY + VCORE_L + 2.0                     # pair, sources down
+LINE_P, LINE_M = PY + 5.0, PY + 9.0         # tank lines, Metal4 and Metal5, 2 um
+WELL_P, WELL_M = PY + 12.6, PY + 13.9       # well lines, Metal1, clear of the minus line's stack
+NY = PY + 15.2                              # coupling networks' resistors
+# tank nodes carried across: TopMetal1 tracks between TopMetal1 vss shields on a Metal5 vss floor
+COL_W, TRACK_H, SHIELD_H, BAND_GAP = 2.0, 2.0, 1.64, 1.64
+BAND_PITCH = TRACK_H + SHIELD_H + 2 * BAND_GAP
+BAND = PY + 13.64                           # lowest shield
+TRACK_Y = [BAND + SHIELD_H + BAND_GAP + k * BAND_PITCH for k in range(4)]
+CAP_Y = BAND + 4 * BAND_PITCH + SHIELD_H + 1.64    # coupling caps
+TOP = CAP_Y + COUPLE_C + 1.0
 
 
-def pair_half(cell, x0, y0, drain_line, gate_line, well_y, riser_top):
-    strips, gates, wf = mos(cell, "pmos", PAIR_W, PAIR_L, PAIR_NG, x0, y0)
-    act = PAIR_NG * (PAIR_L + 0.38) + 0.3
-    strap = gate_strap(cell, gates, PAIR_L, y0)
-    sources, drains = strips[0::2], strips[1::2]
-    for s in sources:
-        box(cell, "m1", s, y0 + wf, s + 0.16, y0 + wf + 0.6)
-    bar = (x0 + 0.07, y0 + wf + 0.4, x0 + act - 0.07, y0 + wf + 0.9)
-    box(cell, "m1", *bar)
+def plate_vias(cell, plate):
+    # TopMetal2 over a top plate, TopVia2 across it
+    box(cell, "tm2", *plate)
+    vias(cell, 6, *plate)
+
+
+def ptap(cell, x1, y1, x2, y2):
+    device(cell, "ptap1", {"w": round(x2 - x1, 3), "l": round(y2 - y1, 3)}, x1, y1)
+
+
+# One pair half: eight fingers, sources down to the vcore planes, gate strap above, a dummy gate on the field at
+# each end tied to vcore. Drain path: 24 contacts 0.7 + 16 Via1 0.6 + 28 Via2 0.3 + Metal3 tail 0.4 + 12 Via3
+# 0.8 = 2.8 ohm to its line. Gate path: 22 contacts 0.7 + 16 Via1 0.6 + Metal2/3 tail with Via2 along it 0.3 +
+# 12 Via3 0.8 = 2.4 ohm.
+def pair_half(cell, x0, own, other):
+    strips, gates, wf = mos(cell, "pmos", PAIR_W, PAIR_L, PAIR_NG, x0, PY)
+    act = PAIR_ACT
+    # sources down to the bar
+    for s in strips[0::2]:
+        box(cell, "m1", s, PY - 0.5, s + 0.16, PY)
+    # dummy gates 0.09 off the active, so that no device is drawn: the extraction gives a shorted dummy
+    # finger's zero-area terminal the whole vcore diffusion, a junction to its well that is not there
+    pitch = PAIR_L + 0.38
+    for g in (gates[0] - pitch - 0.05, gates[-1] + pitch + 0.05):
+        c = g + PAIR_L / 2
+        box(cell, "poly", g, PY - 0.25, g + PAIR_L, PY + wf + 0.18)
+        box(cell, "poly", c - 0.15, PY - 0.5, c + 0.15, PY - 0.2)
+        array(cell, "cont", 0.16, 0.18, c - 0.08, PY - 0.43, c + 0.08, PY - 0.27)
+        box(cell, "m1", c - 0.13, PY - 0.5, c + 0.13, PY - 0.22)
+    bar = (x0 + 0.07, PY - 0.5, x0 + act - 0.07, PY - 0.18)
+    box(cell, "m1", x0 - 0.3, bar[1], x0 + act + 0.3, bar[3])
     box(cell, "m2", *bar)
     vias(cell, 1, *bar)
-    vias(cell, 2, *bar)
-    for d in drains:
+    # drains
+    for d in strips[1::2]:
         c = d + 0.08
-        box(cell, "m1", c - 0.145, y0 + 0.2, c + 0.145, y0 + wf - 0.2)
-        vias(cell, 1, c - 0.145, y0 + 0.2, c + 0.145, y0 + wf - 0.2)
-    box(cell, "m2", drains[0] + 0.08 - 0.145, y0 + 0.2, drains[-1] + 0.08 + 0.145, y0 + wf - 0.2)
-    # tails down to the tank lines, Metal2
-    bottom = y0 - 4.6
-    dt = (x0 + act / 2 - 0.3, bottom, x0 + act / 2 + 0.3, y0 + 0.2)
-    gt = (x0 + 0.4, bottom, x0 + 0.8, strap[3])
-    box(cell, "m2", *dt)
+        box(cell, "m1", c - 0.145, PY + 0.05, c + 0.145, PY + wf - 0.05)
+        vias(cell, 1, c - 0.145, PY + 0.05, c + 0.145, PY + wf - 0.05)
+    band = (strips[1] + 0.08 - 0.145, PY + 0.05, strips[-2] + 0.08 + 0.145, PY + wf - 0.05)
+    box(cell, "m2", *band)
+    box(cell, "m3", *band)
+    vias(cell, 2, *band)
+    # gate strap, two contact rows, its Metal1 widened for two rows of Via1
+    m1 = strap(cell, gates, PAIR_L, PY + wf, 1)
+    gbar = (m1[0], m1[1], m1[2], m1[3] + 0.1)
+    box(cell, "m1", *gbar)
+    box(cell, "m2", *gbar)
+    vias(cell, 1, *gbar)
+    # tails up to the tank lines
+    lines = {"p": LINE_P, "m": LINE_M}
+    dt = (x0 + 2.4, band[1], x0 + 3.8, lines[own] + 2.0)
+    box(cell, "m3", *dt)
+    vias(cell, 3, dt[0], lines[own], dt[2], lines[own] + 2.0)
+    gt = (gbar[0], gbar[1], gbar[0] + 1.4, lines[other] + 2.0)
     box(cell, "m2", *gt)
-    vias(cell, 1, gt[0], strap[1], gt[2], strap[3])
-    vias(cell, 2, dt[0], drain_line[0], dt[2], drain_line[1])
-    vias(cell, 2, gt[0], gate_line[0], gt[2], gate_line[1])
-    # own n-well and tap
+    box(cell, "m3", gt[0], PY + 3.7, gt[2], gt[3])
+    vias(cell, 2, gt[0], PY + 3.7, gt[2], gt[3])
+    vias(cell, 3, gt[0], lines[other], gt[2], lines[other] + 2.0)
+    # own n-well and tap; every riser alike, up to the upper well line
     tx = x0 + act + 0.6
-    device(cell, "ntap1", {"w": 1.0, "l": wf}, tx, y0)
-    box(cell, "nwell", x0 - 0.31, y0 - 0.31, tx + 1.24, y0 + wf + 0.31)
-    box(cell, "m1", tx + 0.2, y0 + wf - 0.1, tx + 0.8, riser_top)     # every riser alike
-    vias(cell, 1, tx + 0.2, well_y[0], tx + 0.8, well_y[1])
+    device(cell, "ntap1", {"w": 1.0, "l": wf}, tx, PY)
+    box(cell, "nwell", x0 - 0.31, PY - 0.31, tx + 1.24, PY + wf + 0.31)
+    vias(cell, 1, tx + 0.35, PY + 0.3, tx + 0.65, PY + wf - 0.3)
+    box(cell, "m2", tx + 0.35, PY + 0.3, tx + 0.65, WELL_M + 0.3)
+    line = WELL_P if own == "p" else WELL_M
+    vias(cell, 1, tx + 0.35, line, tx + 0.65, line + 0.3)
     return tx + 0.5
 
 
+# the four halves a b b a, the tank lines, the well lines and a ptap ring; vcore and the wells' ports
 def pair_row(cell):
-    wf = PAIR_W / PAIR_NG
-    act, pitch = PAIR_ACT, PAIR_PITCH
-    plus, minus = (PY - 2.7, PY - 1.7), (PY - 4.5, PY - 3.5)
-    # both well lines span the row, clear of vcore, so the two wells of a core see the same wiring
-    wells = {"p": (PY + wf + 4.3, PY + wf + 4.6), "m": (PY + wf + 6.6, PY + wf + 6.9)}
-    x0 = 1.5
-    taps = {"p": [], "m": []}
-    for k, side in enumerate("pmmp"):    # qp_a qn_a qn_b qp_b: a b b a
-        own, other = (plus, minus) if side == "p" else (minus, plus)
-        taps[side].append(pair_half(cell, x0 + k * pitch, PY, own, other, wells[side], wells["m"][1]))
-    right = x0 + 3 * pitch + act + 1.0
-    box(cell, "m3", 1.0, plus[0], right, plus[1])
-    box(cell, "m3", 1.0, minus[0], right, minus[1])
-    box(cell, "m3", 0.0, PY + wf + 0.3, right, PY + wf + 2.3)        # vcore
-    for side in "pm":
-        box(cell, "m2", min(taps["p"]) - 0.4, wells[side][0], max(taps["p"]) + 0.4, wells[side][1])
-    stack(cell, BP, sum(plus) / 2, 3, 7, 1.0, 1.0)
-    stack(cell, BM, sum(minus) / 2, 3, 7, 1.0, 1.0)
-    return {"vcore": (0.5, PY + wf + 1.3), "well_p": (min(taps["p"]), sum(wells["p"]) / 2),
-            "well_m": (min(taps["m"]), sum(wells["m"]) / 2)}
+    taps = []
+    for k, side in enumerate("pmmp"):    # qp_a qn_a qn_b qp_b
+        other = "m" if side == "p" else "p"
+        taps.append(pair_half(cell, PAIR_X0 + k * PAIR_PITCH, side, other))
+    right = PAIR_X0 + 3 * PAIR_PITCH + PAIR_ACT
+    # tank lines on Metal4 and Metal5; the buses land on them through 4 um stacks:
+    # 2 x 4 x 8 Via4 0.3 + 16 TopVia1 0.1 + 4 TopVia2 0.3 = 0.7 ohm, the line 0.6 ohm to the farthest half
+    for y in (LINE_P, LINE_M):
+        plates(cell, 4, 5, PAIR_X0, y, right, y + 2.0)
+    for bus, y in ((BP, LINE_P), (BM, LINE_M)):
+        plates(cell, 5, 7, bus - 2.0, y - 1.0, bus + 2.0, y + 3.0)
+    # well lines, both across the row
+    for y in (WELL_P, WELL_M):
+        box(cell, "m1", taps[0] - 0.15, y, taps[-1] + 0.15, y + 0.3)
+    # vcore: the sources' bars through planes of Metal2 to Metal5 into the decap's bottom plate
+    plates(cell, 2, 5, 0.3, PY - 2.2, right + 1.4, PY - 0.5)
+    for k in range(2, 6):
+        box(cell, f"m{k}", 0.0, PY - 2.2, 0.3, PY - 0.5)       # joined to core i's on the axis
+    # ptap ring: outer sides, one strip between halves, the outer end on the spine; the axis strip is the top cell's
+    for y in (PY - 1.35, PY + 3.9):
+        ptap(cell, 0.95, y, RING_X + 0.6, y + 0.6)
+        box(cell, "m1", 0.5, y + 0.15, RING_X + 0.6, y + 0.45)
+    for k in range(3):
+        x = PAIR_X0 + k * PAIR_PITCH + PAIR_ACT + 0.6 + 1.24 + 0.5
+        ptap(cell, x, PY - 0.75, x + 1.6, PY + 3.9)
+        box(cell, "m1", x + 0.15, PY - 1.2, x + 1.45, PY + 4.35)
+    ptap(cell, RING_X, PY - 0.75, RING_X + 0.6, PY + 3.9)
+    box(cell, "m1", RING_X + 0.15, PY - 1.2, RING_X + 0.45, PY + 4.35)
+    stack(cell, RING_X + 0.3, PY + 1.6, 1, 4, 0.3, 3.0)
+    return {"vcore": (1.0, PY - 1.35), "well_p": (NET_B - 0.7, WELL_P + 0.15), "well_m": (NET_A - 0.4, WELL_M + 0.15)}
 
 
+# Varactors of sixteen fingers, the outer two dummies tied to vtune. Gate path: 72 contacts 0.2 + 2 x 26 cuts of
+# each of Via1 to Via4 0.7 + 14 TopVia1 0.2 + 6 TopVia2 0.2 = 1.3 ohm to the bus.
 def varactor_row(cell):
-    act = VAR_NG * (VAR_L + 0.38) + 0.3
-    right = 0
-    for bus in (BP, BM):
-        x = bus - act / 2
-        strips, gates, wf = mos(cell, "pmos", VAR_W, VAR_L, VAR_NG, x, VY)
-        strap = gate_strap(cell, gates, VAR_L, VY)
+    wf = VAR_W / VAR_NG
+    xs = (0.8, 0.8 + VAR_ACT + 0.8)
+    for bus, x in zip((BP, BM), xs):
+        strips, gates, _ = mos(cell, "pmos", VAR_W * (VAR_NG + 2) / VAR_NG, VAR_L, VAR_NG + 2, x, VY)
         for s in strips:
             box(cell, "m1", s, VY + wf, s + 0.16, VY + wf + 0.6)
-        stack(cell, bus, (strap[1] + strap[3]) / 2 - 0.1, 1, 7, 0.6, 0.6)
-        right = x + act
-    wf = VAR_W / VAR_NG
+        for g in (gates[0], gates[-1]):
+            box(cell, "poly", g, VY + wf, g + VAR_L, VY + wf + 0.5)
+            array(cell, "cont", 0.16, 0.18, g + 0.17, VY + wf + 0.26, g + 0.33, VY + wf + 0.42)
+            box(cell, "m1", g + 0.12, VY + wf + 0.21, g + 0.38, VY + wf + 0.6)
+        m1 = strap(cell, gates[1:-1], VAR_L, VY, -1)
+        low = (m1[0], m1[1] - 0.24, m1[2], m1[3])
+        plates(cell, 1, 4, *low)
+        high = (m1[0], VY - 2.5, m1[2], VY - 0.5)
+        plates(cell, 5, 7, *high)
+        vias(cell, 4, *low)
+    right = xs[1] + VAR_ACT
     # a tap strip along the row, within reach of every finger (LU.a)
     device(cell, "ntap1", {"w": right, "l": 0.6}, 0.0, VY + wf + 1.1)
     box(cell, "nwell", 0.0, VY - 0.31, right + 0.31, VY + wf + 1.94)
     box(cell, "m1", 0.0, VY + wf + 0.4, right, VY + wf + 1.5)    # vtune
+    # substrate strip below the row
+    ptap(cell, 0.5, VY - 3.4, SPINE - 0.4, VY - 2.8)
+    box(cell, "m1", 0.5, VY - 3.25, SPINE + 2.0, VY - 2.95)
+    stack(cell, SPINE + 1.0, VY - 3.1, 1, 4, 1.6, 0.3)
     return (0.25, VY + wf + 0.65)
 
 
+# Fixed caps: 9 TopVia2 0.1 ohm to the bus; the two bottom plates are one Metal5 plate, 0.1 ohm between them.
 def fixed_row(cell):
     for bus in (BP, BM):
-        x = bus - FIXED_C / 2
-        plate, tm1 = cmim(cell, FIXED_C, x, FY)
-        bus_vias(cell, bus, tm1)
-    strip = (0.0, FY - 0.6, SPINE + 2.0, FY + 0.4)
+        plate, tm1 = cmim(cell, FIXED_C, bus - FIXED_C / 2, FY)
+        plate_vias(cell, tm1)
+    box(cell, "m5", 0.0, FY - 0.6, BM + FIXED_C / 2 + 0.6, FY + FIXED_C + 0.6)
+    strip = (BM + FIXED_C / 2 + 0.6, FY + 2.0, SPINE + 2.0, FY + 4.0)
     box(cell, "m5", *strip)
     box(cell, "m4", SPINE, strip[1], SPINE + 2.0, strip[3])
     vias(cell, 4, SPINE, strip[1], SPINE + 2.0, strip[3])
 
 
-def unit(cell, y0, bit):
-    code, code_b = CODE_X[2 - bit], CODEB_X[2 - bit]
-    yr = y0 + 1.8                                   # resistor bodies, folded under the plates
-    pb = yr - 0.1                                   # plates' bottom
-    plus, plus_tm1 = cmim(cell, UNIT_C, BP - UNIT_C / 2, pb + 0.6)
-    minus, minus_tm1 = cmim(cell, UNIT_C, BM - UNIT_C / 2, pb + 0.6)
-    bus_vias(cell, BP, plus_tm1)
-    bus_vias(cell, BM, minus_tm1)
+# One bank unit; a dummy has the same drawing with every net on vss. Each unit plate is reached from its bus
+# through 4 TopVia2 (0.3 ohm). Side plus: 9 contacts 1.9 + 14 Via1 0.6 + Metal2 run 0.3 + 3 x 27 cuts under the
+# plate 1.0 = 3.8 ohm. Side minus: 6 contacts 2.8 + 8 Via1 1.1 + Metal2 run 0.2 + 3 x 32 cuts 0.8 = 4.9 ohm; the
+# switch's two odd strips bound it.
+def unit(cell, y0, bit, dummy=False):
+    yr = y0 + 1.2                                   # resistor bodies, folded under the plates
+    plus, plus_tm1 = cmim(cell, UNIT_C, BP - UNIT_C / 2, y0 + 1.6)
+    minus, minus_tm1 = cmim(cell, UNIT_C, BM - UNIT_C / 2, y0 + 1.6)
     # the switch between its two grounding devices
     act_s = SWITCH_NG * (SWITCH_L + 0.38) + 0.3
     act_g = GROUND_L + 0.38 + 0.3
     xc = (plus[2] + minus[0]) / 2 - act_s / 2
-    yc = yr + 1.6
+    yc = y0 + 2.8
     strips, gates, wfs = mos(cell, "nmos", SWITCH_W, SWITCH_L, SWITCH_NG, xc, yc)
     gp_strips, gp_gates, wfg = mos(cell, "nmos", GROUND_W, GROUND_L, 1, xc - 0.79 - act_g, yc)
     gm_strips, gm_gates, _ = mos(cell, "nmos", GROUND_W, GROUND_L, 1, xc + act_s + 0.91, yc)
-    strap = gate_strap(cell, gp_gates + gates + gm_gates, SWITCH_L, yc)
-    # side_plus: even strips and the left ground's drain, Metal1 above
+    m1 = strap(cell, gp_gates + gates + gm_gates, SWITCH_L, yc, -1, rows=1)
+    # side plus: even strips and the left ground's drain up to a bar, Metal2 to the plate
     for s in strips[0::2]:
-        box(cell, "m1", s, yc + wfs, s + 0.16, yc + wfs + 0.8)
-    box(cell, "m1", gp_strips[1], yc + wfg, gp_strips[1] + 0.16, yc + wfs + 0.8)
-    box(cell, "m1", gp_strips[1], yc + wfs + 0.4, strips[-1] + 0.16, yc + wfs + 0.8)
-    sp = (gp_strips[1] - 0.1, yc + wfs + 0.3, gp_strips[1] + 0.5, yc + wfs + 0.9)
-    stack(cell, (sp[0] + sp[2]) / 2, (sp[1] + sp[3]) / 2, 1, 5, 0.6, 0.6)
-    box(cell, "m5", plus[2] - 0.5, sp[1], sp[2], sp[3])
-    # side_minus: odd strips and the right ground's drain, Metal2 below
+        box(cell, "m1", s, yc + wfs, s + 0.16, yc + wfs + 0.2)
+    box(cell, "m1", gp_strips[1], yc + wfg, gp_strips[1] + 0.16, yc + wfs + 0.2)
+    bar = (gp_strips[1], yc + wfs + 0.18, strips[-1] + 0.16, yc + wfs + 1.18)
+    box(cell, "m1", *bar)
+    vias(cell, 1, *bar)
+    box(cell, "m2", plus[0] + 0.5, bar[1], bar[2], bar[3])
+    plates(cell, 2, 5, plus[0] + 0.5, bar[1], plus[2] - 0.2, y0 + 5.9)
+    # side minus: odd strips and the right ground's drain, Metal2 over them to the plate
     for s in strips[1::2]:
         c = s + 0.08
-        box(cell, "m1", c - 0.145, yc + 0.15, c + 0.145, yc + wfs - 0.15)
-        vias(cell, 1, c - 0.145, yc + 0.15, c + 0.145, yc + wfs - 0.15)
+        box(cell, "m1", c - 0.145, m1[3] + 0.18, c + 0.145, yc + wfs - 0.05)
+        vias(cell, 1, c - 0.145, m1[3] + 0.18, c + 0.145, yc + wfs - 0.05)
     c = gm_strips[0] + 0.08
     box(cell, "m1", c - 0.145, yc, c + 0.145, yc + wfg)
     array(cell, "v1", 0.19, 0.29, c - 0.095, yc + wfg / 2 - 0.095, c + 0.095, yc + wfg / 2 + 0.095)
-    box(cell, "m2", strips[1] + 0.08 - 0.195, yc + 0.1, c + 0.145, yc + max(wfs - 0.1, wfg - 0.05))
-    sm = ((strips[1] + strips[3]) / 2 + 0.08, yc + wfs / 2)
-    stack(cell, sm[0], sm[1], 2, 5, 0.6, 0.6)
-    box(cell, "m5", sm[0] - 0.3, sm[1] - 0.3, minus[0] + 0.5, sm[1] + 0.3)
-    # grounds' sources down to the vss rail, Metal2
-    rail = (plus[0], y0 + 0.2, SPINE + 2.0, y0 + 0.8)
+    run = (strips[1] + 0.08 - 0.195, m1[3] + 0.18, minus[2] - 0.8, yc + wfs - 0.05)
+    box(cell, "m2", *run)
+    plates(cell, 2, 5, minus[0] + 0.2, run[1], run[2], run[3])
+    # grounds' sources up to the vss rail
+    rail = (plus[0], y0 + 7.25, SPINE + 2.0, y0 + 7.65)
     for s in (gp_strips[0], gm_strips[1]):
-        c = s + 0.08
-        box(cell, "m1", c - 0.105, yc, c + 0.105, yc + wfg)
-        array(cell, "v1", 0.19, 0.29, c - 0.095, yc + wfg / 2 - 0.095, c + 0.095, yc + wfg / 2 + 0.095)
-        box(cell, "m2", c - 0.1, rail[1] + 0.05, c + 0.1, yc + wfg / 2 + 0.145)
-        box(cell, "m1", c - 0.15, rail[1], c + 0.15, rail[3])
-        array(cell, "v1", 0.19, 0.29, c - 0.095, (rail[1] + rail[3]) / 2 - 0.095, c + 0.095, (rail[1] + rail[3]) / 2 + 0.095)
-    # code to the gates, Metal3
-    gx = xc + act_s / 2
-    gy = (strap[1] + strap[3]) / 2
-    stack(cell, gx, gy, 1, 3, 0.4, 0.4)
-    box(cell, "m3", code - 0.15, gy - 0.2, gx + 0.2, gy + 0.2)
-    vias(cell, 2, code - 0.15, gy - 0.2, code + 0.15, gy + 0.2)
+        box(cell, "m1", s, yc + wfg, s + 0.16, rail[3])
     # bias resistors, each folded under its own plate, code_b on the left and the side node on the right
     span = (UNIT_R_FOLDS - 1) * 1.5 + UNIT_R_W
     heads = {}
@@ -207,21 +262,48 @@ def unit(cell, y0, bit):
         heads[name] = rppd_even(cell, UNIT_R_W, UNIT_R_L, UNIT_R_FOLDS, centre - span / 2, yr)
         right = heads[name][1]
         stack(cell, (right[0] + right[2]) / 2, (right[1] + right[3]) / 2, 1, 5, 0.5, 0.5)
-    left = heads["plus"][0]
-    box(cell, "m1", code_b - 0.15, left[1], left[2], left[3])
-    vias(cell, 1, code_b - 0.15, left[1], code_b + 0.15, left[3])
-    left = heads["minus"][0]
-    lx = (left[0] + left[2]) / 2
-    sy = (gy + 0.5, gy + 0.8)
-    box(cell, "m2", lx - 0.15, left[1], lx + 0.15, sy[1] + 0.05)
-    vias(cell, 1, lx - 0.15, left[1], lx + 0.15, left[3])
-    box(cell, "m3", code_b - 0.15, sy[0], lx + 0.15, sy[1])
-    for vx in (code_b, lx):
-        array(cell, "v2", 0.19, 0.29, vx - 0.095, sum(sy) / 2 - 0.095, vx + 0.095, sum(sy) / 2 + 0.095)
+    if dummy:
+        # every net on vss: gates to the left ground's source, code_b ends and both plates of each cap to the
+        # bottom plates, the bottom plates to the spine
+        box(cell, "m1", gp_strips[0], m1[1], gp_gates[0] + GROUND_L, m1[3])
+        box(cell, "m1", gp_strips[0], m1[1], gp_strips[0] + 0.16, yc)
+        for name in ("plus", "minus"):
+            left = heads[name][0]
+            stack(cell, (left[0] + left[2]) / 2, (left[1] + left[3]) / 2, 1, 5, 0.5, 0.5)
+        for plate, tm1 in ((plus, plus_tm1), (minus, minus_tm1)):
+            tab = (plate[2] - 0.1, y0 + 3.0, plate[2] + 1.6, y0 + 4.7)
+            box(cell, "m5", *tab)
+            box(cell, "tm1", tm1[2] - 1.0, tab[1], tab[2], tab[3])
+            vias(cell, 5, plate[2] + 0.1, tab[1], tab[2], tab[3])
+        box(cell, "m5", plus[2], y0 + 1.0, minus[0], y0 + 1.6)
+        box(cell, "m5", minus[2], y0 + 1.0, SPINE + 2.0, y0 + 1.6)
+        box(cell, "m4", SPINE, y0 + 1.0, SPINE + 2.0, y0 + 1.6)
+        vias(cell, 4, SPINE, y0 + 1.0, SPINE + 2.0, y0 + 1.6)
+    else:
+        code, code_b = CODE_X[2 - bit], CODEB_X[2 - bit]
+        plate_vias(cell, plus_tm1)
+        plate_vias(cell, minus_tm1)
+        # code to the gates, Metal3
+        gx = gp_gates[0] + GROUND_L / 2
+        gy = (m1[1] + m1[3]) / 2
+        stack(cell, gx, gy, 1, 3, 0.4, 0.4)
+        box(cell, "m3", code - 0.15, gy - 0.2, gx + 0.2, gy + 0.2)
+        vias(cell, 2, code - 0.15, gy - 0.2, code + 0.15, gy + 0.2)
+        left = heads["plus"][0]
+        box(cell, "m1", code_b - 0.15, left[1], left[2], left[3])
+        vias(cell, 1, code_b - 0.15, left[1], code_b + 0.15, left[3])
+        left = heads["minus"][0]
+        lx = (left[0] + left[2]) / 2
+        sy = (y0 - 0.1, y0 + 0.2)
+        box(cell, "m2", lx - 0.15, sy[0], lx + 0.15, left[3])
+        vias(cell, 1, lx - 0.15, left[1], lx + 0.15, left[3])
+        box(cell, "m3", code_b - 0.15, sy[0], lx + 0.15, sy[1])
+        for vx in (code_b, lx):
+            array(cell, "v2", 0.19, 0.29, vx - 0.095, sum(sy) / 2 - 0.095, vx + 0.095, sum(sy) / 2 + 0.095)
     # vss rail on a p-tap strip, to the spine
-    device(cell, "ptap1", {"w": minus[2] - plus[0], "l": 0.6}, plus[0], rail[1])
+    ptap(cell, plus[0], y0 + 7.15, minus[2], y0 + 7.75)
     box(cell, "m1", *rail)
-    stack(cell, SPINE + 1.0, (rail[1] + rail[3]) / 2, 1, 4, 1.6, 0.6)
+    stack(cell, SPINE + 1.0, (rail[1] + rail[3]) / 2, 1, 4, 1.6, 0.4)
 
 
 # three inverters from the centre tap; the supply's metal2 point
@@ -233,7 +315,7 @@ def inverters(cell):
         ns, ng_, _ = mos(cell, "nmos", INV_W, INV_L, 1, x, IY)
         ps, pg, _ = mos(cell, "pmos", INV_W, INV_L, 1, x, IY + 2.2)
         box(cell, "poly", ng_[0], IY + INV_W + 0.18, ng_[0] + INV_L, IY + 2.2 - 0.18)
-        cont(cell, ng_[0] + INV_L / 2 - 0.08, IY + 0.92, ng_[0] + INV_L / 2 + 0.08, IY + 1.08)
+        array(cell, "cont", 0.16, 0.18, ng_[0] + INV_L / 2 - 0.08, IY + 0.92, ng_[0] + INV_L / 2 + 0.08, IY + 1.08)
         pad = (x + 0.42, IY + 0.78, x + 0.80, IY + 1.18)
         box(cell, "m1", *pad)
         stack(cell, (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2, 1, 2, 0.38, 0.4)
@@ -285,55 +367,98 @@ def centre_tap(cell, supply):
     return (dx + DECAP_C / 2, TY + DECAP_C / 2)
 
 
+# vcore decap beside the pair row: bottom plate vcore, top plate vss to the spine
+def vcore_decap(cell):
+    plate, tm1 = cmim_rect(cell, VCORE_W, VCORE_L, 1.1, DY)
+    y1, y2 = DY + VCORE_L / 2 - 2.0, DY + VCORE_L / 2 + 2.0
+    box(cell, "tm1", tm1[2] - 1.0, y1, SPINE + 1.8, y2)
+    plates(cell, 4, 5, plate[2] + 0.8, y1, SPINE + 2.0, y2)
+    vias(cell, 5, plate[2] + 0.8, y1, SPINE + 1.8, y2)
+
+
+# coupling network of one well: bias resistor on the left, series resistor on the right, tap between them at
+# the bottom beside the well lines; the drive point under its coupling cap
+def network(cell, c):
+    b_low, b_high = rppd_folded(cell, BIAS_W, BIAS_L, BIAS_FOLDS, c - 4.75, NY)
+    s_low, s_high = rppd(cell, SERIES_W, SERIES_L, c + 0.5, NY)
+    box(cell, "m1", b_low[0], s_low[1], s_low[2], s_low[3])          # tap
+    stack(cell, (b_high[0] + b_high[2]) / 2, (b_high[1] + b_high[3]) / 2, 1, 3, 0.4, 0.3)
+    box(cell, "m3", 0.0, b_high[1], b_high[2], b_high[3])            # vbias
+    plate, tm1 = cmim(cell, COUPLE_C, c - COUPLE_C / 2, CAP_Y)
+    plate_vias(cell, tm1)
+    dx = c + 1.0
+    box(cell, "m2", dx - 0.15, s_high[1], dx + 0.15, CAP_Y + 1.0)
+    vias(cell, 1, dx - 0.15, s_high[1], dx + 0.15, s_high[3])
+    return (b_low[0] + s_low[2]) / 2, (s_low[1] + s_low[3]) / 2
+
+
 def draw_core(cell):
     ports = pair_row(cell)
     ports["vtune"] = varactor_row(cell)
     fixed_row(cell)
+    unit(cell, BY - UNIT_H, 2, dummy=True)
     for n, bit in enumerate(BANK_ORDER):
         unit(cell, BY + n * UNIT_H, bit)
+    unit(cell, BY + 7 * UNIT_H, 2, dummy=True)
     supply = inverters(cell)
     ports["ct"] = centre_tap(cell, supply)
+    vcore_decap(cell)
+    ports["tap_b"] = network(cell, NET_B)
+    ports["tap_a"] = network(cell, NET_A)
+    ptap(cell, 0.5, NY + 14.2, SPINE - 0.4, NY + 14.7)
+    box(cell, "m1", 0.5, NY + 14.3, SPINE + 2.0, NY + 14.6)
+    stack(cell, SPINE + 1.0, NY + 14.45, 1, 4, 1.6, 0.3)
     for x in CODE_X + CODEB_X:
         box(cell, "m2", x - 0.15, IY - 3.2, x + 0.15, BY + 7 * UNIT_H)
-    box(cell, "m4", SPINE, TY, SPINE + 2.0, FY + 1.0)
-    for bus in (BP, BM):
-        box(cell, "tm2", bus - BUS / 2, CYT - COUPLE_C - 0.5, bus + BUS / 2, PY - 1.2)
+    box(cell, "m4", SPINE, TY, SPINE + 2.0, TOP)
+    # buses from the bank's lower dummy to their stacks on the tank lines
+    box(cell, "tm2", BP - BUS / 2, BY - UNIT_H, BP + BUS / 2, LINE_P + 3.0)
+    box(cell, "tm2", BM - BUS / 2, BY - UNIT_H, BM + BUS / 2, LINE_M + 3.0)
     return ports
 
 
-# coupling capacitor, series and bias resistors of one well, on its tank bus
-def network(x, name):
-    cap_y = CYT - COUPLE_C
-    plate, tm1 = cmim(top, COUPLE_C, x - COUPLE_C / 2, cap_y)
-    bus_vias(top, x, tm1)
-    sx = x - 1.5 - SERIES_W / 2
-    drive_y = cap_y - 0.3
-    st = drive_y - 0.25 - 0.43 - 0.3
-    s_low, s_high = rppd(top, SERIES_W, SERIES_L, sx, st - SERIES_L)
-    box(top, "m1", s_high[0], s_high[1], s_high[2], drive_y + 0.25)
-    bt = st - SERIES_L - 0.56
-    b_low, b_high = rppd_folded(top, BIAS_W, BIAS_L, BIAS_FOLDS, x + 1.5 - BIAS_W / 2, bt - round(BIAS_L / BIAS_FOLDS, 2))
-    box(top, "m1", s_low[0], s_low[1], b_high[2], s_low[3])             # tap
-    box(top, "m1", b_low[0], CYB, b_low[2], b_low[3])
-    label(top, f"tap_{name}", "m1", (s_low[0] + b_high[2]) / 2, (s_low[1] + s_low[3]) / 2)
-    return (x - 1.5, drive_y)
-
-
-# the series resistor's head up to its coupling capacitor's bottom plate
+# the drive point up to its coupling capacitor's bottom plate
 def drive_via(point, upto=5):
-    stack(top, point[0], point[1], 1, upto, SERIES_W - 0.04, 0.5)
+    stack(top, point[0], point[1], 2, upto, 1.0, 1.0)
 
 
 ports = draw_core(core)
 top.insert(db.DCellInstArray(core.cell_index(), db.DTrans()))
 top.insert(db.DCellInstArray(core.cell_index(), db.DTrans(db.DTrans.M90)))
 
-NETWORKS = {"qp": -BM, "qn": -BP, "ip": BP, "in": BM}    # each on the node that drives it
-drives = {name: network(x, name) for name, x in NETWORKS.items()}
+# Each tank node is carried from its bus to the coupling cap of the well it drives, in the other core: TopMetal2
+# up from the bus, a TopMetal1 track across, TopMetal2 up to the cap. Every route has the same lengths and the
+# same shields, and the four crossings (qp over ip, in over qp, qn over ip, in over qn) are two of each sign and
+# two over each core, so the cores' loads and the crossings' coupling stay balanced. 1 TopVia2 at each end of a
+# track, 2.4 ohm in all.
+BUS_X = {"ip": -BP, "in": -BM, "qp": BP, "qn": BM}
+CAP_X = {"ip": NET_A, "in": NET_B, "qp": -NET_A, "qn": -NET_B}
+STACK_TOP = {"ip": LINE_P + 3.0, "qp": LINE_P + 3.0, "in": LINE_M + 3.0, "qn": LINE_M + 3.0}
+for k, node in enumerate(("ip", "qp", "in", "qn")):   # tracks from the bottom up
+    y = TRACK_Y[k]
+    bx, cx = BUS_X[node], CAP_X[node]
+    box(top, "tm1", min(bx, cx) - COL_W / 2, y, max(bx, cx) + COL_W / 2, y + TRACK_H)
+    box(top, "tm2", bx - COL_W / 2, STACK_TOP[node] - 1.0, bx + COL_W / 2, y + TRACK_H)
+    box(top, "tm2", cx - COL_W / 2, y, cx + COL_W / 2, CAP_Y + 1.0)
+    for x in (bx, cx):
+        vias(top, 6, x - COL_W / 2, y, x + COL_W / 2, y + TRACK_H)
+floor = (-SPINE - 2.0, PY + 13.6, SPINE + 2.0, CAP_Y - 1.2)   # under 30 um, the widest Metal5 without slits
+box(top, "m5", *floor)
+for x in (-SPINE - 2.0, SPINE):
+    vias(top, 4, x, floor[1], x + 2.0, floor[3])
+for k in range(5):
+    y = BAND + k * BAND_PITCH
+    box(top, "tm1", -SPINE, y, SPINE, y + SHIELD_H)
+    vias(top, 5, -SPINE, y, SPINE, y + SHIELD_H)
+
+NETWORKS = {"qp": NET_B, "qn": NET_A, "in": -NET_B, "ip": -NET_A}    # each beside the well that it drives
+drives = {name: (x + (1.0 if x > 0 else -1.0), CAP_Y + 0.5) for name, x in NETWORKS.items()}
 for name in NETWORKS:
     drive_via(drives[name])
-box(top, "m1", -BM - 3.0, CYB, BM + 1.5 + (BIAS_FOLDS - 1) * 1.5 + BIAS_W, CYB + 0.5)
-label(top, "vbias", "m1", 0.0, CYB + 0.25)
+
+# the pair rings' shared strip on the axis
+device(top, "ptap1", {"w": 1.9, "l": 5.85}, -0.95, PY - 1.35)
+box(top, "m1", -0.95, PY - 1.2, 0.95, PY + 4.35)
 
 # cores joined: vss below, code lines across the axis
 box(top, "m4", -SPINE - 2.0, TY - 3.0, SPINE + 2.0, TY - 1.0)
@@ -345,14 +470,20 @@ for n, x in enumerate(CODE_X):
     for s in (-x, x):
         array(top, "v2", 0.19, 0.29, s - 0.095, y + 0.055, s + 0.095, y + 0.245)
 
+well_y = {"p": ports["well_p"], "m": ports["well_m"]}
 for sign, plus, minus, side in ((1, "qp", "qn", "q"), (-1, "ip", "in", "i")):
     label(top, plus, "tm2", sign * BP, BY + 3.0)
     label(top, minus, "tm2", sign * BM, BY + 3.0)
-    label(top, f"well_{plus}", "m2", sign * ports["well_p"][0], ports["well_p"][1])
-    label(top, f"well_{minus}", "m2", sign * ports["well_m"][0], ports["well_m"][1])
     label(top, f"ct{side}", "tm1", sign * ports["ct"][0], ports["ct"][1])
+for name, x in NETWORKS.items():
+    sign = 1 if x > 0 else -1
+    tap = ports["tap_b"] if abs(x) == NET_B else ports["tap_a"]
+    label(top, f"tap_{name}", "m1", sign * tap[0], tap[1])
+    line = well_y["p" if name[1] == "p" else "m"]
+    label(top, f"well_{name}", "m1", x - sign * 0.7, line[1])
 label(top, "vcore", "m3", *ports["vcore"])
 label(top, "vtune", "m1", *ports["vtune"])
+label(top, "vbias", "m3", 0.0, NY + round(BIAS_L / BIAS_FOLDS, 2) + 0.28)
 label(top, "vss", "m4", SPINE + 1.0, TY - 2.0)
 for n, x in enumerate(CODE_X):
     label(top, f"code{2 - n}", "m2", x, BY - 1.0)
