@@ -46,12 +46,12 @@ xwire_oqn oqn vss cparasitic c=8f
 .subckt gusq_nwell tap well vss spread=1
 * Estimates, since the kit's extraction has neither: 100 ohm of spreading
 * resistance from the well contact to the channel, with the n-well's
-* 3000 ppm/K, and 22 fF to the substrate for a device's two drawn islands
-* (39.6 um2 and 40.7 um of edge, each half's well with its dummy gates and
-* tap), at the zero-bias area and edge capacitance of the kit's n-well
-* diode model (0.070 fF/um2, 0.471 fF/um). Plain elements, since the
-* sign-off command does not take the kit's Rparasitic. spread scales the
-* resistance for the benches that check the sequence against it.
+* 3000 ppm/K, and 20 fF to the substrate for a device's two drawn islands
+* (34.2 um2 and 36.6 um of edge, each half's well with its tap; the dummy
+* gates lie inside it), at the zero-bias area and edge capacitance of the
+* kit's n-well diode model (0.070 fF/um2, 0.471 fF/um). Plain elements,
+* since the sign-off command does not take the kit's Rparasitic. spread
+* scales the resistance for the benches that check the sequence against it.
 rspread tap well {100*spread} tc1=3e-3
-xwell well vss cparasitic c=22f
+xwell well vss cparasitic c=20f
 .ends gusq_nwell
