@@ -71,12 +71,14 @@ xvar_qp vtune qp vtune vtune sg13_lv_pmos w=15.4u l=0.5u ng=14
 xvar_qn vtune qn vtune vtune sg13_lv_pmos w=15.4u l=0.5u ng=14
 
 * fixed tank capacitance
-* 78 fF a side: on the extraction, with the buffers, code 0 reaches
-* 5.96 GHz at ss_hot and code 7 5.03 GHz at ff_cold
-xfixed_ip ip vss cap_cmim w=7.2u l=7.2u
-xfixed_in in vss cap_cmim w=7.2u l=7.2u
-xfixed_qp qp vss cap_cmim w=7.2u l=7.2u
-xfixed_qn qn vss cap_cmim w=7.2u l=7.2u
+* 30 fF a side, since the drawn tank wiring now carries most of the fixed
+* load: with the buffers, code 0 reaches 6.081 GHz at ss_hot and code 7
+* 5.065 GHz at ff_cold (signoff sim signoff/gusq.toml tune at each corner,
+* extracted core, 2026-12-24)
+xfixed_ip ip vss cap_cmim w=4.5u l=4.5u
+xfixed_in in vss cap_cmim w=4.5u l=4.5u
+xfixed_qp qp vss cap_cmim w=4.5u l=4.5u
+xfixed_qn qn vss cap_cmim w=4.5u l=4.5u
 
 * banks
 xbank_i ip in code2 code1 code0 cti vss gusq_bank

@@ -8,7 +8,7 @@ from draw import ly, box, label, array, vias, stack, device, mos, rppd, rppd_fol
 # device sizes in um, as in cells/gusq_core.spice
 PAIR_W, PAIR_L, PAIR_NG = 16.0, 0.13, 8      # each half of a pair device
 VAR_W, VAR_L, VAR_NG = 15.4, 0.5, 14
-FIXED_C = 7.2                                # cap_cmim side
+FIXED_C = 4.5                                # cap_cmim side
 COUPLE_C = 6.3
 SERIES_W, SERIES_L = 1.0, 6.0                # rppd
 BIAS_W, BIAS_L = 0.5, 38.0
@@ -215,8 +215,8 @@ def fixed_row(cell):
 
 
 # One bank unit; a dummy has the same drawing with every net on vss. Each unit plate is reached from its bus
-# through 4 TopVia2 (0.3 ohm). Side plus: 9 contacts 1.9 + 14 Via1 0.6 + Metal2 run 0.3 + 3 x 27 cuts under the
-# plate 1.0 = 3.8 ohm. Side minus: 6 contacts 2.8 + 8 Via1 1.1 + Metal2 run 0.2 + 3 x 32 cuts 0.8 = 4.9 ohm; the
+# through 4 TopVia2 (0.3 ohm). Side plus: 9 contacts 1.9 + 14 Via1 0.6 + Metal2 run 0.3 + 3 x 18 cuts under the
+# plate 1.5 = 4.3 ohm. Side minus: 6 contacts 2.8 + 8 Via1 1.1 + Metal2 run 0.2 + 3 x 32 cuts 0.8 = 4.9 ohm; the
 # switch's two odd strips bound it.
 def unit(cell, y0, bit, dummy=False):
     yr = y0 + 1.2                                   # resistor bodies, folded under the plates
@@ -239,7 +239,7 @@ def unit(cell, y0, bit, dummy=False):
     box(cell, "m1", *bar)
     vias(cell, 1, *bar)
     box(cell, "m2", plus[0] + 0.5, bar[1], bar[2], bar[3])
-    plates(cell, 2, 5, plus[0] + 0.5, bar[1], plus[2] - 0.2, y0 + 5.9)
+    plates(cell, 2, 5, plus[0] + 0.5, bar[1], plus[2] - 0.2, bar[3])
     # side minus: odd strips and the right ground's drain, Metal2 over them to the plate
     for s in strips[1::2]:
         c = s + 0.08
