@@ -50,21 +50,25 @@ crossings: seq
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# gusq_core's checks need only the drawn core, so they run while the
-# sequencer is routed and share the cores with gusq's run instead of adding
-# their time after it; each log is printed whole once both have ended
+# the drawn blocks' own checks need only their layouts, so they run while
+# the sequencer is routed and share the cores with gusq's run instead of
+# adding their time after it; each log is printed whole once all have ended
+BLOCKS := gusq_buf gusq_core
+
 test: layout
-	@test "$(CONFIGS)" = "signoff/gusq.toml signoff/gusq_core.toml" || \
-	  { echo "make test: runs gusq and gusq_core, not $(CONFIGS)" >&2; exit 1; }
+	@test "$(CONFIGS)" = "signoff/gusq.toml $(BLOCKS:%=signoff/%.toml)" || \
+	  { echo "make test: runs gusq, $(BLOCKS), not $(CONFIGS)" >&2; exit 1; }
 	@mkdir -p build
-	status=0; \
-	signoff run signoff/gusq_core.toml > build/signoff-gusq_core.log 2>&1 & core=$$!; \
+	status=0; pids=; \
+	for block in $(BLOCKS); do \
+	  signoff run signoff/$$block.toml > build/signoff-$$block.log 2>&1 & pids="$$pids $$!"; \
+	done; \
 	if $(MAKE) seq && $(PYTHON) -m pytest -q tests; then \
 	  signoff run signoff/gusq.toml > build/signoff-gusq.log 2>&1 || status=1; \
 	  cat build/signoff-gusq.log; \
 	else status=1; fi; \
-	wait $$core || status=1; \
-	cat build/signoff-gusq_core.log; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for block in $(BLOCKS); do cat build/signoff-$$block.log; done; \
 	echo "---- signoff/pending"; cat signoff/pending; \
 	exit $$status
 

@@ -2,12 +2,16 @@ gusq band overlap: code k at its low end against code k+1 at its high end
 
 .param code=0 step=0 set_code={code+step} set_vtune={1.0-0.8*step} i_first=1
 .include benches/running.inc
+.option method=trap
+
+* Trapezoidal at 4 ps: the two frequencies err alike, so the overlap reads
+* within 0.2 MHz of 0.5 ps runs (time-step study, design failures).
 
 * At typical the 60th rising crossing comes by 10.5 ns (code 7 at 1.0 V,
 * 4.98 GHz on the core bench), so each run ends at 12 ns.
 .control
 save xdut.ip xdut.in
-tran 1p 12n 0 2p
+tran 1p 12n 0 4p
 meas tran low_start when v(xdut.ip)=v(xdut.in) rise=30
 meas tran low_stop when v(xdut.ip)=v(xdut.in) rise=60
 let f_low = 30 / (low_stop - low_start)
@@ -15,7 +19,7 @@ set low_hz = "$&f_low"
 
 alterparam step=1
 reset
-tran 1p 12n 0 2p
+tran 1p 12n 0 4p
 meas tran high_start when v(xdut.ip)=v(xdut.in) rise=30
 meas tran high_stop when v(xdut.ip)=v(xdut.in) rise=60
 let f_high = 30 / (high_stop - high_start)

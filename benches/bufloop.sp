@@ -15,7 +15,7 @@ vtank tank 0 0.3
 rtank tank in 700
 ctank tank in 0.2p
 
-xbuffer vdd 0 buf_on in out gate feedback gusq_buf_open
+xbuffer vdd 0 buf_on in out gate feedback psrc buf_off gusq_buf_open
 cload out 0 30f
 
 vprobe gate feedback dc 0 ac 1

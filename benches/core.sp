@@ -2,6 +2,7 @@ gusq core start-up gain, settled swing and device stress
 
 .param code=0 set_code={code} set_vtune={0.2+0.8*floor(code/4)} i_first=1
 .include benches/running.inc
+.option method=trap
 
 * 1 A differential test current into core i, for the ac runs
 itest_plus 0 xdut.ip dc 0 ac 1
@@ -29,10 +30,13 @@ print loop_gain
 * over 10-20 ns read within 1 mV, 0.2 mV and 0.3 degrees of 15-25 ns. So the
 * run lasts 20 ns, the swing is read over its last 5 ns and the post script
 * reads the rest from 10 ns.
+* Trapezoidal at 3.5 ps, as quad: at ff_cold, codes 0 and 7, swing, peak
+* gate voltage and forward bias within 2.2 mV of a 1 ps run (time-step
+* study, design failures).
 alterparam power=1
 reset
 save xdut.ip xdut.in xdut.qp xdut.qn xdut.vcore vtune xdut.well_ip xdut.well_in xdut.well_qp xdut.well_qn
-tran 1p 20n 0 2p
+tran 1p 20n 0 3.5p
 let tank = v(xdut.ip) - v(xdut.in)
 meas tran swing_pp pp tank from=15n to=20n
 let swing_v = swing_pp / 2

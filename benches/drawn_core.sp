@@ -19,9 +19,12 @@ xnwell_qn tap_qn well_qn 0 gusq_nwell
 * vcore and vbias at their nominal levels, header and bias left out
 vcore vcore 0 {vdd}
 vbias vbias 0 {0.98*vdd}
-vcode2 code2 0 {vdd*floor(set_code/4)}
-vcode1 code1 0 {vdd*(floor(set_code/2)-2*floor(set_code/4))}
-vcode0 code0 0 {vdd*(set_code-2*floor(set_code/2))}
+vcode2 code2_source 0 {vdd*floor(set_code/4)}
+vcode1 code1_source 0 {vdd*(floor(set_code/2)-2*floor(set_code/4))}
+vcode0 code0_source 0 {vdd*(set_code-2*floor(set_code/2))}
+rcode2 code2_source code2 1k
+rcode1 code1_source code1 1k
+rcode0 code0_source code0 1k
 vtune_source tune_source 0 {set_vtune}
 rtune tune_source vtune 1k
 
@@ -32,9 +35,12 @@ vsense sense 0 {band_sense}
 ikick_i 0 ip pulse(0 2m 0.2n 50p 50p 100p 1)
 ikick_q 0 qp pulse(0 2m 0.245n 50p 50p 100p 1)
 
+* trapezoidal at tune's step, since the band edges' margins are read
+.option method=trap
+
 .control
 save ip in qp qn edge sense
-tran 1p 25n 0 2p
+tran 1p 25n 0 1.5p
 let tank = v(ip) - v(in)
 let quad = v(qp) - v(qn)
 meas tran swing_pp pp tank from=20n to=25n

@@ -32,17 +32,19 @@ xload_ready rdy 0 cparasitic c=10f
 * Leakage is read from a transient, as the average over four clock
 * periods after the nodes have settled: at ff_hot the averages over 25-125,
 * 50-150, 75-175 and 100-200 ns agree within 0.001 uA (scratch run of this
-* deck on the extracted core), so the window starts at 50 ns.
+* deck on the extracted core), so the window starts at 50 ns. The clock's
+* edges set the steps, not the limit: with 200 ps instead of 50 the figure
+* at ff_hot moved by 1.3 nA (signoff sim at ff_hot, drawn core and buffer).
 .control
 save i(vsupply)
-tran 20p 150n 0 50p
+tran 20p 150n 0 200p
 meas tran low_a avg i(vsupply) from=50n to=150n
 let i_ua = -low_a * 1e6
 print i_ua
 
 alterparam code=7
 reset
-tran 20p 150n 0 50p
+tran 20p 150n 0 200p
 meas tran high_a avg i(vsupply) from=50n to=150n
 let i_ua = -high_a * 1e6
 print i_ua
@@ -50,7 +52,7 @@ print i_ua
 alterparam code=0
 alterparam clock_on=0
 reset
-tran 20p 150n 0 50p
+tran 20p 150n 0 200p
 meas tran stopped_a avg i(vsupply) from=50n to=150n
 let i_stopped_ua = -stopped_a * 1e6
 print i_stopped_ua

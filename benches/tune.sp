@@ -2,13 +2,17 @@ gusq tuning range: lowest and highest frequency settings
 
 .param step=0 set_code={7-7*step} set_vtune={1.0-0.8*step} i_first=1
 .include benches/running.inc
+.option method=trap
+
+* Trapezoidal at 1.5 ps reads both ends within 1.3 MHz of 0.5 ps runs;
+* gear at 2 ps read them 7 and 11 MHz low (time-step study, design failures).
 
 * The 60th rising crossing comes by 12.7 ns at the lowest frequency of any
 * corner (ss_hot, code 7 at 1.0 V, 4.85 GHz on the core bench), so each run
 * ends at 14 ns.
 .control
 save xdut.ip xdut.in
-tran 1p 14n 0 2p
+tran 1p 14n 0 1.5p
 meas tran low_start when v(xdut.ip)=v(xdut.in) rise=30
 meas tran low_stop when v(xdut.ip)=v(xdut.in) rise=60
 let f_min_ghz = 30 / (low_stop - low_start) / 1e9
@@ -16,7 +20,7 @@ print f_min_ghz
 
 alterparam step=1
 reset
-tran 1p 14n 0 2p
+tran 1p 14n 0 1.5p
 meas tran high_start when v(xdut.ip)=v(xdut.in) rise=30
 meas tran high_stop when v(xdut.ip)=v(xdut.in) rise=60
 let f_max_ghz = 30 / (high_stop - high_start) / 1e9

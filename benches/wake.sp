@@ -18,9 +18,12 @@ venable enable_source 0 pwl(0 0 0.95n 0 1.05n {vdd})
 renable enable_source en 50
 
 * code 4, mid tune
-vcode2 code2 0 {vdd}
-vcode1 code1 0 0
-vcode0 code0 0 0
+vcode2 code2_source 0 {vdd}
+vcode1 code1_source 0 0
+vcode0 code0_source 0 0
+rcode2 code2_source code2 1k
+rcode1 code1_source code1 1k
+rcode0 code0_source code0 1k
 vtune_source tune_source 0 0.6
 rtune tune_source vtune 1k
 
@@ -50,7 +53,7 @@ ikick_q 0 xdut.xanalog.qp pulse(0 {10u*(kick-1)} 5.95n 10p 10p 90p 1)
 save oip oin oqp oqn rdy en vdd supply i(vsupply) vtune
 save xdut.xanalog.vcore xdut.xanalog.ip xdut.xanalog.in xdut.xanalog.qp xdut.xanalog.qn
 save xdut.xanalog.well_ip xdut.xanalog.well_in xdut.xanalog.well_qp xdut.xanalog.well_qn
-save xdut.buf_on xdut.xanalog.xbuffer_ip.gate xdut.xanalog.xbuffer_ip.xstages.psrc xdut.xanalog.xbuffer_ip.xstages.buf_off xdut.xanalog.xbuffer_in.gate xdut.xanalog.xbuffer_in.xstages.psrc xdut.xanalog.xbuffer_in.xstages.buf_off xdut.xanalog.xbuffer_qp.gate xdut.xanalog.xbuffer_qp.xstages.psrc xdut.xanalog.xbuffer_qp.xstages.buf_off xdut.xanalog.xbuffer_qn.gate xdut.xanalog.xbuffer_qn.xstages.psrc xdut.xanalog.xbuffer_qn.xstages.buf_off
+save xdut.buf_on xdut.xanalog.xbuffer_ip.gate xdut.xanalog.xbuffer_ip.psrc xdut.xanalog.xbuffer_ip.buf_off xdut.xanalog.xbuffer_in.gate xdut.xanalog.xbuffer_in.psrc xdut.xanalog.xbuffer_in.buf_off xdut.xanalog.xbuffer_qp.gate xdut.xanalog.xbuffer_qp.psrc xdut.xanalog.xbuffer_qp.buf_off xdut.xanalog.xbuffer_qn.gate xdut.xanalog.xbuffer_qn.psrc xdut.xanalog.xbuffer_qn.buf_off
 tran 1p 101n 0 3p
 
 * supply
@@ -66,5 +69,5 @@ meas tran vdd_min_v min v(vdd) from=1n to=101n
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(oip) v(oin) v(oqp) v(oqn) v(rdy) v(en)
-wrdata nodes.txt v(vtune) v(xdut.xanalog.vcore) v(xdut.xanalog.ip) v(xdut.xanalog.in) v(xdut.xanalog.qp) v(xdut.xanalog.qn) v(xdut.xanalog.well_ip) v(xdut.xanalog.well_in) v(xdut.xanalog.well_qp) v(xdut.xanalog.well_qn) v(vdd) v(xdut.buf_on) v(oip) v(oin) v(oqp) v(oqn) v(xdut.xanalog.xbuffer_ip.gate) v(xdut.xanalog.xbuffer_ip.xstages.psrc) v(xdut.xanalog.xbuffer_ip.xstages.buf_off) v(xdut.xanalog.xbuffer_in.gate) v(xdut.xanalog.xbuffer_in.xstages.psrc) v(xdut.xanalog.xbuffer_in.xstages.buf_off) v(xdut.xanalog.xbuffer_qp.gate) v(xdut.xanalog.xbuffer_qp.xstages.psrc) v(xdut.xanalog.xbuffer_qp.xstages.buf_off) v(xdut.xanalog.xbuffer_qn.gate) v(xdut.xanalog.xbuffer_qn.xstages.psrc) v(xdut.xanalog.xbuffer_qn.xstages.buf_off)
+wrdata nodes.txt v(vtune) v(xdut.xanalog.vcore) v(xdut.xanalog.ip) v(xdut.xanalog.in) v(xdut.xanalog.qp) v(xdut.xanalog.qn) v(xdut.xanalog.well_ip) v(xdut.xanalog.well_in) v(xdut.xanalog.well_qp) v(xdut.xanalog.well_qn) v(vdd) v(xdut.buf_on) v(oip) v(oin) v(oqp) v(oqn) v(xdut.xanalog.xbuffer_ip.gate) v(xdut.xanalog.xbuffer_ip.psrc) v(xdut.xanalog.xbuffer_ip.buf_off) v(xdut.xanalog.xbuffer_in.gate) v(xdut.xanalog.xbuffer_in.psrc) v(xdut.xanalog.xbuffer_in.buf_off) v(xdut.xanalog.xbuffer_qp.gate) v(xdut.xanalog.xbuffer_qp.psrc) v(xdut.xanalog.xbuffer_qp.buf_off) v(xdut.xanalog.xbuffer_qn.gate) v(xdut.xanalog.xbuffer_qn.psrc) v(xdut.xanalog.xbuffer_qn.buf_off)
 .endc

@@ -1,10 +1,11 @@
 .subckt gusq_buf vdd vss buf_on in out
 * the self-bias loop is closed here so that the stability bench can open
-* it at the feedback resistor
-xstages vdd vss buf_on in out gate gate gusq_buf_open
+* it at the feedback resistor; psrc and buf_off are nets of this level so
+* that the benches probe them by one name, drawn or not
+xstages vdd vss buf_on in out gate gate psrc buf_off gusq_buf_open
 .ends
 
-.subckt gusq_buf_open vdd vss buf_on in out gate feedback
+.subckt gusq_buf_open vdd vss buf_on in out gate feedback psrc buf_off
 
 * One self-biased inverter drives the load. At ss_hot an inverter driving
 * its own size has a gain of only about 0.8 at 6 GHz, so an output

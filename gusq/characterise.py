@@ -42,7 +42,11 @@ AMPLITUDES_V = (0.35, 0.70)
 # cycles are read
 DRIVE_NS = 3.5
 CYCLES = 8
-STEP = "tran 1p {end}n 0 2p"
+# trapezoidal at 4 ps: the model against the transistors (agree, both run
+# so) reads within 0.011 points of 0.5 ps runs at codes 0, 4 and 7, and
+# the band overlaps within 0.2 MHz (time-step study, design failures)
+INTEGRATION = ".option method=trap"
+STEP = "tran 1p {end}n 0 4p"
 TUNE_ENDS_V = (0.2, 1.0)
 MID_TUNE_V = 0.6
 # code 0 is driven at both swings at each of these
@@ -184,7 +188,7 @@ def drive(folder, header, netlist, points, tunes=TUNES_V, bits=BITS):
     runs = drive_runs(points, tunes, bits)
     cards = [f".include {header}", f".include {netlist}"]
     cards += [f".include {path}" for path in SCHEMATICS]
-    cards += [f".include {DECKS / 'drive.sp'}"]
+    cards += [INTEGRATION, f".include {DECKS / 'drive.sp'}"]
     run_ngspice(folder, "drive", cards, drive_control(runs))
     driven = Driven()
     for run in runs:
@@ -239,7 +243,7 @@ def device(folder, header, operating, running, freq_hz, varactors):
         return [f"alterparam vg={levels['in']}", f"alterparam vd={levels['ip']}",
                 f"alterparam vs={levels['vcore']}", f"alterparam vb={levels['vbias']}",
                 f"alterparam vn={levels['ip']}"]
-    cards = [f".include {header}", ".option sparse", f".include {DECKS / 'device.sp'}"]
+    cards = [f".include {header}", ".option sparse", INTEGRATION, f".include {DECKS / 'device.sp'}"]
     sweep = f"lin 3 {freq_hz * 0.99:.6g} {freq_hz * 1.01:.6g}"
     control = ["set wr_singlescale", "set wr_vecnames"]
     control += params(operating) + ["alterparam gac=1", "alterparam dac=0", "reset",

@@ -187,11 +187,12 @@ def tune_transients(folder, header, netlist, code):
     """
     cards = [f".include {header}", f".include {netlist}"]
     cards += [f".include {path}" for path in characterise.SCHEMATICS]
-    cards += [f".param step=0 set_code={code} set_vtune={{0.2+0.8*step}} i_first=1",
+    cards += [characterise.INTEGRATION,
+              f".param step=0 set_code={code} set_vtune={{0.2+0.8*step}} i_first=1",
               f".include {characterise.ROOT / 'benches' / 'running.inc'}"]
     control = ["save xdut.ip xdut.in"]
     for step in (0, 1):
-        control += [f"alterparam step={step}", "reset", "tran 1p 12n 0 2p",
+        control += [f"alterparam step={step}", "reset", characterise.STEP.format(end=12),
                     f"meas tran start_{step} when v(xdut.ip)=v(xdut.in) rise=30",
                     f"meas tran stop_{step} when v(xdut.ip)=v(xdut.in) rise=60",
                     f"let f_{step} = 30 / (stop_{step} - start_{step})",

@@ -21,7 +21,7 @@ BUFFER_DEVICES = {
     "xnstage": ("out", "gate", "vss", "vss"),
     "xnpulldown": ("out", "buf_off", "vss", "vss"),
 }
-BUFFER_NODES = {"gate": "gate", "psrc": "xstages.psrc", "buf_off": "xstages.buf_off"}
+BUFFER_NODES = {"gate": "gate", "psrc": "psrc", "buf_off": "buf_off"}
 OUTPUTS = ("oip", "oin", "oqp", "oqn")
 
 

@@ -228,9 +228,8 @@ def test_the_device_deck_copies_the_pair_device_and_its_well_network():
     assert pair[5] == f"w={width:g}u" and pair[6] == finger[6] and pair[7] == f"ng={halves * fingers}"
     for deck_name, core_name in (("xbias", "xbias_ip"), ("xseries", "xseries_ip"), ("xcouple", "xcouple_ip")):
         assert instance(deck, deck_name)[3:] == instance(core, core_name)[3:]
-    assert instance(deck, "rspread")[2:] == ["100", "tc1=3e-3"]
-    assert instance(top, "rspread_ip")[2:] == ["{100*spread}", "tc1=3e-3"]
-    assert instance(deck, "xwell")[2:] == instance(top, "xwell_ip")[2:]
+    assert instance(deck, "xnwell") == ["tap", "well", "0", "gusq_nwell"]
+    assert instance(top, "xnwell_ip")[:3] == ["tap_ip", "well_ip", "vss"]
     varactor = instance(deck, "xvaractor")
     assert varactor[4:] == instance(core, "xvar_ip")[4:]
 

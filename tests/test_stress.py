@@ -87,12 +87,12 @@ def test_overstressed_buffer_is_caught():
 
 
 def test_missing_buffer_node_fails():
-    with pytest.raises(MeasureError, match="xbuffer_in.xstages.psrc"):
+    with pytest.raises(MeasureError, match="xbuffer_in.psrc"):
         stress.buffer_stresses(load(CASES / "buffer_missing.txt"), "xdut", 0.0)
     done = buffer_figures("buffer_missing.txt")
     assert done.returncode == 1
     assert done.stdout == ""
-    assert "xbuffer_in.xstages.psrc" in done.stderr
+    assert "xbuffer_in.psrc" in done.stderr
     # the core alone still reads from the same file
     alone = subprocess.run(["python3", "-m", "gusq.stress", str(CASES / "buffer_missing.txt"),
                             "--prefix", "xdut", "--end-ns", "6"], cwd=ROOT, capture_output=True, text=True)

@@ -2,9 +2,9 @@
 
 * One pair device of gusq_core (32/0.13 um, drawn as two halves of eight
 * 2 um fingers; one 16-finger instance here) with its well network as in
-* gusq_core and gusq_analog: 100 ohm of spreading resistance, 20 fF to the
-* substrate, 20 kohm of rppd to vbias and 1.6 kohm of rppd and 60 fF of
-* cap_cmim to the other core's node, which is an ac ground here.
+* gusq_core and gusq_analog: the n-well estimates of gusq_nwell, 20 kohm
+* of rppd to vbias and 1.6 kohm of rppd and 60 fF of cap_cmim to the other
+* core's node, which is an ac ground here.
 * The drain returns to its bias through a noiseless 1 ohm, so v(drain,
 * drain_bias) is the drain's short-circuit current in amperes.
 * gusq/characterise.py sets the biases from the driven runs.
@@ -19,8 +19,7 @@ vbias vbias 0 dc {vb}
 vnode node 0 dc {vn}
 
 xpair drain gate source well sg13_lv_pmos w=32u l=0.13u ng=16
-rspread well tap 100 tc1=3e-3
-xwell well 0 cparasitic c=20f
+xnwell tap well 0 gusq_nwell
 xbias vbias tap 0 rppd w=0.5u l=38u
 xseries drive tap 0 rppd w=1u l=6u
 xcouple node drive cap_cmim w=6.3u l=6.3u

@@ -150,7 +150,7 @@ def cases():
     # buffer in's header node missing
     time = samples(6e-9, next(seeds))
     columns = buffer_nodes(time)
-    del columns["v(xdut.xbuffer_in.xstages.psrc)"]
+    del columns["v(xdut.xbuffer_in.psrc)"]
     yield "buffer_missing.txt", time, columns
 
 
@@ -184,8 +184,8 @@ def buffer_nodes(time):
         gate = (1 - enabled) * columns[f"v(xdut.{node})"] + enabled * (0.45 + 0.5 * wave)
         columns[f"v(o{node})"] = enabled * (0.6 - 0.5 * wave)
         columns[f"v(xdut.xbuffer_{node}.gate)"] = gate
-        columns[f"v(xdut.xbuffer_{node}.xstages.psrc)"] = on
-        columns[f"v(xdut.xbuffer_{node}.xstages.buf_off)"] = SUPPLY - on
+        columns[f"v(xdut.xbuffer_{node}.psrc)"] = on
+        columns[f"v(xdut.xbuffer_{node}.buf_off)"] = SUPPLY - on
     return columns
 
 

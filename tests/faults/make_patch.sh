@@ -5,7 +5,7 @@ set -euo pipefail
 work=$(mktemp -d)
 mkdir -p "$work/a/cells" "$work/b/cells"
 cp cells/gusq.spice "$work/a/cells/"
-sed 's/^rspread_ip tap_ip well_ip/rspread_ip tap_ip well_in/; s/^rspread_in tap_in well_in/rspread_in tap_in well_ip/' \
+sed 's/^xnwell_ip tap_ip well_ip/xnwell_ip tap_ip well_in/; s/^xnwell_in tap_in well_in/xnwell_in tap_in well_ip/' \
   cells/gusq.spice > "$work/b/cells/gusq.spice"
 if [ "$(diff "$work/a/cells/gusq.spice" "$work/b/cells/gusq.spice" | grep -c '^>')" -ne 2 ]; then
   echo "make_patch: the two well joins of core i were not found" >&2

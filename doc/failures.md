@@ -343,3 +343,70 @@ synthesised netlist's 0.70 uA. Fix: not made yet; the macro's sleep row
 is met whole (1.30 uA of 2 at ff_hot), so the share is to be restated
 from the margin, or the clock gate replaced by one whose clock input
 drives fewer nodes.
+
+## Time step: gear at 2 ps neither cheap nor converged
+Every oscillator bench ran gear integration with a 2 ps step limit, and the
+limit set every step. A study on the tree with the first drawn core (scratch
+copies of the decks, `signoff sim` at the corners named, 2026-12-24) held
+each bench against a finer run: the frequency benches against 0.5 ps, the
+phase benches against 1 ps and against the 2 ps figure that signed off
+before. Trapezoidal integration reads frequency low by (w h)^2/12, gear by
+(w h)^2/3, so trapezoidal at 4 ps reads as gear at 2 ps.
+
+Untrimmed phase error of quad at tt, nominal and the three worst of the 30
+seeds (degrees; ngspice run alone on the saved sample decks):
+
+| run | nominal | seed 17 | seed 7 | seed 13 | points |
+|---|---|---|---|---|---|
+| trapezoidal 1 ps | | 5.231 | 4.604 | 3.732 | 30,033 |
+| trapezoidal 2 ps | 0.342 | 5.224 | 4.595 | 3.722 | 15,019 |
+| trapezoidal 3 ps | 0.338 | 5.212 | 4.581 | 3.706 | 10,038 |
+| trapezoidal 3.5 ps | | 5.203 | 4.572 | 3.692 | 8,609 |
+| trapezoidal 4 ps | 0.337 | 5.195 | 4.561 | 3.682 | 7,538 |
+| trapezoidal 6 ps | 0.314 | 5.065 | | | 5,287 |
+| gear 2 ps (signed off) | 0.335 | 5.200 | 4.567 | 3.691 | 15,019 |
+| gear 3 ps | 0.325 | 5.168 | 4.529 | 3.646 | 10,038 |
+| gear 4 ps | 0.272 | not settled | not settled | not settled | |
+
+A coarser step reads the error low, and the more so the larger the error.
+Gear at 2 ps already read up to 0.042 degrees below the 1 ps runs; gear at
+4 ps did not settle within the post script's 0.05 degrees. Trapezoidal at
+4 ps read 0.051 low on seed 13, at 3.5 ps at most 0.040, so quad and
+sequence run trapezoidal at 3.5 ps. The core bench at ff_cold, codes 0 and
+7, read swing, peak gate voltage and forward bias within 2.2 mV of a 1 ps
+run at that step (margin 140 mV on the gate); sequence's I lead read
+within 0.01 degrees of gear at 2 ps even at trapezoidal 4 ps (tt and
+ss_hot, codes 0 and 7).
+
+Frequency, against 0.5 ps runs at tt:
+
+| bench | figure | 0.5 ps | trap. 1.5 ps | trap. 2 ps | trap. 4 ps | gear 2 ps |
+|---|---|---|---|---|---|---|
+| tune | f_min_ghz | 4.9808 | 4.9800 | 4.9792 | 4.9744 | 4.9743 |
+| tune | f_max_ghz | 6.1328 | 6.1315 | 6.1303 | 6.1221 | 6.1220 |
+| bands, code 3 | overlap_mhz | 101.21 | | 101.26 | 101.40 | 101.43 |
+| drawn_core, code 0 | f_ghz | 6.4485 | | 6.4457 | 6.4366 | 6.4363 |
+| agree, code 0 | f_err_pct | 0.361 | | 0.363 | 0.370 | 0.370 |
+| agree, code 4 | f_err_pct | 0.404 | | 0.404 | 0.401 | 0.401 |
+| agree, code 7 | f_err_pct | 0.334 | | 0.331 | 0.323 | 0.323 |
+
+tune_low's margin at ff_cold (74 MHz on the first drawn core) allows
+1.5 MHz of error, so tune and drawn_core run trapezoidal at 1.5 ps: gear at
+2 ps had read both band edges 7 to 11 MHz low, which flattered f_min. The
+overlap is a difference of two frequencies that err alike, and agree's
+model and transistors err alike too, so bands, agree and the model's
+drives run trapezoidal at 4 ps, within 0.2 MHz and 0.011 points of the
+0.5 ps runs.
+
+Wake could not follow: trapezoidal integration stopped on the clock's
+falling edge at ss_hot ('timestep too small' at 14.45 ns) at 4 ps, with
+xmu = 0.45 too. Wake runs gear at 3 ps, which read every figure within 2 %
+of its row's margin of the 2 ps run at tt and ss_hot (quadrature at ready
+0.016 and 0.033 degrees lower, drive 3 mV lower, peak gate voltage 5 mV
+lower). A gear 1 ps run at tt read the quadrature error at ready 0.44
+degrees where gear at 2 ps read 0.36 and at 3 ps 0.34: the wake's
+quadrature at ready is 0.1 degrees optimistic at this step, 2 % of its
+row's margin. Wake also ends 100 ns after enable instead of 130, with the
+settled window at 81 to 101 ns after ready at 76.5 ns: at tt and ss_hot
+every figure but power read the same to four digits as 131 ns runs at the
+same step, amplitude error within 0.0005 dB, power within 5 uW.
