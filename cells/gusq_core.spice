@@ -72,13 +72,13 @@ xvar_qn vtune qn vtune vtune sg13_lv_pmos w=15.4u l=0.5u ng=14
 
 * fixed tank capacitance
 * 30 fF a side, since the drawn tank wiring now carries most of the fixed
-* load: with the buffers, code 0 reaches 6.081 GHz at ss_hot and code 7
+* load: with the buffers, code 0 reaches 6.085 GHz at ss_hot and code 7
 * 5.065 GHz at ff_cold (signoff sim signoff/gusq.toml tune at each corner,
 * extracted core, 2026-12-24)
-xfixed_ip ip vss cap_cmim w=4.5u l=4.5u
-xfixed_in in vss cap_cmim w=4.5u l=4.5u
-xfixed_qp qp vss cap_cmim w=4.5u l=4.5u
-xfixed_qn qn vss cap_cmim w=4.5u l=4.5u
+xfixed_ip ip vss cap_cmim w=4.45u l=4.45u
+xfixed_in in vss cap_cmim w=4.45u l=4.45u
+xfixed_qp qp vss cap_cmim w=4.45u l=4.45u
+xfixed_qn qn vss cap_cmim w=4.45u l=4.45u
 
 * banks
 xbank_i ip in code2 code1 code0 cti vss gusq_bank

@@ -8,7 +8,7 @@ from draw import ly, box, label, array, vias, stack, device, mos, rppd, rppd_fol
 # device sizes in um, as in cells/gusq_core.spice
 PAIR_W, PAIR_L, PAIR_NG = 16.0, 0.13, 8      # each half of a pair device
 VAR_W, VAR_L, VAR_NG = 15.4, 0.5, 14
-FIXED_C = 4.5                                # cap_cmim side
+FIXED_C = 4.45                               # cap_cmim side
 COUPLE_C = 6.3
 SERIES_W, SERIES_L = 1.0, 6.0                # rppd
 BIAS_W, BIAS_L = 0.5, 38.0
@@ -69,9 +69,12 @@ TOP = CAP_Y + COUPLE_C + 1.0
 
 
 def plate_vias(cell, plate):
-    # TopMetal2 over a top plate, TopVia2 across it
-    box(cell, "tm2", *plate)
-    vias(cell, 6, *plate)
+    # TopMetal1 and TopMetal2 over the whole MIM, TopVia2 across it: the PCell insets its top plate on some
+    # sizes (3.78 um on 4 and 4.5 um caps, room for one cut)
+    mim = (plate[0] + 0.6, plate[1] + 0.6, plate[2] - 0.6, plate[3] - 0.6)
+    box(cell, "tm1", *mim)
+    box(cell, "tm2", *mim)
+    vias(cell, 6, *mim)
 
 
 def ptap(cell, x1, y1, x2, y2):
@@ -80,8 +83,8 @@ def ptap(cell, x1, y1, x2, y2):
 
 # One pair half: eight fingers, sources down to the vcore planes, gate strap above, a dummy gate on the field at
 # each end tied to vcore. Drain path: 24 contacts 0.7 + 16 Via1 0.6 + 28 Via2 0.3 + Metal3 tail 0.4 + 12 Via3
-# 0.8 = 2.8 ohm to its line. Gate path: 22 contacts 0.7 + 16 Via1 0.6 + Metal2/3 tail with Via2 along it 0.3 +
-# 12 Via3 0.8 = 2.4 ohm.
+# 0.8 = 2.8 ohm to its line, 4.0 ohm to the bus with the line and its stack. Gate path: 22 contacts 0.7 + 16
+# Via1 0.6 + Metal2/3 tail with Via2 along it 0.3 + 12 Via3 0.8 = 2.4 ohm, 3.6 ohm to the bus.
 def pair_half(cell, x0, own, other):
     strips, gates, wf = mos(cell, "pmos", PAIR_W, PAIR_L, PAIR_NG, x0, PY)
     act = PAIR_ACT
@@ -145,7 +148,7 @@ def pair_row(cell):
         taps.append(pair_half(cell, PAIR_X0 + k * PAIR_PITCH, side, other))
     right = PAIR_X0 + 3 * PAIR_PITCH + PAIR_ACT
     # tank lines on Metal4 and Metal5; the buses land on them through 4 um stacks:
-    # 2 x 4 x 8 Via4 0.3 + 16 TopVia1 0.1 + 4 TopVia2 0.3 = 0.7 ohm, the line 0.6 ohm to the farthest half
+    # 36 Via4 0.25 + 16 TopVia1 0.15 + 4 TopVia2 0.3 = 0.7 ohm, the line 0.5 ohm to the farthest half
     for y in (LINE_P, LINE_M):
         plates(cell, 4, 5, PAIR_X0, y, right, y + 2.0)
     for bus, y in ((BP, LINE_P), (BM, LINE_M)):
@@ -171,8 +174,8 @@ def pair_row(cell):
     return {"vcore": (1.0, PY - 1.35), "well_p": (NET_B - 0.7, WELL_P + 0.15), "well_m": (NET_A - 0.4, WELL_M + 0.15)}
 
 
-# Varactors of sixteen fingers, the outer two dummies tied to vtune. Gate path: 72 contacts 0.2 + 2 x 26 cuts of
-# each of Via1 to Via4 0.7 + 14 TopVia1 0.2 + 6 TopVia2 0.2 = 1.3 ohm to the bus.
+# Varactors of sixteen fingers, the outer two dummies tied to vtune. Gate path: 68 contacts 0.2 + 50 cuts of each
+# of Via1 to Via4 0.7 + 13 TopVia1 0.2 + 6 TopVia2 0.2 = 1.3 ohm to the bus.
 def varactor_row(cell):
     wf = VAR_W / VAR_NG
     xs = (0.8, 0.8 + VAR_ACT + 0.8)
@@ -202,11 +205,11 @@ def varactor_row(cell):
     return (0.25, VY + wf + 0.65)
 
 
-# Fixed caps: 9 TopVia2 0.1 ohm to the bus; the two bottom plates are one Metal5 plate, 0.1 ohm between them.
+# Fixed caps: 4 TopVia2 0.3 ohm to the bus; the two bottom plates are one Metal5 plate, 0.1 ohm between them.
 def fixed_row(cell):
     for bus in (BP, BM):
         plate, tm1 = cmim(cell, FIXED_C, bus - FIXED_C / 2, FY)
-        plate_vias(cell, tm1)
+        plate_vias(cell, plate)
     box(cell, "m5", 0.0, FY - 0.6, BM + FIXED_C / 2 + 0.6, FY + FIXED_C + 0.6)
     strip = (BM + FIXED_C / 2 + 0.6, FY + 2.0, SPINE + 2.0, FY + 4.0)
     box(cell, "m5", *strip)
@@ -216,7 +219,7 @@ def fixed_row(cell):
 
 # One bank unit; a dummy has the same drawing with every net on vss. Each unit plate is reached from its bus
 # through 4 TopVia2 (0.3 ohm). Side plus: 9 contacts 1.9 + 14 Via1 0.6 + Metal2 run 0.3 + 3 x 18 cuts under the
-# plate 1.5 = 4.3 ohm. Side minus: 6 contacts 2.8 + 8 Via1 1.1 + Metal2 run 0.2 + 3 x 32 cuts 0.8 = 4.9 ohm; the
+# plate 1.5 = 4.3 ohm. Side minus: 6 contacts 2.8 + 8 Via1 1.1 + Metal2 run 0.2 + 3 x 36 cuts 0.8 = 4.9 ohm; the
 # switch's two odd strips bound it.
 def unit(cell, y0, bit, dummy=False):
     yr = y0 + 1.2                                   # resistor bodies, folded under the plates
@@ -281,8 +284,8 @@ def unit(cell, y0, bit, dummy=False):
         vias(cell, 4, SPINE, y0 + 1.0, SPINE + 2.0, y0 + 1.6)
     else:
         code, code_b = CODE_X[2 - bit], CODEB_X[2 - bit]
-        plate_vias(cell, plus_tm1)
-        plate_vias(cell, minus_tm1)
+        plate_vias(cell, plus)
+        plate_vias(cell, minus)
         # code to the gates, Metal3
         gx = gp_gates[0] + GROUND_L / 2
         gy = (m1[1] + m1[3]) / 2
@@ -385,7 +388,7 @@ def network(cell, c):
     stack(cell, (b_high[0] + b_high[2]) / 2, (b_high[1] + b_high[3]) / 2, 1, 3, 0.4, 0.3)
     box(cell, "m3", 0.0, b_high[1], b_high[2], b_high[3])            # vbias
     plate, tm1 = cmim(cell, COUPLE_C, c - COUPLE_C / 2, CAP_Y)
-    plate_vias(cell, tm1)
+    plate_vias(cell, plate)
     dx = c + 1.0
     box(cell, "m2", dx - 0.15, s_high[1], dx + 0.15, CAP_Y + 1.0)
     vias(cell, 1, dx - 0.15, s_high[1], dx + 0.15, s_high[3])
