@@ -151,6 +151,63 @@ extraction).
   identical risers: 5.77 and 5.81 fF.
 - LVS found the folded bias resistors open, since rppd's SegmentSpacing is
   a pitch and not a gap. The geometry now uses it as a pitch.
+- Slt.c.M5: the vss Metal5 floor under the coupling networks' tracks was
+  30.4 um tall, over the 30 um widest Metal5 without slits. It is now
+  29.8 um.
+- V3.b and V4.b: the vcore planes of the two cores met on the axis with
+  their via arrays 0.1 um apart. The arrays now stop 0.3 um short of the
+  axis and bare metal joins the planes.
+- The cmim PCell insets its top plate to 3.78 um on the 4 and 4.5 um caps,
+  room for one TopVia2 (1.1 ohm) on each bank plate and fixed cap. TopMetal1
+  and TopMetal2 now cover the whole MIM, with four cuts.
+
+## A square MIM where a rectangle was meant
+The first drawing of the vcore decap asked the cmim primitive for 33.3 by
+20 um, but the primitive draws squares: a 33.3 um MIM covered the pair row,
+its Metal5 and TopMetal1 touched the tank lines' stacks, and LVS found every
+tank node shorted to vss (signoff run signoff/gusq_core.toml --only
+drc,lvs). layout/draw.py now has cmim_rect for a MIM of w by l, and the
+decap is two plates of 31.5 by 21.1 um, 2 pF together, as much as the
+header gave up.
+
+## Crossing tracks that coupled the cores
+Each coupling network now sits beside the well that it drives, so each tank
+node crosses the axis to the other core. The first crossing, four bare
+TopMetal1 tracks 1.64 um apart, loaded ip with 62.8 fF and qp with 63.9 fF,
+in with 67.4 fF and qn with 66.4 fF, and coupled the cores by 1.5 fF more
+in the same sense (ip to qp, in to qn) than in the other (signoff extract
+signoff/gusq_core.toml gusq_core). A mirror cannot carry a coupling of one
+sense across the axis, so the tracks' neighbours were the cause: the
+adjacent parallel tracks. Every track now runs between two TopMetal1 vss
+shields on a vss Metal5 floor, every route has the same lengths, and the
+four crossings are two of each sense and two over each core. On the
+extraction the cores' loads then differ by 0.0005 fF (ip and in against qp
+and qn, with the coupling between each core's nodes counted twice) and the
+net coupling of the two senses is 0.16 fF.
+
+## Shorted dummy fingers that grew a junction
+The pair halves' first dummies were fingers on the same active, gate,
+source and drain on vcore. LVS dropped them, but Magic gives a device
+terminal of zero recorded area the whole diffusion of its node: one dummy
+of well_in carried 33.0 um2 and 333 um of vcore junction, a diode to that
+well alone. The drawn core with its coils then locked with I leading by
+83.8 and 85.8 degrees at codes 0 and 7 (signoff sim signoff/gusq_core.toml
+drawn_core --corner tt). The pair's dummy gates now lie on the field,
+0.09 um from the active and tied to vcore, so no device is drawn, and the
+same bench reads 89.91 and 89.93 degrees. The varactors keep shorted dummy
+fingers, since there the inflated junction joins vtune to vtune.
+
+## Tank wiring of the drawn networks and via arrays
+Carrying each tank node across, the vss shields, the wider tank lines, the
+via arrays and the longer buses (the bank moved down into the old
+networks' place, and a dummy unit sits at each end) raised each tank node
+from 34.4 to about 73 fF on the extraction, and the bank switches' side
+nodes from 3.5 to 5.2 and 5.5 fF, which raises every off unit's
+capacitance. With the old fixed caps, the whole circuit read f_max
+5.627 GHz at ss_hot against the 5.85 GHz row (signoff sim
+signoff/gusq.toml tune --corner ss_hot). The fixed caps went from 7.2 to
+4.45 um a side (78 to 30 fF): f_max 6.085 GHz at ss_hot and f_min 5.065 GHz
+at ff_cold, against 6.078 and 5.076 GHz before the change.
 
 ## Buffer drive at ss_hot
 The two-stage buffer gave 0.63 Vpp of differential drive at ss_hot
