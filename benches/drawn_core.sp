@@ -35,19 +35,24 @@ vsense sense 0 {band_sense}
 ikick_i 0 ip pulse(0 2m 0.2n 50p 50p 100p 1)
 ikick_q 0 qp pulse(0 2m 0.245n 50p 50p 100p 1)
 
-* trapezoidal at tune's step, since the band edges' margins are read
+* Trapezoidal at quad's step. The row reads the lock's phase; the band
+* edges' margins are printed for the core alone and read about 7 MHz low at
+* this step ((w h)^2/12 at 6 GHz; tune judges the edges at 1.5 ps). The
+* kicks start the cores at their swing, and 10 to 15 ns read within 0.3
+* degrees and 0.1 MHz of 20 to 25 ns (resistance extraction, 1.5 ps, tt, codes 0
+* and 7, 2026-12-24), so the run ends at 15 ns.
 .option method=trap
 
 .control
 save ip in qp qn edge sense
-tran 1p 25n 0 1.5p
+tran 1p 15n 0 3.5p
 let tank = v(ip) - v(in)
 let quad = v(qp) - v(qn)
-meas tran swing_pp pp tank from=20n to=25n
-meas tran quad_pp pp quad from=20n to=25n
-meas tran t_first when tank=0 rise=1 from=20n
-meas tran t_last when tank=0 rise=21 from=20n
-meas tran t_q when quad=0 rise=1 from=20n
+meas tran swing_pp pp tank from=10n to=15n
+meas tran quad_pp pp quad from=10n to=15n
+meas tran t_first when tank=0 rise=1 from=10n
+meas tran t_last when tank=0 rise=21 from=10n
+meas tran t_q when quad=0 rise=1 from=10n
 let swing_v = swing_pp / 2
 let swing_q_v = quad_pp / 2
 let period = (t_last - t_first) / 20

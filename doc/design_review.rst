@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit existed by reviewers who had only
 the specification and the plan. A second reading of the plan added three
 cases (S1 to S3). A review of the first cut, held after it landed on its
-netlists, benches and sign-off figures, added R10 to R21. Each row below is
+netlists, benches and sign-off figures, added R10 to R21. A review of the
+drawn core and the model, with one more reviewer on its revision, added
+R22 to R39. Each row below is
 a failing case that held, with its severity, the fix or the reason for
 none, and the test or run that covers it. The status of each against the
 current circuit is kept in the project's review status page.
@@ -232,3 +234,138 @@ current circuit is kept in the project's review status page.
      - Fixed: the pending list says what is not built; one folder, doc;
        gusq_bias has no parameters; every CODE pin goes through 1 kohm.
      - Reading.
+   * - R22
+     - The drawn core left each coupling network's end about 100 um
+       from the well it drives; four routes of 110 to 125 um, about 10
+       fF each, were left to the level above and never extracted.
+     - High
+     - Each network is drawn beside its well and the tank node is
+       carried to its coupling capacitor on a shielded TopMetal1 track
+       instead, so gusq_analog joins tap and well over a few um
+       through the n-well estimate.
+     - LVS of gusq_core; rows sequence, sequence_spread and phase_mm
+       on the extraction.
+   * - R23
+     - Single-cut via stacks put about 39 ohm in series with each
+       varactor and 63 ohm with each bank switch side, which a
+       capacitance-only extraction cannot see: loop gain 1.34 at
+       ss_hot, code 7, on a resistance extraction.
+     - High
+     - Via arrays as wide as the wire on every tank path, each path's
+       series resistance summed beside its drawing in the layout
+       script (at most 5 ohm). gusq_core's own configuration extracts
+       with resistance.
+     - Row core_gain_rc (gusq_core configuration, ss_hot, codes 0 and
+       7).
+   * - R24
+     - No guard ring or substrate tie near the pairs, varactors or
+       fixed capacitors.
+     - Medium
+     - A ptap ring to vss around each core's pair row and ptap strips
+       along the device rows.
+     - DRC and LVS of gusq_core.
+   * - R25
+     - vcore's decoupling sat in the header, outside the drawn core,
+       so the cores' 11 GHz supply current returned through an undrawn
+       route.
+     - Medium
+     - 2 pF of the header's 4 pF moved into the drawn core under the
+       pair rows.
+     - Reading the drawing; LVS of gusq_core. gusq_analog has no
+       header-to-core route to simulate.
+   * - R26
+     - No dummies at the ends of the pair halves, varactors or bank.
+     - Medium
+     - A tied-off dummy gate at each end of every pair half and
+       varactor, and a dummy unit at each end of each bank; the
+       buffer's stage rows likewise.
+     - LVS (shorted dummies are dropped); the extracted netlists keep
+       them.
+   * - R27
+     - drawn_core put 8 fF on each well where gusq_analog had 20 fF.
+     - Low
+     - The n-well estimates are one subcircuit, gusq_nwell in
+       cells/gusq.spice, used by gusq_analog, drawn_core and the
+       model's device deck.
+     - Row drawn_quadrature; a pytest case checks that the device deck
+       uses it.
+   * - R28
+     - The model's tuning curve was three points joined by lines; no
+       KVCO; mid tune never checked against transistors.
+     - Medium
+     - Not built yet.
+     - Pending list.
+   * - R29
+     - No pushing or 1/f^3 corner.
+     - Medium
+     - Not built yet.
+     - Pending list.
+   * - R30
+     - The model's settled swing was never held against transistors,
+       and every drive ran at 5.5 GHz.
+     - Medium
+     - Not built yet.
+     - Pending list.
+   * - R31
+     - The claim that the balanced-bias noise leans high is not shown;
+       the coupling's noise penalty is uncited.
+     - Low
+     - Not built yet.
+     - Pending list.
+   * - R32
+     - CI took about 13,000 CPU-seconds, more than a 2-core machine
+       finishes in 120 minutes.
+     - High
+     - A time-step study per bench (design failures, 'Time step: gear
+       at 2 ps neither cheap nor converged'): trapezoidal integration
+       where no clock edge runs, at the largest step within 2 % of
+       each row's margin and 0.05 degrees of phase; wake at gear 3 ps,
+       ending 100 ns after enable; sleep's step limit 200 ps.
+     - CPU-seconds of the clean-clone run, in the review status page.
+   * - R33
+     - The datasheet lacks KVCO, band step, pushing, drift, the VTUNE
+       pin and the 1/f^3 corner; some figures are typed.
+     - Medium
+     - Not built yet.
+     - Pending list.
+   * - R34
+     - doc/crossings.md came from a tree with uncommitted changes.
+     - Low
+     - To be rerun on a committed tree once the drawn blocks settle.
+     - Pending list.
+   * - R35
+     - The bank-weight fault moved to band_overlap is never caught.
+     - High
+     - The fault stays on model_overlap.
+     - Faults of signoff/gusq.toml.
+   * - R36
+     - The budget counted savings only: drawn buffers, dummies and a
+       finger-by-finger header add time.
+     - High
+     - One quad sample timed on each new extraction; the header and
+       bias divider are still schematics.
+     - CPU-seconds of the clean-clone run.
+   * - R37
+     - A time-step study on nominal circuits cannot show an error that
+       grows with the mismatch, and gear reads frequency low by (w
+       h)^2/3.
+     - Medium
+     - Phase benches studied on the three worst seeds against 1 ps
+       runs; frequency benches against 0.5 ps runs.
+     - The study's tables in the design failures page.
+   * - R38
+     - phase_mm's margin as one worst of 30 is a draw that each
+       extraction reshuffles.
+     - High
+     - A project row on the same 30 samples, mean plus three sigma at
+       most 4.2 degrees; signoff runs the samples once for both rows.
+     - Rows phase_mm and phase_mm_spread.
+   * - R39
+     - Buffer enable stress, forward bias on wake-up and the loop gain
+       on a resistance extraction were prints, not rows.
+     - Medium
+     - Rows wake_stress and wake_forward_bias on the wake runs at
+       every corner (no added runs), and core_gain_rc in gusq_core's
+       configuration. The header's inrush row waits for the header's
+       own configuration.
+     - Those rows; the inrush row is pending.

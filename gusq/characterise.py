@@ -243,7 +243,8 @@ def device(folder, header, operating, running, freq_hz, varactors):
         return [f"alterparam vg={levels['in']}", f"alterparam vd={levels['ip']}",
                 f"alterparam vs={levels['vcore']}", f"alterparam vb={levels['vbias']}",
                 f"alterparam vn={levels['ip']}"]
-    cards = [f".include {header}", ".option sparse", INTEGRATION, f".include {DECKS / 'device.sp'}"]
+    cards = [f".include {header}", ".option sparse", INTEGRATION, f".include {ROOT / 'cells' / 'gusq.spice'}",
+             f".include {DECKS / 'device.sp'}"]
     sweep = f"lin 3 {freq_hz * 0.99:.6g} {freq_hz * 1.01:.6g}"
     control = ["set wr_singlescale", "set wr_vecnames"]
     control += params(operating) + ["alterparam gac=1", "alterparam dac=0", "reset",

@@ -34,6 +34,7 @@ TEMPLATE = ROOT / "scripts" / "datasheet_template.md"
 PLOTS = ROOT / "doc" / "plots"
 CONFIGS = [ROOT / "signoff" / "gusq.limits.toml", ROOT / "signoff" / "gusq.toml"]
 CORE_CONFIG = ROOT / "signoff" / "gusq_core.toml"
+BUF_CONFIG = ROOT / "signoff" / "gusq_buf.toml"
 
 # what each bench simulates, for the table's source column
 SOURCE = {
@@ -42,14 +43,15 @@ SOURCE = {
     "seqtest": "RTL with the kit's cell models",
     "seqflow": "routed sequencer, flow's slow and fast corners",
     "ready": "routed sequencer netlist (transistors)",
-    "sleep": "whole macro: extracted core, routed sequencer, other blocks' schematics",
-    "wake": "whole macro: extracted core, routed sequencer, other blocks' schematics",
-    "drawn_core": "extracted core with its coils, block alone",
-    "bufloop": "buffer schematic",
-    "bufstart": "buffer schematic",
+    "sleep": "whole macro: extracted core and buffers, routed sequencer, header and bias schematics",
+    "wake": "whole macro: extracted core and buffers, routed sequencer, header and bias schematics",
+    "drawn_core": "core extracted with resistance, with its coils, block alone",
+    "drawn_buf": "extracted buffers, block alone",
+    "bufloop": "buffer schematic, its loop opened",
+    "bufstart": "extracted buffer",
     "coil": "coil model",
 }
-EXTRACTED = "extracted core with the other blocks' schematics"
+EXTRACTED = "extracted core and buffers with the header and bias schematics"
 
 
 def fail(message):
@@ -107,7 +109,11 @@ def number(value):
     return f"{value:.4g}"
 
 
-def table(run, configs=CONFIGS):
+# gusq_core's own configuration extracts the core with resistance too
+CORE_SOURCE = {"core": "core extracted with resistance, the other blocks' schematics"}
+
+
+def table(run, configs=CONFIGS, sources=None):
     found = values(run)
     open_keys = pending()
     lines = ["| row | what | limit | typical | worst (where) | source | status |",
@@ -115,7 +121,7 @@ def table(run, configs=CONFIGS):
     missed = []
     for row in rows(configs):
         bench = row["figure"].split(".")[0]
-        source = SOURCE.get(bench, EXTRACTED if row.get("cell") == "gusq_core" else "schematic")
+        source = {**SOURCE, **(sources or {})}.get(bench, EXTRACTED if row.get("cell") == "gusq_core" else "schematic")
         results = found.get(row["name"], [])
         if not results:
             lines.append(f"| {row['name']} | {row.get('about', '')} | {limit_text(row)} | not measured | | {source} | "
@@ -210,11 +216,11 @@ def plot_phase_noise(models, picture):
 
 
 def plot_phase_error(run_values, picture):
-    samples = sorted(run_values.get("phase_mm", []), key=lambda item: item[1])
-    if len(samples) != 30:
-        fail(f"phase_mm has {len(samples)} samples, not 30")
+    samples = {int(where.split()[-1]): value for value, where in run_values.get("phase_mm", [])}
+    if not samples or not set(samples) <= set(range(1, 31)):
+        fail(f"phase_mm has samples {sorted(samples)}, not 1 to 30")
     figure, axis = plt.subplots(figsize=(6.5, 3.6), constrained_layout=True)
-    axis.bar(range(1, 31), [value for value, _ in samples], color="#4a7ab5")
+    axis.bar(sorted(samples), [samples[n] for n in sorted(samples)], color="#4a7ab5")
     axis.axhline(5.0, color="red", linestyle=":", label="limit 5 deg")
     axis.set_xlabel("mismatch sample")
     axis.set_ylabel("phase error (deg)")
@@ -227,6 +233,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("run", type=Path, help="the run of signoff/gusq.toml")
     parser.add_argument("core_run", type=Path, help="the run of signoff/gusq_core.toml")
+    parser.add_argument("buf_run", type=Path, help="the run of signoff/gusq_buf.toml")
     parser.add_argument("--run", dest="words", required=True, help="the run, as the datasheet names it")
     args = parser.parse_args(argv)
     run_values = values(args.run)
@@ -238,11 +245,13 @@ def main(argv=None):
     plot_phase_error(run_values, PLOTS / "phase_error.png")
     plot_wake.main(args.run / "spec" / "wake", PLOTS / "wake.png")
     rows_table, missed = table(args.run)
-    core_table, core_missed = table(args.core_run, [CORE_CONFIG])
-    if core_missed != "- none":
-        missed += "\n" + core_missed
+    core_table, core_missed = table(args.core_run, [CORE_CONFIG], CORE_SOURCE)
+    buf_table, buf_missed = table(args.buf_run, [BUF_CONFIG])
+    for more in (core_missed, buf_missed):
+        if more != "- none":
+            missed += "\n" + more
     text = TEMPLATE.read_text()
-    for key, value in {"{{RUN}}": args.words, "{{TABLE}}": rows_table, "{{CORE_TABLE}}": core_table, "{{STARTUP}}": startup_words(models), "{{MISSED}}": missed}.items():
+    for key, value in {"{{RUN}}": args.words, "{{TABLE}}": rows_table, "{{CORE_TABLE}}": core_table, "{{BUF_TABLE}}": buf_table, "{{STARTUP}}": startup_words(models), "{{MISSED}}": missed}.items():
         if key not in text:
             fail(f"the template has no {key}")
         text = text.replace(key, value)

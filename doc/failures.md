@@ -114,6 +114,35 @@ moves, W x Cox x dL, which only less pair width (less loop gain, already
 at 1.64 at ss_hot) or a smaller tank swing of the plan's fourth lever
 would cut.
 
+Redone on the whole drawn core and the drawn buffers (both extracted, a
+device a finger), with quad at trapezoidal 3.5 ps: the kit's mismatch left
+on in one group at a time over seeds 1 to 8 of the 30 (scratch copies of
+the clean-clone run's sample decks at commit 5ab6034, 2026-12-24):
+
+| group left mismatched | rms of the I-lead error (deg) | rms of the row's figure (deg) |
+|---|---|---|
+| pair devices | 1.38 | 1.41 |
+| core resistors (coupling networks, centre taps, bank bias) | 0.74 | 0.81 |
+| buffers | 0.69 | 1.20 |
+| core cap_cmim | 0.60 | 0.66 |
+| varactors | 0.39 | 0.46 |
+| bank switches and drivers | 0.25 | 0.35 |
+| header and bias divider | 0.19 | 0.29 |
+
+The last line is near the nominal circuit's own error (0.29 degrees), so
+each figure carries that much as a floor. The variances sum to 1.88
+degrees rms of I lead against 1.79 for the same eight seeds with every
+group on. The buffers' stage, now four fingers of their own draw each, fell
+from 1.72 to 0.69 degrees of I lead; their share of the row's figure stays
+larger, since each output's buffer adds its own delay error. The pair
+still leads. Over the 30 samples the row reads 3.81 degrees worst, none
+over 5, and mean plus three sigma 4.14 degrees against the 4.2 of the
+spread row (clean-clone CI run at commit 5ab6034): both rows are met with
+no change to the circuit, the spread row by 0.06 degrees. The next levers,
+in the decomposition's order, are the pair's length draw (more, narrower
+fingers, within the loop-gain row) and the coupling resistors' own
+mismatch (wider rppd).
+
 ## Tank wiring three times the estimate
 The schematic carried 12 fF of wiring on each tank node for the core. The
 drawn core's extraction has 34.7 to 34.9 fF (signoff extract of
@@ -467,3 +496,35 @@ row's margin. Wake also ends 100 ns after enable instead of 130, with the
 settled window at 81 to 101 ns after ready at 76.5 ns: at tt and ss_hot
 every figure but power read the same to four digits as 131 ns runs at the
 same step, amplitude error within 0.0005 dB, power within 5 uW.
+
+## Resistance extraction that splits nets apart
+gusq_core's own configuration extracts the core with wire and via
+resistance (Magic's extresist). On the whole drawn core it writes 1,636
+resistors, among them pieces of vss joined through 1.4e14 ohm, a piece of
+qp through 259 kohm and of well_qn through 6.2 kohm where ip's and well_in's
+largest are 5.4 kohm and 0.34 kohm (the mirror images of the same
+drawing). Simulated on that netlist, the drawn core with its coils locks
+with I leading by 81.6 to 93.2 degrees across the corners (row
+drawn_quadrature, met), where the capacitance-only extraction of the same
+GDS reads 90.0 to 90.2 (scratch configuration, tt and ff_cold, code 0).
+The drawing is symmetric, so the spread is the extraction's, not the
+core's. The loop gain on it, 1.54 at ss_hot and code 7 (row core_gain_rc),
+is therefore a lower figure than the drawing's own; the hand sums beside
+each drawn path (at most 4.9 ohm) are the design's figures. The macro's
+rows run on the capacitance-only extraction.
+
+## Whole run over its CPU budget with every drawn block
+With the core made whole (dummies, decap, via arrays, networks beside their
+wells) and the buffers drawn a device a finger, the analog netlist has 434
+devices in the core and 29 in each buffer, against 384 and 8 before: a quad
+sample costs about 1.4 times as much at the same step (ngspice alone at tt:
+122 CPU-seconds at trapezoidal 3.5 ps against 86 on the earlier drawing, on
+the same machine in the same hour). The step study took about 0.6 of that
+back, so the clean-clone run at commit 5ab6034 used 19,982 CPU-seconds
+(user and system time of `.ci/run`, 50.6 minutes on 8 cores, three
+configurations at once), against the 9,000 budget. Summed over the run
+folders (wall time of each run, with up to 24 runs sharing 8 cores) the
+largest parts were wake 10,072 s (ten runs), drawn_core on the resistance
+extraction 4,928 s (six runs), quad 3,214 s (30 samples), sequence 2,094 s,
+agree 1,420 s and tune 1,039 s. drawn_core now runs 15 ns at quad's step
+instead of 25 ns at 1.5 ps.

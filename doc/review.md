@@ -1,10 +1,10 @@
 # Review status
 
 The cases of the design review stand against the current circuit as below.
-Figures are from the clean-clone CI run of 2026-12-24 at commit 73d4bb5
-(`signoff run` of both configurations; gusq_core on Magic's extraction, the sequencer
-on its routed netlist, the other blocks on their schematics), unless
-another run is named. The reasons and fixes of each
+Figures are from the clean-clone CI run of 2026-12-24 at commit {{CI2}}
+(`signoff run` of the three configurations; gusq_core and gusq_buf on Magic's
+extraction, the sequencer on its routed netlist, the header and bias divider
+on their schematics), unless another run is named. The reasons and fixes of each
 case are in design_review.rst.
 
 | case | shown by | status |

@@ -63,18 +63,23 @@ to VSS and the wells are held at VDD, and the outputs are low.
 ## Figures
 
 All figures come from {{RUN}}. Each row names its source: transistor figures
-of the core come from Magic's extraction of the drawn core (capacitance only),
-simulated with the schematics of the header, bias divider and buffers and the
-sequencer's netlist; model figures are estimates from the model (gusq/model.py),
+of the core and buffers come from Magic's extraction of the drawn blocks
+(capacitance only), simulated with the schematics of the header and bias
+divider and the sequencer's routed netlist; model figures are estimates from the model (gusq/model.py),
 whose parameters are characterised on the same extracted core at the same
 corner in the same run. Phase noise is a Leeson estimate from .noise of one
 pair device at its running bias, labelled as an estimate.
 
 {{TABLE}}
 
-The drawn core alone (signoff/gusq_core.toml, with its layout checks):
+The drawn core alone (signoff/gusq_core.toml, with its layout checks),
+extracted with wire and via resistance:
 
 {{CORE_TABLE}}
+
+The drawn buffer alone (signoff/gusq_buf.toml, with its layout checks):
+
+{{BUF_TABLE}}
 
 Rows not met:
 
@@ -87,7 +92,8 @@ transistor transients of the agree bench at both ends of the tune range.
 
 ![tune](plots/tune.png)
 
-Untrimmed phase error of the 30 fixed-seed mismatch samples at tt.
+Untrimmed phase error of the 30 fixed-seed mismatch samples at tt; a sample
+whose error was still moving at the end of its run has no bar.
 
 ![phase error](plots/phase_error.png)
 
@@ -99,6 +105,10 @@ The model has no flicker term, so the curve is the 1/f^2 region only.
 ## Layout
 
 The drawn core (layout/gusq_core.py) holds both cores, their varactors,
-banks and coupling networks; the coils sit outside it.
+banks, coupling networks and part of vcore's decoupling; the coils sit
+outside it. The buffer (layout/gusq_buf.py) is drawn once and placed four
+times.
 
 ![layout](plots/gusq_core.png)
+
+![buffer layout](plots/gusq_buf.png)
