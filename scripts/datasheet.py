@@ -174,6 +174,14 @@ def startup_words(models):
             f"{typical * 1e9:.1f} ns at tt)")
 
 
+def wake_amp_words(run_values):
+    found = run_values.get("wake_amp")
+    if not found:
+        fail("the run has no wake_amp figures")
+    value, where = max(found)
+    return f"{value:.3f} dB ({where})"
+
+
 def plot_tune(models, agrees, picture):
     tt = models["tt"]
     figure, axis = plt.subplots(figsize=(6.5, 4.5), constrained_layout=True)
@@ -251,7 +259,8 @@ def main(argv=None):
         if more != "- none":
             missed += "\n" + more
     text = TEMPLATE.read_text()
-    for key, value in {"{{RUN}}": args.words, "{{TABLE}}": rows_table, "{{CORE_TABLE}}": core_table, "{{BUF_TABLE}}": buf_table, "{{STARTUP}}": startup_words(models), "{{MISSED}}": missed}.items():
+    for key, value in {"{{RUN}}": args.words, "{{TABLE}}": rows_table, "{{CORE_TABLE}}": core_table, "{{BUF_TABLE}}": buf_table, "{{STARTUP}}": startup_words(models),
+                       "{{WAKE_AMP}}": wake_amp_words(run_values), "{{MISSED}}": missed}.items():
         if key not in text:
             fail(f"the template has no {key}")
         text = text.replace(key, value)

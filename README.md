@@ -41,36 +41,41 @@ coupling sign and a drawn coupling lag of about 40 degrees make I lead Q.
 
 doc/datasheet.md holds every row of the specification with its limit,
 typical and worst figure, the corner of the worst and the figure's source
-(extracted core, schematic, routed netlist or model estimate), written by
+(extracted blocks, schematic, routed netlist or model estimate), written by
 scripts/datasheet.py from one whole run: the clean-clone CI run of
-2026-12-24 at commit 73d4bb5 (`signoff run` of both configurations). gusq_core is
-drawn (layout/gusq_core.py) and every row on it ran on Magic's extraction
-(capacitance only); the header, bias and buffers are simulated from their
-schematics and the sequencer from the routed netlist of its flow (signoff
-labels such a mixed run "schematic").
+2026-12-24 at commit cbe31f0 (`signoff run` of the three configurations).
+gusq_core and gusq_buf are drawn (layout/gusq_core.py, layout/gusq_buf.py)
+and every row on them ran on Magic's extraction (capacitance only in the
+macro's configuration; gusq_core's own configuration extracts resistance
+too); the header and bias divider are simulated from their schematics and
+the sequencer from the routed netlist of its flow (signoff labels such a
+mixed run "schematic").
 
-Every row is met but one. The untrimmed phase error reads 5.20 degrees,
-worst of the 30 mismatch samples (one over 5), after three recorded
-attempts (doc/failures.md and signoff/pending); the phase-noise stretch row
-reads -111.9 dBc/Hz at tt against -112 and gates nothing. Headline
-figures of that run:
+Every row of the specification is met, the phase-noise stretch row
+included. The untrimmed phase error reads 3.81 degrees worst of the 30
+mismatch samples and 4.14 degrees as mean plus three sigma (project row
+phase_mm_spread, at most 4.2). Headline figures of that run, typed from
+its table:
 
 | figure | typical | worst |
 |---|---|---|
-| wake: I lead, amplitude and quadrature at ready | 89.7 deg, 0.009 dB, 0.36 deg | 0.020 dB (ss_hot), 0.36 deg (tt) |
-| ready after enable | 76.3 and 99.5 ns | 99.7 ns (ss_cold) |
-| frequency, code 7 at 1.0 V and code 0 at 0.2 V | 4.97 and 6.12 GHz | 5.076 GHz (ff_cold), 6.078 GHz (ss_hot) |
-| band overlap, transistors and model | 79.6 and 90.0 MHz | 69.0 MHz, model (ff_hot) |
+| wake: I lead, amplitude and quadrature at ready | 90.2 deg, 0.007 dB, 0.35 deg | 0.021 dB (ss_hot), 0.37 deg (ss_cold) |
+| ready after enable | 76.5 and 99.5 ns | 99.7 ns (ss_cold) |
+| frequency, code 7 at 1.0 V and code 0 at 0.2 V | 4.96 and 6.04 GHz | 5.040 GHz (ff_cold), 5.987 GHz (ff_hot) |
+| band overlap, transistors and model | 84.4 and 95.4 MHz | 72.8 MHz, model (ff_hot) |
 | model against transistors, 8 codes, both ends | | 0.40 % (code 4) |
-| phase noise at 1 MHz, model estimate | -111.9 dBc/Hz | -110.4 dBc/Hz (ss_hot) |
+| phase noise at 1 MHz, model estimate | -112.1 dBc/Hz | -110.4 dBc/Hz (ss_hot) |
 | sleep current, clock running | 0.50 uA | 1.30 uA (ff_hot) |
-| drive, running power | 2.3 Vpp, 6.68 mW | 1.21 Vpp (ss_hot) |
+| drive, running power | 2.26 Vpp, 6.67 mW | 1.18 Vpp (ss_hot) |
 
-The project's own rows (loop gain 1.64 at ss_hot and code 7, gate stress
-1.51 V and forward bias 0.23 V at ff_cold, the sequence from the wrong
-start at every corner and at half and twice the n-well resistance) are in
-the same table. The crossings of the corners, run outside CI, are in
-doc/crossings.md; EN's phase against the clock in doc/en_phase.md.
+The project's own rows (loop gain 1.63 at ss_hot and code 7, and 1.54 on
+the core extracted with resistance; gate stress 1.50 V and forward bias
+0.21 V at ff_cold on the core bench, 1.57 V and 0.21 V over the whole
+wake-up with the buffers; the sequence from the wrong start at every
+corner and at half and twice the n-well resistance) are in the same table.
+The crossings of the corners, run outside CI, are in doc/crossings.md
+(from an earlier drawing, to be rerun); EN's phase against the clock in
+doc/en_phase.md.
 
 The cores start from the header's turn-on step, before the wake bench's
 kick: the bank switches' unequal source and drain junctions turn the
@@ -117,7 +122,7 @@ typical.
 ## Use
 
 ```
-make            # routes the sequencer (flow/run.sh) into build/seq/gusq_seq.spice and draws the core (build/layout/gusq_core.gds)
+make            # routes the sequencer (flow/run.sh) into build/seq/gusq_seq.spice and draws the core and the buffer (build/layout)
 make wake       # the whole macro waking at typical, its figures and doc/plots/wake.png
 make test       # builds from source, runs pytest and signoff run on every configuration
 make datasheet RUN="..."   # doc/datasheet.md and its plots from the last make test
@@ -125,10 +130,9 @@ make crossings  # each block's shortest bench at the crossings of the corners (d
 make en-sweep   # ready against EN's phase at typical (doc/en_phase.md)
 ```
 
-`make test` is what CI runs (.ci/run). A whole run takes 30 to 40 minutes
-of wall time on 8 cores, as the machine's own speed varies (clean-clone
-runs of 2026-12-24 at commits a701af7, ad32cad, 73d4bb5 and bb92053), over
-the 30-minute aim (signoff/pending).
+`make test` is what CI runs (.ci/run). The clean-clone run at commit
+cbe31f0 took 40.2 minutes of wall time on 8 cores and 17,418 CPU-seconds,
+over the 30-minute aim and the 9,000 CPU-second budget (signoff/pending).
 It needs the sign-off command
 `signoff` (tested, installed on the machine), ngspice 45, Yosys with
 read_slang, Magic, Netgen, KLayout, Verilator, Icarus Verilog,
@@ -145,10 +149,10 @@ failed is on the pending list.
 | rtl | the sequencer in SystemVerilog |
 | tb | the sequencer's Verilator bench against its reference model, and its Icarus reset test |
 | flow | the sequencer's OpenROAD flow (the kit's stock flow, slow and fast corners) |
-| layout | the drawn core, a KLayout script of the kit's PCells |
+| layout | the drawn core and buffer, KLayout scripts of the kit's PCells, and the drawing primitives they share |
 | benches | ngspice decks, one for each bench of the configuration; benches/model holds the circuits that the model drives |
 | gusq | measurement of phases, amplitudes and device stress from saved waveforms; the model, its characterisation and its benches |
-| signoff | the configuration, the locked limits and the pending list |
+| signoff | the configurations (the macro, and each drawn block alone), the locked limits and the pending list |
 | tests | pytest tests, their synthetic inputs and the planted faults |
 | scripts | the routed sequencer's netlist conversion, the crossings run, the EN-phase sweep, the datasheet and its plots, the sequencer's bench |
 | doc | design review, review status, design failures, crossings, plots |

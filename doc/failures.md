@@ -527,4 +527,13 @@ folders (wall time of each run, with up to 24 runs sharing 8 cores) the
 largest parts were wake 10,072 s (ten runs), drawn_core on the resistance
 extraction 4,928 s (six runs), quad 3,214 s (30 samples), sequence 2,094 s,
 agree 1,420 s and tune 1,039 s. drawn_core now runs 15 ns at quad's step
-instead of 25 ns at 1.5 ps.
+instead of 25 ns at 1.5 ps, and the clean-clone run at commit cbe31f0 used
+17,418 CPU-seconds (40.2 minutes on 8 cores): wake 6,615 s, quad 2,719,
+sequence 1,734, tune 1,036, drawn_core 1,020, agree 984, core 762, model
+621 over the run folders. The budget is not met (signoff/pending). What is
+left to cut is devices that no row needs as devices: the bank's bias
+resistors drawn in four rppd segments each (112 instances where one
+segment of a higher-sheet resistor would do), the resistors of the bank's
+dummy units, the buffers' shorted dummy fingers, fewer varactor fingers,
+and the routed sequencer's 176 transistors, about a third of every wake
+run's device evaluations.

@@ -53,7 +53,7 @@ late (doc/en_phase.md has the sweep). The sequence is:
 The cores start from the kick of the wake bench (10 uA for 100 ps into either
 core) or from noise. From that kick the model's envelope reaches 1 dB of the
 settled swing within {{STARTUP}}, far inside the 75 ns before RDY; the wake bench finds the
-outputs within 0.02 dB of their settled swing at RDY.
+outputs within {{WAKE_AMP}} of their settled swing at RDY.
 
 ![wake](plots/wake.png)
 
