@@ -43,8 +43,8 @@ ikick_q 0 xdut.xanalog.qp pulse(0 {10u*(kick-1)} 5.95n 10p 10p 90p 1)
 * Ready comes at about 76.5 ns at every corner, so the run ends 100 ns after
 * enable and the settled window is the 20 ns from 81 to 101 ns. Against runs
 * to 131 ns (signoff sim of this deck at tt and ss_hot, kick 1, the same
-* step) every figure but power read the same to four digits and the
-* amplitude error within 0.0005 dB.
+* step) power moved by 5 uW, the amplitude error by 0.0005 dB and every
+* other figure by less than its fourth digit.
 * Gear at 3 ps: trapezoidal integration stops on the clock's edges
 * ('timestep too small' at ss_hot), and 3 ps holds every figure within 2 %
 * of its row's margin and 0.05 degrees of the 2 ps run (design failures,
