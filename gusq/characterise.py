@@ -42,9 +42,10 @@ AMPLITUDES_V = (0.35, 0.70)
 # cycles are read
 DRIVE_NS = 3.5
 CYCLES = 8
-# trapezoidal at 4 ps: the model against the transistors (agree, both run
-# so) reads within 0.011 points of 0.5 ps runs at codes 0, 4 and 7, and
-# the band overlaps within 0.2 MHz (time-step study, design failures)
+# trapezoidal at 4 ps: agree, whose model and transistors both run so,
+# reads within 0.011 points of 0.5 ps runs at codes 0, 4 and 7 (time-step
+# study, design failures); the model bench's own figures were not run at
+# 0.5 ps
 INTEGRATION = ".option method=trap"
 STEP = "tran 1p {end}n 0 4p"
 TUNE_ENDS_V = (0.2, 1.0)
