@@ -515,7 +515,7 @@ rows run on the capacitance-only extraction.
 
 ## Whole run over its CPU budget with every drawn block
 With the core made whole (dummies, decap, via arrays, networks beside their
-wells) and the buffers drawn a device a finger, the analog netlist has 434
+wells) and the buffers drawn a device a finger, the analog netlist has 458
 devices in the core and 29 in each buffer, against 384 and 8 before: a quad
 sample costs about 1.4 times as much at the same step (ngspice alone at tt:
 122 CPU-seconds at trapezoidal 3.5 ps against 86 on the earlier drawing, on
@@ -533,7 +533,7 @@ sequence 1,734, tune 1,036, drawn_core 1,020, agree 984, core 762, model
 621 over the run folders. The budget is not met (signoff/pending). What is
 left to cut is devices that no row needs as devices: the bank's bias
 resistors drawn in four rppd segments each (112 instances where one
-segment of a higher-sheet resistor would do), the resistors of the bank's
-dummy units, the buffers' shorted dummy fingers, fewer varactor fingers,
+segment of a higher-sheet resistor would do), the switches and resistors
+of the bank's dummy units, the buffers' shorted dummy fingers, fewer varactor fingers,
 and the routed sequencer's 176 transistors, about a third of every wake
 run's device evaluations.
