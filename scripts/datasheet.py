@@ -116,12 +116,13 @@ CORE_SOURCE = {"core": "core extracted with resistance, the other blocks' schema
 def table(run, configs=CONFIGS, sources=None):
     found = values(run)
     open_keys = pending()
+    sources = {**SOURCE, **(sources or {})}
     lines = ["| row | what | limit | typical | worst (where) | source | status |",
              "|---|---|---|---|---|---|---|"]
     missed = []
     for row in rows(configs):
         bench = row["figure"].split(".")[0]
-        source = {**SOURCE, **(sources or {})}.get(bench, EXTRACTED if row.get("cell") == "gusq_core" else "schematic")
+        source = sources.get(bench, EXTRACTED if row.get("cell") == "gusq_core" else "schematic")
         results = found.get(row["name"], [])
         if not results:
             lines.append(f"| {row['name']} | {row.get('about', '')} | {limit_text(row)} | not measured | | {source} | "
