@@ -52,7 +52,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # the drawn blocks' own checks need only their layouts, so they run while
 # the sequencer is routed and share the cores with gusq's run instead of
-# adding their time after it; each log is printed whole once all have ended
+# adding their time after it, one simulation at a time each, so that the
+# cores are not shared by more runs than they hold (a run beside eight
+# others takes a third longer than alone); each log is printed whole once
+# all have ended
 BLOCKS := gusq_buf gusq_core
 
 test: layout
@@ -61,7 +64,7 @@ test: layout
 	@mkdir -p build
 	status=0; pids=; \
 	for block in $(BLOCKS); do \
-	  signoff run signoff/$$block.toml > build/signoff-$$block.log 2>&1 & pids="$$pids $$!"; \
+	  signoff run -j 1 signoff/$$block.toml > build/signoff-$$block.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	if $(MAKE) seq && $(PYTHON) -m pytest -q tests; then \
 	  signoff run signoff/gusq.toml > build/signoff-gusq.log 2>&1 || status=1; \

@@ -4,25 +4,7 @@ gusq core start-up gain, settled swing and device stress
 .include benches/running.inc
 .option method=trap
 
-* 1 A differential test current into core i, for the ac runs
-itest_plus 0 xdut.ip dc 0 ac 1
-itest_minus xdut.in 0 dc 0 ac 1
-
-* The loop gain is the pair's negative conductance over the tank's loss.
-* With the pair running, the real part of the tank's impedance peaks at
-* 1/(loss - gain), a negative number; with the header off, at 1/loss.
-.control
-save xdut.ip xdut.in
-ac lin 601 4e9 7e9
-let running = 1 / vecmin(real(v(xdut.ip) - v(xdut.in)))
-set running_s = "$&running"
-
-alterparam power=0
-reset
-ac lin 601 4e9 7e9
-let loss = 1 / vecmax(real(v(xdut.ip) - v(xdut.in)))
-let loop_gain = 1 - $running_s / loss
-print loop_gain
+.include benches/loop_gain.inc
 
 * The kicks start the tank within 0.6 % of its settled swing, and 10-15 ns
 * reads within 0.2 % of 20-25 ns at every corner (25 ns runs of the
@@ -33,8 +15,7 @@ print loop_gain
 * Trapezoidal at 3.5 ps, as quad: at ff_cold, codes 0 and 7, swing, peak
 * gate voltage and forward bias within 2.2 mV of a 1 ps run (time-step
 * study, design failures).
-alterparam power=1
-reset
+.control
 save xdut.ip xdut.in xdut.qp xdut.qn xdut.vcore vtune xdut.well_ip xdut.well_in xdut.well_qp xdut.well_qn
 tran 1p 20n 0 3.5p
 let tank = v(xdut.ip) - v(xdut.in)

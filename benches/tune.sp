@@ -7,22 +7,25 @@ gusq tuning range: lowest and highest frequency settings
 * Trapezoidal at 1.5 ps reads both ends within 1.3 MHz of 0.5 ps runs;
 * gear at 2 ps read them 7 and 11 MHz low (time-step study, design failures).
 
-* The 60th rising crossing comes by 12.7 ns at the lowest frequency of any
-* corner (ss_hot, code 7 at 1.0 V, 4.85 GHz on the core bench), so each run
-* ends at 14 ns.
+* Thirty periods from the 15th rising crossing: at ff_cold and ff_hot the
+* lowest setting reads 0.6 MHz above the 30th to 60th (the swing
+* still settling, so the error flatters nothing), the highest within 0.1 MHz
+* (signoff sim of this deck measuring both, 2026-12-24). The 45th crossing
+* comes by 9.5 ns at the lowest frequency of any corner (ss_hot, code 7 at
+* 1.0 V, 4.85 GHz on the core bench), so each run ends at 10.5 ns.
 .control
 save xdut.ip xdut.in
-tran 1p 14n 0 1.5p
-meas tran low_start when v(xdut.ip)=v(xdut.in) rise=30
-meas tran low_stop when v(xdut.ip)=v(xdut.in) rise=60
+tran 1p 10.5n 0 1.5p
+meas tran low_start when v(xdut.ip)=v(xdut.in) rise=15
+meas tran low_stop when v(xdut.ip)=v(xdut.in) rise=45
 let f_min_ghz = 30 / (low_stop - low_start) / 1e9
 print f_min_ghz
 
 alterparam step=1
 reset
-tran 1p 14n 0 1.5p
-meas tran high_start when v(xdut.ip)=v(xdut.in) rise=30
-meas tran high_stop when v(xdut.ip)=v(xdut.in) rise=60
+tran 1p 10.5n 0 1.5p
+meas tran high_start when v(xdut.ip)=v(xdut.in) rise=15
+meas tran high_stop when v(xdut.ip)=v(xdut.in) rise=45
 let f_max_ghz = 30 / (high_stop - high_start) / 1e9
 print f_max_ghz
 .endc

@@ -40,11 +40,13 @@ xload_ready rdy 0 cparasitic c=10f
 ikick_i 0 xdut.xanalog.ip pulse(0 {10u*(2-kick)} 5.95n 10p 10p 90p 1)
 ikick_q 0 xdut.xanalog.qp pulse(0 {10u*(kick-1)} 5.95n 10p 10p 90p 1)
 
-* Ready comes at about 76.5 ns at every corner, so the run ends 100 ns after
-* enable and the settled window is the 20 ns from 81 to 101 ns. Against runs
-* to 131 ns (signoff sim of this deck at tt and ss_hot, kick 1, the same
-* step) power moved by 5 uW, the amplitude error by 0.0005 dB and every
-* other figure by less than its fourth digit.
+* Ready comes at about 76.5 ns at every corner, so the run ends 85 ns after
+* enable and the settled window is the 5 ns (27 cycles) from 81 to 86 ns.
+* Against the same run to 101 ns with the window at 81-101 (tt, kick 1,
+* signoff sim of this deck, 2026-12-24) drive read 2.26233 V against
+* 2.26229, the amplitude error 0.0076 dB against 0.0074, the frequency
+* 5.38900 GHz against 5.38902 and every other figure the same to four
+* digits; earlier runs to 131 ns had moved power by 5 uW.
 * Gear at 3 ps: trapezoidal integration stops on the clock's edges
 * ('timestep too small' at ss_hot), and 3 ps holds every figure within 2 %
 * of its row's margin and 0.05 degrees of the 2 ps run (design failures,
@@ -54,16 +56,16 @@ save oip oin oqp oqn rdy en vdd supply i(vsupply) vtune
 save xdut.xanalog.vcore xdut.xanalog.ip xdut.xanalog.in xdut.xanalog.qp xdut.xanalog.qn
 save xdut.xanalog.well_ip xdut.xanalog.well_in xdut.xanalog.well_qp xdut.xanalog.well_qn
 save xdut.buf_on xdut.xanalog.xbuffer_ip.gate xdut.xanalog.xbuffer_ip.psrc xdut.xanalog.xbuffer_ip.buf_off xdut.xanalog.xbuffer_in.gate xdut.xanalog.xbuffer_in.psrc xdut.xanalog.xbuffer_in.buf_off xdut.xanalog.xbuffer_qp.gate xdut.xanalog.xbuffer_qp.psrc xdut.xanalog.xbuffer_qp.buf_off xdut.xanalog.xbuffer_qn.gate xdut.xanalog.xbuffer_qn.psrc xdut.xanalog.xbuffer_qn.buf_off
-tran 1p 101n 0 3p
+tran 1p 86n 0 3p
 
 * supply
-meas tran supply_a avg i(vsupply) from=81n to=101n
+meas tran supply_a avg i(vsupply) from=81n to=86n
 let power_mw = -supply_a * v(supply)[0] * 1e3
 print power_mw
 meas tran inrush_a min i(vsupply) from=1n to=11n
 let inrush_ma = -inrush_a * 1e3
 print inrush_ma
-meas tran vdd_min_v min v(vdd) from=1n to=101n
+meas tran vdd_min_v min v(vdd) from=1n to=86n
 
 
 set wr_singlescale

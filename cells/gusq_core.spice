@@ -84,10 +84,11 @@ xfixed_qn qn vss cap_cmim w=4.45u l=4.45u
 xbank_i ip in code2 code1 code0 cti vss gusq_bank
 xbank_q qp qn code2 code1 code0 ctq vss gusq_bank
 
-* The drawing adds dummies that are tied off and not netlisted (LVS drops
-* shorted devices): a poly gate on the field at each end of every pair
-* half, a shorted finger at each end of every varactor, and a unit at each
-* end of each bank with all its nets on vss.
+* The drawing adds dummies that are no devices: a poly gate on the field
+* at each end of every pair half and varactor, tied off, and at each end of
+* each bank a unit's caps and resistors with all their nets on vss, without
+* its switch (a shorted device would be evaluated at every step of every
+* run and change nothing).
 
 .ends gusq_core
 

@@ -276,11 +276,12 @@ current circuit is kept in the project's review status page.
    * - R26
      - No dummies at the ends of the pair halves, varactors or bank.
      - Medium
-     - A tied-off dummy gate at each end of every pair half and
-       varactor, and a dummy unit at each end of each bank; the
-       buffer's stage rows likewise.
-     - LVS (shorted dummies are dropped); the extracted netlists keep
-       them.
+     - A tied-off dummy gate on the field at each end of every pair
+       half and varactor, and a dummy unit's caps and resistors at each
+       end of each bank; the buffer's stage rows likewise. No dummy is a
+       transistor, so the simulated netlists evaluate none.
+     - LVS of gusq_core and gusq_buf; the extraction holds no shorted
+       transistor.
    * - R27
      - drawn_core put 8 fF on each well where gusq_analog had 20 fF.
      - Low

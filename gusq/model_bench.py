@@ -182,8 +182,8 @@ def run_model(out):
 def tune_transients(folder, header, netlist, code):
     """Two transients as in tune: code k at each end of the tune range, kicked into its swing.
 
-    At typical the 60th rising crossing comes by 10.5 ns (code 7 at 1.0 V), so
-    each run ends at 12 ns.
+    Thirty periods from the 15th rising crossing, as tune and bands; at
+    typical the 45th comes by 9.2 ns (code 7 at 1.0 V), so each run ends at 10 ns.
     """
     cards = [f".include {header}", f".include {netlist}"]
     cards += [f".include {path}" for path in characterise.SCHEMATICS]
@@ -192,9 +192,9 @@ def tune_transients(folder, header, netlist, code):
               f".include {characterise.ROOT / 'benches' / 'running.inc'}"]
     control = ["save xdut.ip xdut.in"]
     for step in (0, 1):
-        control += [f"alterparam step={step}", "reset", characterise.STEP.format(end=12),
-                    f"meas tran start_{step} when v(xdut.ip)=v(xdut.in) rise=30",
-                    f"meas tran stop_{step} when v(xdut.ip)=v(xdut.in) rise=60",
+        control += [f"alterparam step={step}", "reset", characterise.STEP.format(end=10),
+                    f"meas tran start_{step} when v(xdut.ip)=v(xdut.in) rise=15",
+                    f"meas tran stop_{step} when v(xdut.ip)=v(xdut.in) rise=45",
                     f"let f_{step} = 30 / (stop_{step} - start_{step})",
                     f"print f_{step}"]
     text = characterise.run_ngspice(folder, "transients", cards, control)

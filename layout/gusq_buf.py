@@ -82,11 +82,13 @@ def drain_vias(cell, c, y, wf):
     vias(cell, 1, c - 0.145, y, c + 0.145, y + wf)
 
 
-# a dummy gate tied to the strips on both sides of it, through a poly pad outside the row
-def dummy_tie(cell, strips, k, y_edge, below):
-    gate_x = strips[k] + 0.27
+# a dummy gate on the field at gate_x, 0.09 off the active so that no device is drawn (a shorted dummy finger is
+# a device that ngspice evaluates at every step), tied through a poly pad outside the row to the source strip
+# beside it (strips holds the row's strips with the dummies' places at both ends)
+def dummy_tie(cell, strips, k, gate_x, y, wf, below):
+    y_edge = y if below else y + wf
     y0, y1 = (y_edge - 0.55, y_edge - 0.25) if below else (y_edge + 0.25, y_edge + 0.55)
-    box(cell, "poly", gate_x, min(y_edge, y1), gate_x + STAGE_L, max(y_edge, y0))
+    box(cell, "poly", gate_x, min(y - 0.18, y1), gate_x + STAGE_L, max(y + wf + 0.18, y0))
     gc = gate_x + STAGE_L / 2
     box(cell, "poly", gc - 0.15, y0, gc + 0.15, y1)
     box(cell, "cont", gc - 0.08, (y0 + y1) / 2 - 0.08, gc + 0.08, (y0 + y1) / 2 + 0.08)
@@ -96,17 +98,19 @@ def dummy_tie(cell, strips, k, y_edge, below):
 # a stage row with a dummy gate at each end; strips and gates of the row's own fingers
 def stage_row(cell, kind, w, ng, y, source_to):
     wf = w / ng
-    strips, gates, _ = mos(cell, kind, wf * (ng + 2), STAGE_L, ng + 2, XS, y)
+    pitch = STAGE_L + 0.38
+    strips, gates, _ = mos(cell, kind, w, STAGE_L, ng, XS + pitch, y)
+    strips = [strips[0] - pitch] + strips + [strips[-1] + pitch]
     below = source_to < y
     edge = y if below else y + wf
-    for k in (0, ng + 1):
-        dummy_tie(cell, strips, k, edge, below)
+    dummy_tie(cell, strips, 0, gates[0] - pitch - 0.05, y, wf, below)
+    dummy_tie(cell, strips, ng + 1, gates[-1] + pitch + 0.05, y, wf, below)
     for j in list(range(1, ng + 2, 2)) + [0, ng + 2]:
         box(cell, "m1", strips[j], min(source_to, edge), strips[j] + 0.16, max(source_to, edge))
     drains = [strip_centre(strips, j) for j in range(2, ng + 1, 2)]
     for c in drains:
         drain_vias(cell, c, y, wf)
-    return drains, gates[1:ng + 1]
+    return drains, gates
 
 
 # a 0.5 um device, its gate contacted on a poly pad above or below it

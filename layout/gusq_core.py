@@ -38,7 +38,7 @@ PLATE_U = UNIT_C + 1.2
 BP = max(7.0, (PLATE_U + 9.0) / 2, COUPLE_C / 2 + 3.5)   # plus bus (qp) centre
 BM = 3 * BP                    # minus bus (qn)
 NET_B, NET_A = (BP + BM) / 2, BM + (BM - BP) / 2          # coupling networks fed from in and from ip
-# a dummy gate at each end of every pair half and varactor
+# a dummy gate on the field at each end of every pair half and varactor; VAR_ACT spans them
 PAIR_ACT = PAIR_NG * (PAIR_L + 0.38) + 0.3
 PAIR_PITCH = PAIR_ACT + 4.5    # n-wells 2.35 um apart, past the taps' buried layer (NBL.d)
 PAIR_X0 = 1.5
@@ -174,20 +174,22 @@ def pair_row(cell):
     return {"vcore": (1.0, PY - 1.35), "well_p": (NET_B - 0.7, WELL_P + 0.15), "well_m": (NET_A - 0.4, WELL_M + 0.15)}
 
 
-# Varactors of sixteen fingers, the outer two dummies tied to vtune. Gate path: 68 contacts 0.2 + 50 cuts of each
-# of Via1 to Via4 0.7 + 13 TopVia1 0.2 + 6 TopVia2 0.2 = 1.3 ohm to the bus.
+# Varactors of fourteen fingers, a dummy gate on the field at each end tied to vtune (0.09 off the active, so
+# that no device is drawn: a shorted dummy finger is a device that ngspice evaluates at every step). Gate
+# path: 68 contacts 0.2 + 50 cuts of each of Via1 to Via4 0.7 + 13 TopVia1 0.2 + 6 TopVia2 0.2 = 1.3 ohm to the bus.
 def varactor_row(cell):
     wf = VAR_W / VAR_NG
+    pitch = VAR_L + 0.38
     xs = (0.8, 0.8 + VAR_ACT + 0.8)
     for bus, x in zip((BP, BM), xs):
-        strips, gates, _ = mos(cell, "pmos", VAR_W * (VAR_NG + 2) / VAR_NG, VAR_L, VAR_NG + 2, x, VY)
+        strips, gates, _ = mos(cell, "pmos", VAR_W, VAR_L, VAR_NG, x + pitch, VY)
         for s in strips:
             box(cell, "m1", s, VY + wf, s + 0.16, VY + wf + 0.6)
-        for g in (gates[0], gates[-1]):
-            box(cell, "poly", g, VY + wf, g + VAR_L, VY + wf + 0.5)
+        for g in (gates[0] - pitch - 0.05, gates[-1] + pitch + 0.05):
+            box(cell, "poly", g, VY - 0.25, g + VAR_L, VY + wf + 0.5)
             array(cell, "cont", 0.16, 0.18, g + 0.17, VY + wf + 0.26, g + 0.33, VY + wf + 0.42)
             box(cell, "m1", g + 0.12, VY + wf + 0.21, g + 0.38, VY + wf + 0.6)
-        m1 = strap(cell, gates[1:-1], VAR_L, VY, -1)
+        m1 = strap(cell, gates, VAR_L, VY, -1)
         low = (m1[0], m1[1] - 0.24, m1[2], m1[3])
         plates(cell, 1, 4, *low)
         high = (m1[0], VY - 2.5, m1[2], VY - 0.5)
@@ -217,47 +219,48 @@ def fixed_row(cell):
     vias(cell, 4, SPINE, strip[1], SPINE + 2.0, strip[3])
 
 
-# One bank unit; a dummy has the same drawing with every net on vss. Each unit plate is reached from its bus
-# through 4 TopVia2 (0.3 ohm). Side plus: 9 contacts 1.9 + 14 Via1 0.6 + Metal2 run 0.3 + 3 x 18 cuts under the
+# One bank unit; a dummy has its caps, resistors and rail with every net on vss, and no switch. Each unit plate
+# is reached from its bus through 4 TopVia2 (0.3 ohm). Side plus: 9 contacts 1.9 + 14 Via1 0.6 + Metal2 run 0.3 + 3 x 18 cuts under the
 # plate 1.5 = 4.3 ohm. Side minus: 6 contacts 2.8 + 8 Via1 1.1 + Metal2 run 0.2 + 3 x 36 cuts 0.8 = 4.9 ohm; the
 # switch's two odd strips bound it.
 def unit(cell, y0, bit, dummy=False):
     yr = y0 + 1.2                                   # resistor bodies, folded under the plates
     plus, plus_tm1 = cmim(cell, UNIT_C, BP - UNIT_C / 2, y0 + 1.6)
     minus, minus_tm1 = cmim(cell, UNIT_C, BM - UNIT_C / 2, y0 + 1.6)
-    # the switch between its two grounding devices
-    act_s = SWITCH_NG * (SWITCH_L + 0.38) + 0.3
-    act_g = GROUND_L + 0.38 + 0.3
-    xc = (plus[2] + minus[0]) / 2 - act_s / 2
-    yc = y0 + 2.8
-    strips, gates, wfs = mos(cell, "nmos", SWITCH_W, SWITCH_L, SWITCH_NG, xc, yc)
-    gp_strips, gp_gates, wfg = mos(cell, "nmos", GROUND_W, GROUND_L, 1, xc - 0.79 - act_g, yc)
-    gm_strips, gm_gates, _ = mos(cell, "nmos", GROUND_W, GROUND_L, 1, xc + act_s + 0.91, yc)
-    m1 = strap(cell, gp_gates + gates + gm_gates, SWITCH_L, yc, -1, rows=1)
-    # side plus: even strips and the left ground's drain up to a bar, Metal2 to the plate
-    for s in strips[0::2]:
-        box(cell, "m1", s, yc + wfs, s + 0.16, yc + wfs + 0.2)
-    box(cell, "m1", gp_strips[1], yc + wfg, gp_strips[1] + 0.16, yc + wfs + 0.2)
-    bar = (gp_strips[1], yc + wfs + 0.18, strips[-1] + 0.16, yc + wfs + 1.18)
-    box(cell, "m1", *bar)
-    vias(cell, 1, *bar)
-    box(cell, "m2", plus[0] + 0.5, bar[1], bar[2], bar[3])
-    plates(cell, 2, 5, plus[0] + 0.5, bar[1], plus[2] - 0.2, bar[3])
-    # side minus: odd strips and the right ground's drain, Metal2 over them to the plate
-    for s in strips[1::2]:
-        c = s + 0.08
-        box(cell, "m1", c - 0.145, m1[3] + 0.18, c + 0.145, yc + wfs - 0.05)
-        vias(cell, 1, c - 0.145, m1[3] + 0.18, c + 0.145, yc + wfs - 0.05)
-    c = gm_strips[0] + 0.08
-    box(cell, "m1", c - 0.145, yc, c + 0.145, yc + wfg)
-    array(cell, "v1", 0.19, 0.29, c - 0.095, yc + wfg / 2 - 0.095, c + 0.095, yc + wfg / 2 + 0.095)
-    run = (strips[1] + 0.08 - 0.195, m1[3] + 0.18, minus[2] - 0.8, yc + wfs - 0.05)
-    box(cell, "m2", *run)
-    plates(cell, 2, 5, minus[0] + 0.2, run[1], run[2], run[3])
-    # grounds' sources up to the vss rail
     rail = (plus[0], y0 + 7.25, SPINE + 2.0, y0 + 7.65)
-    for s in (gp_strips[0], gm_strips[1]):
-        box(cell, "m1", s, yc + wfg, s + 0.16, rail[3])
+    if not dummy:
+        # the switch between its two grounding devices
+        act_s = SWITCH_NG * (SWITCH_L + 0.38) + 0.3
+        act_g = GROUND_L + 0.38 + 0.3
+        xc = (plus[2] + minus[0]) / 2 - act_s / 2
+        yc = y0 + 2.8
+        strips, gates, wfs = mos(cell, "nmos", SWITCH_W, SWITCH_L, SWITCH_NG, xc, yc)
+        gp_strips, gp_gates, wfg = mos(cell, "nmos", GROUND_W, GROUND_L, 1, xc - 0.79 - act_g, yc)
+        gm_strips, gm_gates, _ = mos(cell, "nmos", GROUND_W, GROUND_L, 1, xc + act_s + 0.91, yc)
+        m1 = strap(cell, gp_gates + gates + gm_gates, SWITCH_L, yc, -1, rows=1)
+        # side plus: even strips and the left ground's drain up to a bar, Metal2 to the plate
+        for s in strips[0::2]:
+            box(cell, "m1", s, yc + wfs, s + 0.16, yc + wfs + 0.2)
+        box(cell, "m1", gp_strips[1], yc + wfg, gp_strips[1] + 0.16, yc + wfs + 0.2)
+        bar = (gp_strips[1], yc + wfs + 0.18, strips[-1] + 0.16, yc + wfs + 1.18)
+        box(cell, "m1", *bar)
+        vias(cell, 1, *bar)
+        box(cell, "m2", plus[0] + 0.5, bar[1], bar[2], bar[3])
+        plates(cell, 2, 5, plus[0] + 0.5, bar[1], plus[2] - 0.2, bar[3])
+        # side minus: odd strips and the right ground's drain, Metal2 over them to the plate
+        for s in strips[1::2]:
+            c = s + 0.08
+            box(cell, "m1", c - 0.145, m1[3] + 0.18, c + 0.145, yc + wfs - 0.05)
+            vias(cell, 1, c - 0.145, m1[3] + 0.18, c + 0.145, yc + wfs - 0.05)
+        c = gm_strips[0] + 0.08
+        box(cell, "m1", c - 0.145, yc, c + 0.145, yc + wfg)
+        array(cell, "v1", 0.19, 0.29, c - 0.095, yc + wfg / 2 - 0.095, c + 0.095, yc + wfg / 2 + 0.095)
+        run = (strips[1] + 0.08 - 0.195, m1[3] + 0.18, minus[2] - 0.8, yc + wfs - 0.05)
+        box(cell, "m2", *run)
+        plates(cell, 2, 5, minus[0] + 0.2, run[1], run[2], run[3])
+        # grounds' sources up to the vss rail
+        for s in (gp_strips[0], gm_strips[1]):
+            box(cell, "m1", s, yc + wfg, s + 0.16, rail[3])
     # bias resistors, each folded under its own plate, code_b on the left and the side node on the right
     span = (UNIT_R_FOLDS - 1) * 1.5 + UNIT_R_W
     heads = {}
@@ -266,10 +269,9 @@ def unit(cell, y0, bit, dummy=False):
         right = heads[name][1]
         stack(cell, (right[0] + right[2]) / 2, (right[1] + right[3]) / 2, 1, 5, 0.5, 0.5)
     if dummy:
-        # every net on vss: gates to the left ground's source, code_b ends and both plates of each cap to the
-        # bottom plates, the bottom plates to the spine
-        box(cell, "m1", gp_strips[0], m1[1], gp_gates[0] + GROUND_L, m1[3])
-        box(cell, "m1", gp_strips[0], m1[1], gp_strips[0] + 0.16, yc)
+        # no switch: its devices would be evaluated at every step of every run, and its share of the phase
+        # error is the least of the bank's; both plates of each cap and both ends of each resistor on the
+        # bottom plates, those to the spine
         for name in ("plus", "minus"):
             left = heads[name][0]
             stack(cell, (left[0] + left[2]) / 2, (left[1] + left[3]) / 2, 1, 5, 0.5, 0.5)

@@ -110,7 +110,7 @@ def number(value):
 
 
 # gusq_core's own configuration extracts the core with resistance too
-CORE_SOURCE = {"core": "core extracted with resistance, the other blocks' schematics"}
+CORE_SOURCE = {"gain": "core extracted with resistance, the other blocks' schematics"}
 
 
 def table(run, configs=CONFIGS, sources=None):
