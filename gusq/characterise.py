@@ -13,6 +13,12 @@ bias and buffers come from their schematics in cells/, as in every bench:
   (benches/model/device.sp): its gain at the tank's frequency and its drain
   noise, and a poly resistor's noise against 4kTR.
 
+Code 0 is also driven every 0.1 V between the ends in one Vtune staircase,
+and a second pass drives chosen settings at the frequency and swing that
+the first pass gave them, one of them through a supply step; the pair
+device's channel noise is taken at 16 phases of that drive (cycle.sp), and
+the tank's common level's noise at low frequency from the driven deck.
+
 The bank is characterised bit by bit at mid tune and added to code 0 at
 each end of the tune range: the model assumes the bank's steps add, which
 agree checks against transistor transients code by code.
@@ -52,10 +58,24 @@ TUNE_ENDS_V = (0.2, 1.0)
 MID_TUNE_V = 0.6
 # code 0 is driven at both swings at each of these
 TUNES_V = TUNE_ENDS_V + (MID_TUNE_V,)
+# and at the first swing every 0.1 V between them, in one run whose Vtune
+# climbs a step every STAIR_DWELL_NS past mid tune (benches/model/drive.sp);
+# each step is read over its last STAIR_CYCLES, and the run's offset from
+# the separate drives at its two ends is taken out (gusq.model_bench)
+STAIR_V = (0.2, 0.3, 0.4, 0.5, 0.7, 0.8, 0.9, 1.0)
+STAIR_FIRST_NS = 2.0
+STAIR_DWELL_NS = 0.85
+STAIR_CYCLES = 3
+# the second pass's supply step, after its own drive has been read
+SUPPLY_STEP_V = 0.05
+SUPPLY_SETTLE_NS = 1.5
+SUPPLY_CYCLES = 3
 BITS = (1, 2, 4)
 AC_SWEEP = "ac lin 61 4e9 7.5e9"
 # the dc levels that a driven run saves, for the device's bias
 LEVELS = ("ip", "in", "vcore", "well_ip", "vbias")
+# phases of the swing at which the pair device's noise is taken
+PHASES = 16
 ERRORS = ("error", "timestep too small", "interrupted", "unable to", "singular", "no such")
 
 
@@ -135,16 +155,26 @@ def coil_sweep(folder, header):
 # ---- driven runs
 
 class Run:
-    def __init__(self, name, code, vtune_v, amplitude_v=None, seq=1, qac=1):
+    def __init__(self, name, code, vtune_v, amplitude_v=None, seq=1, qac=1, freq_hz=DRIVE_HZ,
+                 stair=False, supply=False):
         self.name, self.code, self.vtune_v = name, code, vtune_v
         self.amplitude_v, self.seq, self.qac = amplitude_v, seq, qac
+        self.freq_hz, self.stair, self.supply = freq_hz, stair, supply
+
+    @property
+    def end_ns(self):
+        if self.stair:
+            return STAIR_FIRST_NS + (len(STAIR_V) - 1) * STAIR_DWELL_NS
+        if self.supply:
+            return DRIVE_NS + SUPPLY_SETTLE_NS + SUPPLY_CYCLES / self.freq_hz * 1e9
+        return DRIVE_NS
 
 
-def drive_runs(points, tunes=TUNES_V, bits=BITS):
+def drive_runs(points, tunes=TUNES_V, bits=BITS, stair=False):
     """Small-signal runs at each (code, vtune) point; large-signal ones at both
     swings for code 0 at each of tunes, and at the first swing for each of bits
     and for code 0 at mid tune in both sequences (the coupling, and the base of
-    the bank's steps)."""
+    the bank's steps); with stair, the Vtune staircase at the first swing."""
     runs = []
     for code, vtune in points:
         runs.append(Run(f"ac_{code}_{vtune}", code, vtune, None, 1, 1))
@@ -157,7 +187,17 @@ def drive_runs(points, tunes=TUNES_V, bits=BITS):
     for code in bits:
         runs.append(Run(f"tran_{code}_{MID_TUNE_V}_{AMPLITUDES_V[0]}", code, MID_TUNE_V, AMPLITUDES_V[0]))
     runs.append(Run(f"tranback_0_{MID_TUNE_V}_{AMPLITUDES_V[0]}", 0, MID_TUNE_V, AMPLITUDES_V[0], -1))
+    if stair:
+        runs.append(Run(f"stair_0_{AMPLITUDES_V[0]}", 0, STAIR_V[0], AMPLITUDES_V[0], stair=True))
     return runs
+
+
+def second_runs(settings):
+    """The second pass: each (code, vtune) of settings driven at the frequency
+    and swing that the first pass gave it (freq_hz, differential amplitude);
+    the first also takes the supply step."""
+    return [Run(f"second_{code}_{vtune}", code, vtune, amplitude_v / 2, freq_hz=freq_hz, supply=(n == 0))
+            for n, ((code, vtune), (freq_hz, amplitude_v)) in enumerate(settings.items())]
 
 
 def drive_control(runs):
@@ -165,12 +205,15 @@ def drive_control(runs):
     for run in runs:
         control += [f"alterparam set_code={run.code}", f"alterparam set_vtune={run.vtune_v}",
                     f"alterparam seq={run.seq}", f"alterparam qac={run.qac}",
-                    f"alterparam amp={run.amplitude_v or AMPLITUDES_V[0]}", f"alterparam fd={DRIVE_HZ}",
-                    "reset"]
+                    f"alterparam amp={run.amplitude_v or AMPLITUDES_V[0]}", f"alterparam fd={run.freq_hz}",
+                    f"alterparam stair={int(run.stair)}", f"alterparam stair_first={STAIR_FIRST_NS}n",
+                    f"alterparam stair_dwell={STAIR_DWELL_NS}n",
+                    f"alterparam supply_step={SUPPLY_STEP_V if run.supply else 0}",
+                    f"alterparam supply_at={DRIVE_NS}n", "reset"]
         if run.amplitude_v is None:
             control += [AC_SWEEP, f"wrdata {run.name}.txt i(vdrive_i)"]
         else:
-            control += [STEP.format(end=DRIVE_NS),
+            control += [STEP.format(end=f"{run.end_ns:.4f}"),
                         f"wrdata {run.name}.txt i(vdrive_i) " + " ".join(f"v(xdut.{name})" for name in LEVELS)]
     return control
 
@@ -183,14 +226,47 @@ class Driven:
         self.large = {}      # (code, vtune, amplitude, seq) -> admittance at DRIVE_HZ
         self.levels = {}     # same key -> dict of dc levels over the window
         self.operating = {}  # (code, vtune, amplitude, seq) -> dc levels at the operating point
+        self.stair = {}      # vtune -> admittance of the staircase's step at the first swing
+        self.second = {}     # (code, vtune) -> Window of the second pass at its own frequency
+        self.supply = None   # (Window before, Window after) the supply step
 
 
-def drive(folder, header, netlist, points, tunes=TUNES_V, bits=BITS):
-    runs = drive_runs(points, tunes, bits)
+class Window:
+    """One read of a driven run: the admittance at its frequency, the dc
+    levels, and the bias of pair device ip at PHASES phases of the tank's
+    differential swing (phase 0 at its crest), averaged over the window's
+    cycles."""
+
+    def __init__(self, waves, freq_hz, cycles, end_sec, amplitude_v, name):
+        time = waves.time
+        current = model.fundamental(time, waves.signal("i(vdrive_i)"), freq_hz, cycles, end_sec)
+        swing = waves.signal("xdut.ip") - waves.signal("xdut.in")
+        voltage = model.fundamental(time, swing, freq_hz, cycles, end_sec)
+        if abs(abs(voltage) - 2 * amplitude_v) > 0.01 * amplitude_v:
+            raise CharacterisationError(f"{name}: the drive reads {abs(voltage):.3f} V, "
+                                        f"not {2 * amplitude_v:.3f} V")
+        self.freq_hz = freq_hz
+        self.admittance = model.admittance_siemens(-current, voltage)
+        window = (time >= end_sec - cycles / freq_hz - 1e-15) & (time <= end_sec + 1e-15)
+        self.levels = {name: float(np.mean(waves.signal(f"xdut.{name}")[window])) for name in LEVELS}
+        # x = w t + arg(V), so the swing is |V| cos x
+        period = 1 / freq_hz
+        start = end_sec - cycles * period
+        self.phases = []
+        for k in range(PHASES):
+            first = ((2 * math.pi * k / PHASES - np.angle(voltage)) / (2 * math.pi * freq_hz) - start) % period
+            at = start + first + period * np.arange(cycles)
+            self.phases.append({name: float(np.mean(np.interp(at, time, waves.signal(f"xdut.{name}"))))
+                                for name in LEVELS})
+        self.phase_rad = 2 * math.pi * np.arange(PHASES) / PHASES
+
+
+def drive(folder, header, netlist, points, tunes=TUNES_V, bits=BITS, stair=False, runs=None, name="drive"):
+    runs = drive_runs(points, tunes, bits, stair) if runs is None else runs
     cards = [f".include {header}", f".include {netlist}"]
     cards += [f".include {path}" for path in SCHEMATICS]
     cards += [INTEGRATION, f".include {DECKS / 'drive.sp'}"]
-    run_ngspice(folder, "drive", cards, drive_control(runs))
+    run_ngspice(folder, name, cards, drive_control(runs))
     driven = Driven()
     for run in runs:
         path = folder / f"{run.name}.txt"
@@ -203,17 +279,23 @@ def drive(folder, header, netlist, points, tunes=TUNES_V, bits=BITS):
             waves = load(path)
         except MeasureError as error:
             raise CharacterisationError(str(error))
-        time = waves.time
-        current = model.fundamental(time, waves.signal("i(vdrive_i)"), DRIVE_HZ, CYCLES)
-        voltage = model.fundamental(time, waves.signal("xdut.ip") - waves.signal("xdut.in"), DRIVE_HZ, CYCLES)
-        if abs(abs(voltage) - 2 * run.amplitude_v) > 0.01 * run.amplitude_v:
-            raise CharacterisationError(f"{run.name}: the drive reads {abs(voltage):.3f} V, "
-                                        f"not {2 * run.amplitude_v:.3f} V")
+
+        def window(cycles, end_ns):
+            return Window(waves, run.freq_hz, cycles, end_ns * 1e-9, run.amplitude_v, run.name)
+        if run.stair:
+            for n, vtune in enumerate(STAIR_V):
+                read = window(STAIR_CYCLES, STAIR_FIRST_NS + n * STAIR_DWELL_NS)
+                driven.stair[vtune] = read.admittance
+            continue
+        read = window(CYCLES, DRIVE_NS)
+        if run.freq_hz != DRIVE_HZ:
+            driven.second[(run.code, run.vtune_v)] = read
+            if run.supply:
+                driven.supply = (window(SUPPLY_CYCLES, DRIVE_NS), window(SUPPLY_CYCLES, run.end_ns))
+            continue
         key = (run.code, run.vtune_v, run.amplitude_v, run.seq)
-        driven.large[key] = model.admittance_siemens(-current, voltage)
-        start = time[-1] - CYCLES / DRIVE_HZ
-        window = time >= start
-        driven.levels[key] = {name: float(np.mean(waves.signal(f"xdut.{name}")[window])) for name in LEVELS}
+        driven.large[key] = read.admittance
+        driven.levels[key] = read.levels
         driven.operating[key] = {name: float(waves.signal(f"xdut.{name}")[0]) for name in LEVELS}
     return driven
 
@@ -308,3 +390,42 @@ def printed(text, name):
             except ValueError:
                 break
     raise CharacterisationError(f"ngspice printed no {name}")
+
+
+# ---- noise over the cycle and at low frequency
+
+def cycle_noise(folder, header, window, name="cycle"):
+    """Channel noise of pair device ip at each of the window's phases,
+    weighted by sin^2 of the phase and averaged: the mean over the cycle of
+    S(x) sin^2 x, in A^2/Hz at the window's frequency."""
+    cards = [f".include {header}", ".option sparse", f".include {DECKS / 'cycle.sp'}"]
+    for k, bias in enumerate(window.phases):
+        weight = math.sin(window.phase_rad[k])
+        cards.append(f"xphase{k} sum{k + 1} sum{k} cycle_phase vd={bias['ip']:.6f} vg={bias['in']:.6f} "
+                     f"vs={bias['vcore']:.6f} vb={bias['well_ip']:.6f} weight={weight:.6f}")
+    cards.append("vground sum0 0 0")
+    last = len(window.phases)
+    freq_hz = window.freq_hz
+    run_ngspice(folder, name, cards, [
+        f"noise v(sum{last}) vinput lin 3 {freq_hz * 0.99:.6g} {freq_hz * 1.01:.6g}",
+        "setplot noise1", "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt onoise_spectrum"])
+    data = read_columns(folder / f"{name}.txt", 2)
+    return float(np.interp(freq_hz, data[:, 0], data[:, 1])) ** 2 / last
+
+
+LEVEL_SWEEP = "dec 4 1e3 1e8"
+
+
+def level_noise(folder, header, netlist):
+    """The tank's common level (node ip, which the coil ties to its centre
+    tap at low frequency) at the operating point of the driven deck, against
+    offset: (freq_hz, V^2/Hz) arrays."""
+    cards = [f".include {header}", f".include {netlist}"]
+    cards += [f".include {path}" for path in SCHEMATICS]
+    cards += [".option sparse", f".include {DECKS / 'drive.sp'}"]
+    run_ngspice(folder, "level_noise", cards, [
+        f"alterparam set_code=0", f"alterparam set_vtune={MID_TUNE_V}", "reset",
+        f"noise v(xdut.ip) vdrive_i {LEVEL_SWEEP}",
+        "setplot noise1", "set wr_singlescale", "set wr_vecnames", "wrdata level_noise.txt onoise_spectrum"])
+    data = read_columns(folder / "level_noise.txt", 2)
+    return data[:, 0], data[:, 1] ** 2

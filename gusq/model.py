@@ -30,6 +30,7 @@ import math
 
 import numpy as np
 from scipy.integrate import solve_ivp
+from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
 BOLTZMANN_J_PER_K = 1.380649e-23
@@ -144,6 +145,33 @@ class Tank:
     def plus(self, delta_siemens):
         """The same tank with an admittance added at every amplitude (a bank step)."""
         return Tank(self.drive_hz, self.amplitudes_v, self.rest_siemens + delta_siemens)
+
+
+class TuneCurve:
+    """Tanks against Vtune: each amplitude's admittance through the driven
+    points by a monotone cubic (PCHIP), real and imaginary parts apart, so
+    the capacitance neither overshoots between points nor bends at them."""
+
+    def __init__(self, tanks):
+        self.vtunes_v = np.array(sorted(tanks))
+        if self.vtunes_v.size < 3:
+            raise ModelError("a tune curve needs three driven points or more")
+        first = tanks[self.vtunes_v[0]]
+        self.drive_hz, self.amplitudes_v = first.drive_hz, first.amplitudes_v
+        rest = np.array([tanks[v].rest_siemens for v in self.vtunes_v])
+        self.real = PchipInterpolator(self.vtunes_v, rest.real, axis=0)
+        self.imag = PchipInterpolator(self.vtunes_v, rest.imag, axis=0)
+
+    def tank(self, vtune_v):
+        if not self.vtunes_v[0] - 1e-9 <= vtune_v <= self.vtunes_v[-1] + 1e-9:
+            raise ModelError(f"{vtune_v} V is outside the tune curve")
+        return Tank(self.drive_hz, self.amplitudes_v, self.real(vtune_v) + 1j * self.imag(vtune_v))
+
+
+def tune_slope_hz_per_v(frequency_at, vtune_v, low_v, high_v, step_v=0.01):
+    """KVCO: df/dVtune by a central difference, one-sided at the ends of the range."""
+    lower, upper = max(low_v, vtune_v - step_v), min(high_v, vtune_v + step_v)
+    return (frequency_at(upper) - frequency_at(lower)) / (upper - lower)
 
 
 # ---- frequency
@@ -312,6 +340,70 @@ def quadrature_pair_dbc_per_hz(core_dbc_per_hz, cores=2):
     phase, the mean of theirs; with equal, uncorrelated noise its spectrum is
     1/cores of one core's."""
     return core_dbc_per_hz - 10 * math.log10(cores)
+
+
+def cycle_noise_weight(weighted_a2_per_hz, balanced_a2_per_hz):
+    """The pair's noise over the cycle against the stationary figure.
+
+    A charge q put into one tank node while the differential swing is
+    A cos x moves the swing's phasor by q/C_d at right angles to the swing
+    in proportion to sin x, and along it in proportion to cos x; the
+    limiting pair takes the second out, so the phase moves by about
+    (q / C_d A) sin x. A stationary white source of density S therefore
+    moves the phase as S times the mean of sin^2 x, that is S/2, which is
+    what the Leeson noise factor assumes. A source whose density follows the
+    cycle, S(x), moves it as the mean of S(x) sin^2 x, so its weight against
+    the stationary figure is 2 mean(S(x) sin^2 x) / S.
+    """
+    return 2 * weighted_a2_per_hz / balanced_a2_per_hz
+
+
+def coupling_penalty_db(m):
+    """Phase-noise penalty of running off the tank's resonance.
+
+    The coupling's quadrature current m G must be met by the tank's own
+    susceptance, so each core runs where its tank's phase is phi with
+    tan phi = m. The phase slope of a parallel tank there is cos^2 phi of its
+    peak, so Q_eff = Q / (1 + m^2), and the 1/f^2 noise, which goes as
+    1/Q_eff^2, rises by (1 + m^2)^2. loaded_q already works at that point;
+    this is the same penalty as a figure.
+    """
+    return 20 * math.log10(1 + m ** 2)
+
+
+def pushing_hz_per_v(tune_slope, level_per_supply):
+    """Frequency against supply through the tank's common level: the varactor
+    sees the level against Vtune, so a level step acts as a Vtune step of the
+    opposite sign."""
+    return -tune_slope * level_per_supply
+
+
+def level_phase_noise_dbc(offset_hz, level_v2_per_hz, level_slope_hz_per_v):
+    """Phase noise that a noise of the tank's common level makes by moving the
+    frequency: S_f = K^2 S_v, S_phi = S_f / f^2, L = S_phi / 2."""
+    offset_hz = np.asarray(offset_hz, dtype=float)
+    return 10 * np.log10(level_slope_hz_per_v ** 2 * np.asarray(level_v2_per_hz) / (2 * offset_hz ** 2))
+
+
+def flicker_corner_hz(offset_hz, level_v2_per_hz, level_slope_hz_per_v, white_dbc, white_offset_hz):
+    """The 1/f^3 corner: where the phase noise of the level's flicker (its
+    density less its white floor, the density at the highest offset)
+    meets the 1/f^2 estimate, white_dbc at white_offset_hz. Returns None if
+    the flicker stays below it over the whole sweep."""
+    offset_hz = np.asarray(offset_hz, dtype=float)
+    density = np.asarray(level_v2_per_hz, dtype=float)
+    flicker = np.clip(density - density[-1], 1e-60, None)
+    excess = (level_phase_noise_dbc(offset_hz, flicker, level_slope_hz_per_v)
+              - (white_dbc - 20 * np.log10(offset_hz / white_offset_hz)))
+    if excess[0] < 0:
+        return None
+    below = np.nonzero(excess < 0)[0]
+    if not below.size:
+        raise ModelError("the level's flicker stays above the 1/f^2 estimate over the whole sweep")
+    n = below[0]
+    # log-linear between the two sweep points that bracket it
+    x0, x1 = math.log10(offset_hz[n - 1]), math.log10(offset_hz[n])
+    return 10 ** (x0 + (x1 - x0) * excess[n - 1] / (excess[n - 1] - excess[n]))
 
 
 def kelvin(temp_celsius):

@@ -250,3 +250,124 @@ def test_the_model_drives_every_point_of_its_characterisation():
     large = [run for run in runs if run.amplitude_v is not None]
     assert len(small) == 2 * len(model_bench.POINTS)
     assert len(large) == 10 and len({run.name for run in runs}) == len(runs)
+
+
+# ---- the tune curve and its slope
+
+def tanks_at(capacitances_ff, vtunes=(0.2, 0.6, 1.0)):
+    return {v: model.Tank(5.5e9, [0.7, 1.4], [complex(-1e-3, 2 * math.pi * 5.5e9 * c * 1e-15)] * 2)
+            for v, c in zip(vtunes, capacitances_ff)}
+
+
+def test_the_tune_curve_passes_its_points_and_does_not_overshoot_between_them():
+    # a step between the last two points: a cubic spline would dip below 170 fF
+    curve = model.TuneCurve(tanks_at([150, 170, 170.5, 240], (0.2, 0.6, 0.7, 1.0)))
+    assert curve.tank(0.6).capacitance_at(1.0) == pytest.approx(170e-15)
+    values = [curve.tank(v).capacitance_at(1.0) for v in np.linspace(0.2, 1.0, 81)]
+    assert np.all(np.diff(values) >= -1e-21)
+
+
+def test_a_tune_curve_outside_its_points_fails():
+    with pytest.raises(ModelError):
+        model.TuneCurve(tanks_at([150, 170, 240])).tank(1.1)
+
+
+def test_the_tune_slope_of_a_straight_line_is_its_slope_at_the_ends_too():
+    line = lambda v: 6.0e9 - 400e6 * v
+    for v in (0.2, 0.6, 1.0):
+        assert model.tune_slope_hz_per_v(line, v, 0.2, 1.0) == pytest.approx(-400e6)
+
+
+# ---- pushing and the 1/f^3 corner
+
+def test_a_level_that_rises_with_the_supply_pushes_up_where_vtune_pulls_down():
+    assert model.pushing_hz_per_v(-400e6, 0.5) == pytest.approx(200e6)
+    assert model.pushing_hz_per_v(-400e6, -0.5) == pytest.approx(-200e6)
+
+
+def test_the_level_s_phase_noise_worked_by_hand():
+    # K = 100 MHz/V and 1e-16 V^2/Hz: S_f = 1 Hz^2/Hz, L(1 MHz) = 1 / 2e12
+    assert float(model.level_phase_noise_dbc(1e6, 1e-16, 100e6)) == pytest.approx(-123.01, abs=0.01)
+
+
+def test_the_corner_of_a_flicker_law_against_a_1_over_f2_figure():
+    # K^2 a / (2 f^3) = W (1 MHz / f)^2 at f = K^2 a / (2 W 1e12): 500 kHz
+    offsets = np.logspace(3, 8, 101)
+    density = 1e-17 + 1e-9 / offsets
+    corner = model.flicker_corner_hz(offsets, density, 1e8, -110.0, 1e6)
+    assert corner == pytest.approx(5e5, rel=0.03)
+    assert model.flicker_corner_hz(offsets, density, 1e8, -70.0, 1e6) is None
+
+
+# ---- noise over the cycle and the coupling's penalty
+
+def test_stationary_noise_weighs_one_and_noise_at_the_crossings_two():
+    x = 2 * math.pi * np.arange(16) / 16
+    assert model.cycle_noise_weight(np.mean(np.sin(x) ** 2 * 1.0), 1.0) == pytest.approx(1.0)
+    at_crossings = np.where(np.abs(np.cos(x)) < 1e-9, 1.0, 0.0)
+    at_crests = np.where(np.abs(np.sin(x)) < 1e-9, 1.0, 0.0)
+    assert model.cycle_noise_weight(np.mean(np.sin(x) ** 2 * at_crossings), np.mean(at_crossings)) \
+        == pytest.approx(2.0)
+    assert model.cycle_noise_weight(np.mean(np.sin(x) ** 2 * at_crests), np.mean(at_crests)) \
+        == pytest.approx(0.0, abs=1e-12)
+
+
+def test_the_coupling_s_penalty_is_the_loss_of_loaded_q_where_it_runs():
+    coil = model.Coil.ideal(4.44e-9)
+    c, g = 190e-15, 1e-3
+    f0 = lc_hz(4.44e-9, c)
+    q0 = 2 * math.pi * f0 * c / g
+    # m = 1: the tank runs where its own susceptance is g, at 45 degrees
+    q = model.loaded_q(coil, c, g, model.oscillation_hz(coil, c, -g))
+    assert model.coupling_penalty_db(1.0) == pytest.approx(20 * math.log10(q0 / q), abs=0.05)
+    assert model.coupling_penalty_db(0.06) == pytest.approx(0.031, abs=0.001)
+
+
+class Waves:
+    def __init__(self, time, signals):
+        self.time, self.signals = time, signals
+
+    def signal(self, name):
+        return self.signals[name]
+
+
+def test_a_window_puts_phase_0_at_the_swing_s_crest_and_reads_the_admittance():
+    freq = 5.5e9
+    time = np.linspace(0, 3.5e-9, 7001)
+    x = 2 * math.pi * freq * time + 0.7
+    swing = 0.4 * np.cos(x)
+    signals = {"xdut.ip": 0.5 + swing / 2, "xdut.in": 0.5 - swing / 2, "xdut.vcore": np.full_like(time, 1.1),
+               "xdut.well_ip": 1.18 + 0.1 * np.cos(x - 1.0), "xdut.vbias": np.full_like(time, 1.18),
+               # 1 mS into the circuit: the source's current is minus that
+               "i(vdrive_i)": -1e-3 * swing}
+    window = characterise.Window(Waves(time, signals), freq, 8, 3.5e-9, 0.2, "synthetic")
+    assert window.admittance.real == pytest.approx(1e-3, rel=1e-3)
+    assert window.phases[0]["ip"] == pytest.approx(0.7, abs=1e-3)
+    assert window.phases[8]["ip"] == pytest.approx(0.3, abs=1e-3)
+    assert window.phases[4]["in"] == pytest.approx(0.5, abs=1e-3)
+    assert window.levels["ip"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_a_window_whose_drive_misses_its_swing_fails():
+    freq = 5.5e9
+    time = np.linspace(0, 3.5e-9, 7001)
+    swing = 0.3 * np.cos(2 * math.pi * freq * time)
+    signals = {name: np.zeros_like(time) for name in ("xdut.vcore", "xdut.well_ip", "xdut.vbias")}
+    signals.update({"xdut.ip": swing / 2, "xdut.in": -swing / 2, "i(vdrive_i)": swing})
+    with pytest.raises(CharacterisationError):
+        characterise.Window(Waves(time, signals), freq, 8, 3.5e-9, 0.2, "synthetic")
+
+
+def test_the_cycle_deck_copies_the_pair_device():
+    device = instance((ROOT / "benches" / "model" / "device.sp").read_text(), "xchannel")
+    cycle = instance((ROOT / "benches" / "model" / "cycle.sp").read_text(), "xdevice")
+    assert cycle[4:] == device[4:]
+
+
+def test_the_model_adds_a_staircase_and_the_second_pass_steps_the_supply_once():
+    runs = characterise.drive_runs(model_bench.POINTS, stair=True)
+    assert [run.name for run in runs if run.stair] == [f"stair_0_{characterise.AMPLITUDES_V[0]}"]
+    second = characterise.second_runs({(0, 0.2): (6.1e9, 1.2), (7, 1.0): (5.0e9, 1.1)})
+    assert [run.supply for run in second] == [True, False]
+    assert [run.amplitude_v for run in second] == [0.6, 0.55]
+    assert second[1].end_ns == characterise.DRIVE_NS

@@ -14,8 +14,16 @@
 
 .param set_code=0 set_vtune=0.6 amp=0.35 seq=1 fd=5.5e9 qac=1
 
+* a Vtune staircase and a supply step, both off unless set
+* With stair=1 Vtune climbs from set_vtune by tune_step at stair_first and
+* every stair_dwell after it, seven steps that pass over mid tune (which
+* has drives of its own); supply_step lifts vdd at supply_at.
+.param stair=0 tune_step=0.1 stair_first=2n stair_dwell=0.85n edge=20p
+.param supply_step=0 supply_at=10n
+
 * supply and controls, as in benches/running.inc
-vsupply vdd 0 {vdd}
+vsupply vdd supply_step_node {vdd}
+vsupply_step supply_step_node 0 pwl(0 0 {supply_at} 0 {supply_at+0.1n} {supply_step})
 vpower pwr_on 0 {vdd}
 vbuffers buf_on 0 {vdd}
 vcode2 code2_source 0 {vdd*floor(set_code/4)}
@@ -24,7 +32,15 @@ vcode0 code0_source 0 {vdd*(set_code-2*floor(set_code/2))}
 rcode2 code2_source code2 1k
 rcode1 code1_source code1 1k
 rcode0 code0_source code0 1k
-vtune_source tune_source 0 {set_vtune}
+vtune_source tune_source stair_node {set_vtune}
+vstair stair_node 0 pwl(0 0
++ {stair_first} 0 {stair_first+edge} {stair*tune_step}
++ {stair_first+stair_dwell} {stair*tune_step} {stair_first+stair_dwell+edge} {2*stair*tune_step}
++ {stair_first+2*stair_dwell} {2*stair*tune_step} {stair_first+2*stair_dwell+edge} {3*stair*tune_step}
++ {stair_first+3*stair_dwell} {3*stair*tune_step} {stair_first+3*stair_dwell+edge} {5*stair*tune_step}
++ {stair_first+4*stair_dwell} {5*stair*tune_step} {stair_first+4*stair_dwell+edge} {6*stair*tune_step}
++ {stair_first+5*stair_dwell} {6*stair*tune_step} {stair_first+5*stair_dwell+edge} {7*stair*tune_step}
++ {stair_first+6*stair_dwell} {7*stair*tune_step} {stair_first+6*stair_dwell+edge} {8*stair*tune_step})
 rtune tune_source vtune 1k
 
 xdut vdd 0 pwr_on buf_on code2 code1 code0 vtune oip oin oqp oqn gusq_analog

@@ -1,0 +1,49 @@
+gusq supply pushing: frequency before and after a supply step while running
+
+.param set_code=0 set_vtune=0.6 i_first=1 spread=1 power=1
+.include cells/gusq.spice
+.option method=trap
+
+* as benches/running.inc, with the supply stepped up by 50 mV at 8 ns
+vsupply vdd 0 pwl(0 {vdd-0.025} 8n {vdd-0.025} 8.5n {vdd+0.025})
+vpower pwr_on 0 {vdd*power}
+vbuffers buf_on 0 {vdd*power}
+vcode2 code2_source 0 {vdd*floor(set_code/4)}
+vcode1 code1_source 0 {vdd*(floor(set_code/2)-2*floor(set_code/4))}
+vcode0 code0_source 0 {vdd*(set_code-2*floor(set_code/2))}
+rcode2 code2_source code2 1k
+rcode1 code1_source code1 1k
+rcode0 code0_source code0 1k
+vtune_source tune_source 0 {set_vtune}
+rtune tune_source vtune 1k
+
+xdut vdd 0 pwr_on buf_on code2 code1 code0 vtune oip oin oqp oqn gusq_analog spread={spread}
+
+xload_ip oip 0 cparasitic c=30f
+xload_in oin 0 cparasitic c=30f
+xload_qp oqp 0 cparasitic c=30f
+xload_qn oqn 0 cparasitic c=30f
+
+ikick_i_early 0 xdut.ip pulse(0 {2m*i_first} 0.2n 50p 50p 100p 1)
+ikick_q_late 0 xdut.qp pulse(0 {2m*i_first} 0.245n 50p 50p 100p 1)
+ikick_q_early 0 xdut.qp pulse(0 {2m*(1-i_first)} 0.2n 50p 50p 100p 1)
+ikick_i_late 0 xdut.ip pulse(0 {2m*(1-i_first)} 0.245n 50p 50p 100p 1)
+
+* The first window (30 cycles from 2 ns) ends before the step and the
+* second (40 cycles from 12 ns) begins 3.5 ns after it. Trapezoidal at
+* 4 ps, as agree: its low reading of frequency is common to both windows.
+.control
+save xdut.ip xdut.in xdut.vcore xdut.cti xdut.well_ip
+tran 1p 19.5n 0 4p
+meas tran before_start when v(xdut.ip)=v(xdut.in) rise=1 td=2n
+meas tran before_stop when v(xdut.ip)=v(xdut.in) rise=31 td=2n
+meas tran after_start when v(xdut.ip)=v(xdut.in) rise=1 td=12n
+meas tran after_stop when v(xdut.ip)=v(xdut.in) rise=41 td=12n
+let f_before_ghz = 30 / (before_stop - before_start) / 1e9
+let f_after_ghz = 40 / (after_stop - after_start) / 1e9
+let pushing_mhz_v = (f_after_ghz - f_before_ghz) * 1e3 / 0.05
+print f_before_ghz f_after_ghz pushing_mhz_v
+set wr_singlescale
+set wr_vecnames
+wrdata nodes.txt v(xdut.ip) v(xdut.in) v(xdut.vcore) v(xdut.cti) v(xdut.well_ip)
+.endc

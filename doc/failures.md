@@ -537,3 +537,39 @@ segment of a higher-sheet resistor would do), the switches and resistors
 of the bank's dummy units, the buffers' shorted dummy fingers, fewer varactor fingers,
 and the routed sequencer's 176 transistors, about a third of every wake
 run's device evaluations.
+
+## The model's swing from drives at 5.5 GHz
+The model drove every tank at 5.5 GHz, while code 7 at 1.0 V runs near
+5.0 GHz and code 0 at 0.2 V near 6.1 GHz. Held against the fundamental of
+the core bench's differential swing (its saved nodes over 15 to 20 ns), the
+model read low: at tt 1.228 V against 1.265 V at code 0 and 0.2 V
+(-0.26 dB) and 1.092 V against 1.184 V at code 7 and 1.0 V (-0.70 dB); at
+ss_hot 0.964 V against 1.030 V (-0.59 dB) and 0.745 V against 0.820 V
+(-0.83 dB) (`signoff sim signoff/gusq.toml core --corner tt` and
+`--corner ss_hot`, and the model bench at the same corners, branch pll on
+0e44c69 with its changes, 2026-12-24). The bank's loss was read at the
+wrong frequency. A second pass now drives those two settings, whole, at the
+frequency and swing of the first, and moves the swing by one Newton step
+to where the drive's conductance is zero: 1.286 and 1.208 V at tt (+0.14
+and +0.17 dB), 1.045 and 0.801 V at ss_hot (+0.13 and -0.21 dB). The core
+bench's swing_v (half the peak-to-peak) reads 1 to 2 % below the
+fundamental at tt.
+
+## Vtune staircase read early
+Code 0 is driven at 0.3 to 0.9 V in one run whose Vtune steps every
+0.85 ns, read over three cycles. Its ends read apart from their own 3.5 ns
+drives: -0.23 fF at 0.2 V and -0.69 fF at 1.0 V of 36 and 18 fF of net
+susceptance over w (model bench, tt), since Vtune settles through the 1 kohm
+source in about 0.4 ns and the steepest steps lag most. The offset is taken
+out linearly between the ends; the residual error of the steps between,
+which goes with the local slope, is not measured.
+
+## Pushing: the level alone reads high
+With a 50 mV supply step while running, code 0 at 0.6 V, the transistors
+move 101 MHz/V (`signoff sim signoff/gusq.toml push --corner tt`). The
+model's pushing through the tank's common level (0.78 V of level a volt of
+supply, times KVCO) reads 279 MHz/V at tt, 2.8 times higher. The level's
+path is not the only one: vcore rises with the supply too and adds pair
+capacitance, which pulls the frequency the other way, and the model leaves
+it out. The model's figure is therefore printed as the level's part, not
+as the pushing.
