@@ -11,6 +11,16 @@ vsupply vdd 0 pwl(0 {vdd-0.025} 8n {vdd-0.025} 8.5n {vdd+0.025})
 * second (40 cycles from 12 ns) begins 3.5 ns after it. Trapezoidal at
 * 4 ps, as agree: its low reading of frequency is common to both windows.
 .control
+* the VTUNE pin at the running bias: its leakage at the operating point,
+* and its capacitance from 1 MHz, through the bench's 1 kohm
+op
+let vtune_leak_na = -i(vtune_source) * 1e9
+print vtune_leak_na
+alter @vtune_source[acmag] = 1
+ac lin 1 1e6 1e6
+let vtune_cap_pf = imag(-i(vtune_source) / v(vtune)) / (2 * pi * 1e6) * 1e12
+print vtune_cap_pf
+alter @vtune_source[acmag] = 0
 save xdut.ip xdut.in xdut.vcore xdut.cti xdut.well_ip
 tran 1p 19.5n 0 4p
 meas tran before_start when v(xdut.ip)=v(xdut.in) rise=1 td=2n

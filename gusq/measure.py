@@ -443,6 +443,9 @@ def figures(options):
         results["i_lead_deg"] = i_lead_deg(phases)
         results["quad_err_deg"] = phase_error_deg(phases)
         results["amp_err_db"] = quadrature.amplitude_error_db(ready)
+        # the frequency over the cycles before ready, against the settled window's
+        results["f_ready_ghz"] = quadrature.frequency_at(ready) * 1e-9
+        results["f_ready_err_ppm"] = (results["f_ready_ghz"] / results["f_ghz"] - 1) * 1e6
     else:
         if options.window_ns:
             t0, t1 = (value * 1e-9 for value in options.window_ns)

@@ -14,6 +14,7 @@ import argparse
 import csv
 import json
 import math
+import re
 import sys
 import tomllib
 from collections import defaultdict
@@ -183,6 +184,94 @@ def wake_amp_words(run_values):
     return f"{value:.3f} dB ({where})"
 
 
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def printed(run, bench):
+    """The figures each run of a bench printed (its deck's log, its post script's, its command's), by run folder."""
+    found = {}
+    for folder in sorted((run / "spec" / bench).glob("*/")):
+        figures = {}
+        for name in ("run.log", "post.log", "command.log"):
+            path = folder / name
+            if path.is_file():
+                for line in path.read_text(errors="replace").splitlines():
+                    match = FIGURE_LINE.match(line)
+                    if match:
+                        figures[match.group(1)] = float(match.group(2))
+        found[folder.name] = figures
+    if not found:
+        fail(f"no runs of {bench} under {run / 'spec' / bench}")
+    return found
+
+
+def one(run, bench, folder, name):
+    figures = printed(run, bench).get(folder)
+    if figures is None or name not in figures:
+        fail(f"{bench} at {folder} printed no {name} under {run / 'spec' / bench}")
+    return figures[name]
+
+
+def pll_table(run, models):
+    """The figures a PLL designer reads first, each with the bench that made it."""
+    tt = models["tt"]
+    lines = ["| figure | value | source |", "|---|---|---|"]
+    for code in range(8):
+        k = [tt["kvco_hz_per_v"][f"{code} {v}"] / 1e6 for v in ("0.2", "0.6", "1.0")]
+        spread = [data["kvco_hz_per_v"][f"{code} 0.6"] / 1e6 for data in models.values()]
+        lines.append(f"| KVCO, code {code}, at Vtune 0.2 / 0.6 / 1.0 V | {k[0]:.0f} / {k[1]:.0f} / {k[2]:.0f} MHz/V "
+                     f"at tt; {min(spread):.0f} to {max(spread):.0f} MHz/V at 0.6 V over the corners | model bench |")
+    steps = [(tt["mid_tune_hz"][str(code)] - tt["mid_tune_hz"][str(code + 1)]) / 1e6 for code in range(7)]
+    lines.append(f"| band step at Vtune 0.6 V, code k to k+1 | {min(steps):.0f} to {max(steps):.0f} MHz at tt | model bench |")
+    push = one(run, "push", "tt", "pushing_mhz_v")
+    level = tt["pushing_hz_per_v"] / 1e6
+    lines.append(f"| pushing, code 0 at Vtune 0.6 V | {push:.0f} MHz/V at tt from a 50 mV supply step "
+                 f"(the model's tank-level path alone: {level:.0f} MHz/V) | push bench; model bench |")
+    tune = printed(run, "tune")
+    for name, setting in (("f_min_ghz", "code 7 at 1.0 V"), ("f_max_ghz", "code 0 at 0.2 V")):
+        drifts = []
+        for process in ("ss", "ff"):
+            cold, hot = tune[f"{process}_cold"][name], tune[f"{process}_hot"][name]
+            drifts.append((hot - cold) / ((hot + cold) / 2) / 125 * 1e6)
+        lines.append(f"| drift with temperature, {setting}, -40 to 85 C | {drifts[0]:.0f} ppm/K (ss, 1.08 V), "
+                     f"{drifts[1]:.0f} ppm/K (ff, 1.32 V) | tune bench |")
+    cap = one(run, "push", "tt", "vtune_cap_pf")
+    leak = one(run, "push", "tt", "vtune_leak_na")
+    lines.append(f"| VTUNE pin, code 0 at 0.6 V | {cap * 1e3:.0f} fF at 1 MHz; {leak:.2f} nA leakage at tt | push bench |")
+    corners = {corner: data["flicker_corner_hz"] / 1e3 for corner, data in models.items()}
+    low, high = min(corners, key=corners.get), max(corners, key=corners.get)
+    lines.append(f"| 1/f^3 corner, estimate | {corners['tt']:.0f} kHz at tt; {corners[low]:.0f} ({low}) to "
+                 f"{corners[high]:.0f} kHz ({high}) | model bench |")
+    wake = printed(run, "wake")
+    errors = {folder: figures["f_ready_err_ppm"] for folder, figures in wake.items() if "f_ready_err_ppm" in figures}
+    if len(errors) != len(wake):
+        fail("a wake run printed no f_ready_err_ppm")
+    worst = max(errors, key=lambda folder: abs(errors[folder]))
+    lines.append(f"| frequency at RDY against settled | {errors[worst]:+.0f} ppm at worst ({worst.replace('_', ' ')}) "
+                 f"| wake bench |")
+    return "\n".join(lines)
+
+
+def plot_kvco(models, picture):
+    tt = models["tt"]
+    vtune = tt["curve_vtune_v"]
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.5, 6.5), sharex=True, constrained_layout=True)
+    for code in range(8):
+        freq = [f / 1e9 for f in tt["curve_hz"][str(code)]]
+        line, = top.plot(vtune, freq, label=f"code {code}")
+        slope = [(b - a) / (y - x) * 1e3 for x, y, a, b in zip(vtune, vtune[1:], freq, freq[1:])]
+        middle = [(x + y) / 2 for x, y in zip(vtune, vtune[1:])]
+        bottom.plot(middle, slope, color=line.get_color())
+    top.axhspan(5.15, 5.85, color="grey", alpha=0.12, label="5.15 to 5.85 GHz")
+    top.set_ylabel("frequency (GHz)")
+    top.set_title("model's tuning curve every 0.1 V, tt")
+    top.legend(fontsize=7, ncol=3)
+    bottom.set_xlabel("Vtune (V)")
+    bottom.set_ylabel("KVCO (MHz/V)")
+    bottom.set_title("KVCO between adjacent 0.1 V points")
+    figure.savefig(picture, dpi=100)
+
+
 def plot_tune(models, agrees, picture):
     tt = models["tt"]
     figure, axis = plt.subplots(figsize=(6.5, 4.5), constrained_layout=True)
@@ -212,14 +301,16 @@ def plot_phase_noise(models, picture):
     for corner, data in models.items():
         worst = max(data["ends"].values(), key=lambda end: end["pn_dbc"])
         temp = model.kelvin(corner_temps()[corner])
+        corner_hz = data["flicker_corner_hz"]
+        # the 1/f^3 region below the estimated corner: the 1/f^2 figure times (1 + fc/f)
         curve = [model.quadrature_pair_dbc_per_hz(model.leeson_dbc_per_hz(
             offset, worst["freq_hz"], worst["q_eff"], worst["noise_factor"], worst["power_w"], temp))
-            for offset in offsets]
+            + 10 * math.log10(1 + corner_hz / offset) for offset in offsets]
         axis.semilogx(offsets, curve, label=f"{corner}: {worst['pn_dbc']:.1f} dBc/Hz at 1 MHz")
     axis.plot([1e6], [-105], "kv", label="limit at 1 MHz: -105 dBc/Hz")
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("dBc/Hz")
-    axis.set_title("phase-noise estimate (Leeson, 1/f^2 only), worst code a corner")
+    axis.set_title("phase-noise estimate (Leeson, 1/f^3 below the estimated corner), worst code a corner")
     axis.legend(fontsize=7)
     figure.savefig(picture, dpi=100)
 
@@ -238,6 +329,45 @@ def plot_phase_error(run_values, picture):
     figure.savefig(picture, dpi=100)
 
 
+# the README's headline rows, in its order: (row, configuration's index in CONFIGS + the two blocks)
+HEADLINE = ["function_tt", "wake_amp", "wake_quad", "ready_time", "tune_low", "tune_high", "band_overlap",
+            "model_overlap", "model_agreement", "model_agreement_mid", "phase_noise", "phase_mm",
+            "phase_mm_spread", "sleep", "drive", "power", "core_gain", "core_stress", "wake_stress",
+            "wake_forward_bias", "core_gain_rc", "drawn_drive"]
+README = ROOT / "README.md"
+HEADLINE_START = "<!-- headline: written by scripts/datasheet.py from the run it names -->"
+HEADLINE_END = "<!-- end of headline -->"
+
+
+def headline(runs_values, words):
+    """The README's table of headline rows: typical and worst of each, from the run."""
+    limits = {row["name"]: row for row in rows(CONFIGS + [CORE_CONFIG, BUF_CONFIG])}
+    found = {}
+    for table_values in runs_values:
+        found.update(table_values)
+    lines = [f"Headline rows of {words}, written from it by scripts/datasheet.py:", "",
+             "| row | limit | typical | worst (where) |", "|---|---|---|---|"]
+    for name in HEADLINE:
+        row, results = limits.get(name), found.get(name)
+        if row is None or not results:
+            fail(f"the headline row {name} is not in the configurations or the run")
+        unit = f" {row['unit']}" if row.get("unit") else ""
+        typical = [value for value, where in results if where.split()[0] == "tt"]
+        typical_text = f"{number(min(typical, key=lambda v: margin(row, v)))}{unit}" if typical else ""
+        value, where = min(results, key=lambda item: margin(row, item[0]))
+        lines.append(f"| {name} | {limit_text(row)} | {typical_text} | {number(value)}{unit} ({where}) |")
+    return "\n".join(lines)
+
+
+def write_headline(text):
+    readme = README.read_text()
+    if HEADLINE_START not in readme or HEADLINE_END not in readme:
+        fail("README.md has no headline markers")
+    head, rest = readme.split(HEADLINE_START, 1)
+    _, tail = rest.split(HEADLINE_END, 1)
+    README.write_text(f"{head}{HEADLINE_START}\n{text}\n{HEADLINE_END}{tail}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("run", type=Path, help="the run of signoff/gusq.toml")
@@ -250,6 +380,7 @@ def main(argv=None):
     agrees = agree_runs(args.run)
     PLOTS.mkdir(parents=True, exist_ok=True)
     plot_tune(models, agrees, PLOTS / "tune.png")
+    plot_kvco(models, PLOTS / "kvco.png")
     plot_phase_noise(models, PLOTS / "phase_noise.png")
     plot_phase_error(run_values, PLOTS / "phase_error.png")
     plot_wake.main(args.run / "spec" / "wake", PLOTS / "wake.png")
@@ -261,11 +392,13 @@ def main(argv=None):
             missed += "\n" + more
     text = TEMPLATE.read_text()
     for key, value in {"{{RUN}}": args.words, "{{TABLE}}": rows_table, "{{CORE_TABLE}}": core_table, "{{BUF_TABLE}}": buf_table, "{{STARTUP}}": startup_words(models),
-                       "{{WAKE_AMP}}": wake_amp_words(run_values), "{{MISSED}}": missed}.items():
+                       "{{WAKE_AMP}}": wake_amp_words(run_values),
+                       "{{PLL_TABLE}}": pll_table(args.run, models), "{{MISSED}}": missed}.items():
         if key not in text:
             fail(f"the template has no {key}")
         text = text.replace(key, value)
     (ROOT / "doc" / "datasheet.md").write_text(text)
+    write_headline(headline([run_values, values(args.core_run), values(args.buf_run)], args.words))
     return 0
 
 

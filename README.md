@@ -51,28 +51,8 @@ too); the header and bias divider are simulated from their schematics and
 the sequencer from the routed netlist of its flow (signoff labels such a
 mixed run "schematic").
 
-Every row of the specification is met, the phase-noise stretch row
-included. The untrimmed phase error reads 3.81 degrees worst of the 30
-mismatch samples and 4.14 degrees as mean plus three sigma (project row
-phase_mm_spread, at most 4.2). Headline figures of that run, typed from
-its table:
-
-| figure | typical | worst |
-|---|---|---|
-| wake: I lead, amplitude and quadrature at ready | 90.2 deg, 0.007 dB, 0.35 deg | 0.021 dB (ss_hot), 0.37 deg (ss_cold) |
-| ready after enable | 76.5 and 99.5 ns | 99.7 ns (ss_cold) |
-| frequency, code 7 at 1.0 V and code 0 at 0.2 V | 4.96 and 6.04 GHz | 5.040 GHz (ff_cold), 5.987 GHz (ff_hot) |
-| band overlap, transistors and model | 84.4 and 95.4 MHz | 72.8 MHz, model (ff_hot) |
-| model against transistors, 8 codes, both ends | | 0.40 % (code 4) |
-| phase noise at 1 MHz, model estimate | -112.1 dBc/Hz | -110.4 dBc/Hz (ss_hot) |
-| sleep current, clock running | 0.50 uA | 1.30 uA (ff_hot) |
-| drive, running power | 2.26 Vpp, 6.67 mW | 1.18 Vpp (ss_hot) |
-
-The project's own rows (loop gain 1.63 at ss_hot and code 7, and 1.54 on
-the core extracted with resistance; gate stress 1.50 V and forward bias
-0.21 V at ff_cold on the core bench, 1.57 V and 0.21 V over the whole
-wake-up with the buffers; the sequence from the wrong start at every
-corner and at half and twice the n-well resistance) are in the same table.
+<!-- headline: written by scripts/datasheet.py from the run it names -->
+<!-- end of headline -->
 The crossings of the corners, run outside CI, are in doc/crossings.md
 (from an earlier drawing, to be rerun); EN's phase against the clock in
 doc/en_phase.md.

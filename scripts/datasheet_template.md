@@ -85,6 +85,18 @@ Rows not met:
 
 {{MISSED}}
 
+## For a PLL designer
+
+From {{RUN}}; each figure names its bench. The model's figures are
+estimates from the model (gusq/model.py) characterised on the extracted
+core at each corner; KVCO is the slope of the model's tuning curve, which
+code 0 driven every 0.1 V of Vtune sets (a monotone interpolation between
+the driven points) and each code's bank steps shift.
+
+{{PLL_TABLE}}
+
+![kvco](plots/kvco.png)
+
 ## Curves
 
 Frequency against Vtune for the eight codes at tt: the model's lines and the
@@ -97,8 +109,9 @@ whose error was still moving at the end of its run has no bar.
 
 ![phase error](plots/phase_error.png)
 
-Phase-noise estimate against offset, for the worst code of each corner.
-The model has no flicker term, so the curve is the 1/f^2 region only.
+Phase-noise estimate against offset, for the worst code of each corner:
+the 1/f^2 region from the model's Leeson estimate, and below each corner's
+estimated 1/f^3 corner the same figure rising as (1 + fc/f).
 
 ![phase noise](plots/phase_noise.png)
 
