@@ -573,3 +573,51 @@ path is not the only one: vcore rises with the supply too and adds pair
 capacitance, which pulls the frequency the other way, and the model leaves
 it out. The model's figure is therefore printed as the level's part, not
 as the pushing.
+
+## The sequencer as a digital co-simulation: slower, not faster
+The routed sequencer's 176 transistors are a large part of every wake
+run's devices, so the wake deck was tried with the sequencer as its routed
+gate-level netlist in Icarus (d_cosim, the kit's cell models without their
+specify blocks, adc and dac bridges at 1 ps and 50 ps). At tt, kick 1, 101 ns,
+ngspice alone: 606 s against 509 s for the transistor sequencer, because
+the run took 62,699 time points (14,520 of them rejected) against 33,738.
+Each iteration was cheaper (2.4 against 3.7 ms of model evaluation), but
+XSPICE's event-driven instances make ngspice reject steps all along the run:
+12 ns runs with native XSPICE gates in place of Icarus, with only EN
+bridged and with the outputs' bridges removed all rejected the same 1,333
+points where the transistor run rejected none. The wake bench keeps the
+transistor sequencer.
+
+## Dummies that were devices
+The varactors' end dummies were shorted fingers and the bank's dummy units
+had their switches and grounding devices, all on one net: 32 transistors in
+the core and 4 in each buffer that Magic extracts and ngspice evaluates at
+every step. They are now poly on the field, 0.09 um off the active (as the
+pair's), and dummy units without a switch (their caps and resistors kept).
+The same quad sample on the two extractions, run side by side: 83.9 s
+against 97.5 s, 14 % less (ngspice alone on the saved decks, tt, seed 1,
+2026-12-24). Run alone an hour apart, the two read 79.2 and 79.7 s: the
+machine's own speed moves more than that, so only side-by-side timings
+are compared here.
+
+## Runs that repeated each other, and tails that no figure read
+- The core rows (loop gain, stress, forward bias) ran ten 20 ns core runs
+  on the same circuit, corners and codes as the ten 40 ns sequence runs.
+  The sequence deck now also runs the loop-gain AC analyses
+  (benches/loop_gain.inc, shared with the core bench) and its post script
+  reads stress, forward bias and coupling lag over 10 to 40 ns, the turn
+  from the wrong sequence included; the swing over 35 to 40 ns. At ff_cold,
+  code 7: loop gain 4.65, peak gate voltage 1.511 V and forward bias
+  0.230 V, where the core bench had read 1.50 and 0.21 V on the earlier
+  drawing (`signoff sim signoff/gusq.toml sequence --corner ff_cold --at
+  code=7`). The core bench stays for the crossings.
+- gusq_core's loop-gain row on the resistance extraction ran the core
+  bench's 20 ns transient, which it does not read: benches/gain.sp runs the
+  AC analyses alone (1.541 at ss_hot and code 7, as before).
+- Wake ends 85 ns after enable with its settled window at 81 to 86 ns
+  (figures in the deck's comment), where it ran to 101 ns.
+- tune, bands and agree's transients read thirty periods from the 15th
+  rising crossing instead of the 30th: tune's lowest setting reads 0.6 MHz
+  above the 30th-to-60th reading at ff_cold and ff_hot (still settling,
+  so the row is not flattered) and the highest within 0.1 MHz; the runs end
+  at 10.5 and 10 ns instead of 14 and 12.
