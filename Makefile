@@ -24,10 +24,11 @@ en-sweep: seq
 	$(PYTHON) scripts/en_sweep.py --netlist build/seq/gusq_seq.spice --work build/en_sweep \
 	  --table doc/en_phase.md --csv doc/en_phase.csv
 
-# the drawn core and buffer, from the kit's PCells
+# the drawn blocks, from the kit's PCells
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+DRAWN := gusq_core gusq_buf gusq_header gusq_bias
 
-layout: build/layout/gusq_core.gds build/layout/gusq_buf.gds
+layout: $(DRAWN:%=build/layout/%.gds) build/merged/gusq_header.spice
 
 build/layout/gusq_core.gds: layout/gusq_core.py layout/draw.py
 	$(KLAYOUT) -r layout/gusq_core.py
@@ -35,9 +36,22 @@ build/layout/gusq_core.gds: layout/gusq_core.py layout/draw.py
 build/layout/gusq_buf.gds: layout/gusq_buf.py layout/draw.py
 	$(KLAYOUT) -r layout/gusq_buf.py
 
+build/layout/gusq_header.gds: layout/gusq_header.py layout/draw.py
+	$(KLAYOUT) -r layout/gusq_header.py
+
+build/layout/gusq_bias.gds: layout/gusq_bias.py layout/draw.py
+	$(KLAYOUT) -r layout/gusq_bias.py
+
+# the header's eighty fingers as one device for gusq's benches, from Magic's
+# extraction of the drawn header, every capacitor kept
+build/merged/gusq_header.spice: build/layout/gusq_header.gds cells/gusq_header.spice signoff/gusq_header.toml scripts/merge_fingers.py
+	signoff extract signoff/gusq_header.toml gusq_header
+	$(PYTHON) scripts/merge_fingers.py build/extracted/gusq_header.spice $@
+
 plot-layout: layout
-	$(KLAYOUT) -r scripts/plot_layout.py -rd gds=build/layout/gusq_core.gds -rd png=doc/plots/gusq_core.png
-	$(KLAYOUT) -r scripts/plot_layout.py -rd gds=build/layout/gusq_buf.gds -rd png=doc/plots/gusq_buf.png
+	for cell in $(DRAWN); do \
+	  $(KLAYOUT) -r scripts/plot_layout.py -rd gds=build/layout/$$cell.gds -rd png=doc/plots/$$cell.png || exit 1; \
+	done
 
 # the whole macro waking at typical, its figures and the plot of the datasheet
 wake: seq
@@ -53,7 +67,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the drawn blocks' own checks need only their layouts, so they run while
 # the sequencer is routed and share the cores with gusq's run instead of
 # adding their time after it; each log is printed whole once all have ended
-BLOCKS := gusq_buf gusq_core
+BLOCKS := gusq_bias gusq_buf gusq_core gusq_header
 
 test: layout
 	@test "$(CONFIGS)" = "signoff/gusq.toml $(BLOCKS:%=signoff/%.toml)" || \

@@ -174,3 +174,10 @@ def cmim_rect(cell, w, l, x, y):
     pcell = device(cell, "cmim", {"w": w, "l": l}, x, y)
     tm1 = pcell.dbbox_per_layer(ly.layer(*LAYERS["tm1"])).moved(snap(x), snap(y))
     return (x - 0.6, y - 0.6, x + w + 0.6, y + l + 0.6), (tm1.left, tm1.bottom, tm1.right, tm1.top)
+
+
+# a tap ring (ntap1 or ptap1) of strips w wide inside the box, Metal1 over each strip
+def ring(cell, kind, x1, y1, x2, y2, w):
+    for a in ((x1, y1, x2, y1 + w), (x1, y2 - w, x2, y2), (x1, y1 + w, x1 + w, y2 - w), (x2 - w, y1 + w, x2, y2 - w)):
+        device(cell, kind, {"w": round(a[2] - a[0], 3), "l": round(a[3] - a[1], 3)}, a[0], a[1])
+        box(cell, "m1", *a)

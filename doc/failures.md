@@ -537,3 +537,17 @@ segment of a higher-sheet resistor would do), the switches and resistors
 of the bank's dummy units, the buffers' shorted dummy fingers, fewer varactor fingers,
 and the routed sequencer's 176 transistors, about a third of every wake
 run's device evaluations.
+
+## Via cuts rounded off their size in the header's band
+The first header drawing failed V2.a on 357 Via2 cuts of the drain band
+(`signoff run signoff/gusq_header.toml --only drc,lvs`). The band's via
+array was centred half a grid step off the 5 nm grid, so each cut's two
+edges rounded apart and some came out 0.185 or 0.195 um wide. The array's
+box is now given on a 10 nm grid, which centres every cut on the grid.
+
+## Divider resistors at the PCell's own pitch
+Drawn as separate rppd instances 1.5 um apart (the pitch that the PCell
+uses between its own segments), the divider failed Sal.b, EXTB.b, EXTB.c
+and pSD.b between instances: each instance's SalBlock, EXTBlock and pSD
+reach 0.2 um past its body, so neighbours stood 0.1 um apart. Every strip,
+within an instance and between instances, is now 1.9 um from the next.

@@ -33,3 +33,11 @@ times are jittered by up to 30 % about a 5 ps step.
 | buffer_nodes.txt | 6 ns of the core nodes above with the four buffers' nodes, buf_on rising at 3 ns: off, each buffer's gate follows its tank node and its output is low; on, the gate swings 0.5 V about 0.45 V against the header node at 1.2 V | buffers' peak 1.25 V (the output stage's pmos); the core alone reads 1.10 V |
 | buffer_stressed.txt | as buffer_nodes, with buffer qn's gate at 1.9 V for 0.2 ns as it turns on | 1.9 V on qn's stage and its switch; every other buffer under 1.26 V; missed by a window that starts after the jump |
 | buffer_missing.txt | as buffer_nodes, without buffer in's header node | fails with --buffers; the core alone still reads |
+
+The netlists `merge_fingers.spice` and `merge_no_width.spice` are written
+by hand for `test_merge.py`, in the form of Magic's flat extraction.
+
+| file | content | known answer |
+|---|---|---|
+| merge_fingers.spice | three 1 um fingers of one pmos, the middle one flipped, one on a continuation line; a 0.5 um long finger; a shorted dummy; an nmos, an rppd and two wiring capacitors | one pmos of w 3 um and ng 3 with ad 3 pm2 and as 8 pm2; the long finger and the rest kept; the dummy dropped |
+| merge_no_width.spice | a pmos line with no w | fails |
