@@ -621,3 +621,17 @@ are compared here.
   above the 30th-to-60th reading at ff_cold and ff_hot (still settling,
   so the row is not flattered) and the highest within 0.1 MHz; the runs end
   at 10.5 and 10 ns instead of 14 and 12.
+
+## Via cuts rounded off their size in the header's band
+The first header drawing failed V2.a on 357 Via2 cuts of the drain band
+(`signoff run signoff/gusq_header.toml --only drc,lvs`). The band's via
+array was centred half a grid step off the 5 nm grid, so each cut's two
+edges rounded apart and some came out 0.185 or 0.195 um wide. The array's
+box is now given on a 10 nm grid, which centres every cut on the grid.
+
+## Divider resistors at the PCell's own pitch
+Drawn as separate rppd instances 1.5 um apart (the pitch that the PCell
+uses between its own segments), the divider failed Sal.b, EXTB.b, EXTB.c
+and pSD.b between instances: each instance's SalBlock, EXTBlock and pSD
+reach 0.2 um past its body, so neighbours stood 0.1 um apart. Every strip,
+within an instance and between instances, is now 1.9 um from the next.
