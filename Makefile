@@ -96,4 +96,4 @@ clean:
 # configurations (make test); RUN names that run in the datasheet
 datasheet:
 	test -n "$(RUN)" || { echo "make datasheet RUN='the run, in words'" >&2; exit 1; }
-	$(PYTHON) scripts/datasheet.py build/signoff/gusq build/signoff/gusq_core build/signoff/gusq_buf --run "$(RUN)"
+	$(PYTHON) scripts/datasheet.py build/signoff/gusq build/signoff/gusq_core build/signoff/gusq_buf build/signoff/gusq_header build/signoff/gusq_bias --run "$(RUN)"

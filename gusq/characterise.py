@@ -1,9 +1,10 @@
 """Characterise gusq's blocks at one corner for the model, by simulation.
 
 Three kinds of ngspice run, all at the corner that signoff gives the
-command, through its header ($SIGNOFF_HEADER) and the core's netlist
-($SIGNOFF_NETLIST, Magic's extraction once the core is drawn); the header,
-bias and buffers come from their schematics in cells/, as in every bench:
+command, through its header ($SIGNOFF_HEADER) and the blocks' netlist
+($SIGNOFF_NETLIST: Magic's extractions of the drawn core, buffer and bias
+divider and the header's, fingers merged, as in every bench of the macro),
+with the levels above them from cells/gusq.spice:
 
 - coil: an AC sweep of the coil's differential impedance (benches/model/coil.sp);
 - drive: the running circuit with each core's tank held to a sinusoid
@@ -37,8 +38,8 @@ from gusq.model import ModelError
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
-SCHEMATICS = [ROOT / "cells" / name for name in
-              ("gusq_header.spice", "gusq_bias.spice", "gusq_buf.spice", "gusq.spice")]
+# the levels above the blocks; the blocks themselves come in $SIGNOFF_NETLIST
+SCHEMATICS = [ROOT / "cells" / "gusq.spice"]
 
 DRIVE_HZ = 5.5e9
 # each node's swing of the two large-signal drives, bracketing the running

@@ -44,15 +44,15 @@ SOURCE = {
     "seqtest": "RTL with the kit's cell models",
     "seqflow": "routed sequencer, flow's slow and fast corners",
     "ready": "routed sequencer netlist (transistors)",
-    "sleep": "whole macro: extracted core and buffers, routed sequencer, header and bias schematics",
-    "wake": "whole macro: extracted core and buffers, routed sequencer, header and bias schematics",
+    "sleep": "whole macro: every analog block extracted, routed sequencer",
+    "wake": "whole macro: every analog block extracted, routed sequencer",
     "drawn_core": "core extracted with resistance, with its coils, block alone",
     "drawn_buf": "extracted buffers, block alone",
     "bufloop": "buffer schematic, its loop opened",
     "bufstart": "extracted buffer",
     "coil": "coil model",
 }
-EXTRACTED = "extracted core and buffers with the header and bias schematics"
+EXTRACTED = "every analog block extracted (the header's fingers merged)"
 
 
 def fail(message):
@@ -112,6 +112,8 @@ def number(value):
 
 # gusq_core's own configuration extracts the core with resistance too
 CORE_SOURCE = {"gain": "core extracted with resistance, the other blocks' schematics"}
+HEADER_CONFIG = ROOT / "signoff" / "gusq_header.toml"
+BIAS_CONFIG = ROOT / "signoff" / "gusq_bias.toml"
 
 
 def table(run, configs=CONFIGS, sources=None):
@@ -329,11 +331,11 @@ def plot_phase_error(run_values, picture):
     figure.savefig(picture, dpi=100)
 
 
-# the README's headline rows, in its order: (row, configuration's index in CONFIGS + the two blocks)
+# the README's headline rows, in its order, from every configuration
 HEADLINE = ["function_tt", "wake_amp", "wake_quad", "ready_time", "tune_low", "tune_high", "band_overlap",
             "model_overlap", "model_agreement", "model_agreement_mid", "phase_noise", "phase_mm",
             "phase_mm_spread", "sleep", "drive", "power", "core_gain", "core_stress", "wake_stress",
-            "wake_forward_bias", "core_gain_rc", "drawn_drive"]
+            "wake_forward_bias", "core_gain_rc", "drawn_drive", "drawn_inrush", "drawn_drop", "drawn_ratio"]
 README = ROOT / "README.md"
 HEADLINE_START = "<!-- headline: written by scripts/datasheet.py from the run it names -->"
 HEADLINE_END = "<!-- end of headline -->"
@@ -341,7 +343,7 @@ HEADLINE_END = "<!-- end of headline -->"
 
 def headline(runs_values, words):
     """The README's table of headline rows: typical and worst of each, from the run."""
-    limits = {row["name"]: row for row in rows(CONFIGS + [CORE_CONFIG, BUF_CONFIG])}
+    limits = {row["name"]: row for row in rows(CONFIGS + [CORE_CONFIG, BUF_CONFIG, HEADER_CONFIG, BIAS_CONFIG])}
     found = {}
     for table_values in runs_values:
         found.update(table_values)
@@ -373,6 +375,8 @@ def main(argv=None):
     parser.add_argument("run", type=Path, help="the run of signoff/gusq.toml")
     parser.add_argument("core_run", type=Path, help="the run of signoff/gusq_core.toml")
     parser.add_argument("buf_run", type=Path, help="the run of signoff/gusq_buf.toml")
+    parser.add_argument("header_run", type=Path, help="the run of signoff/gusq_header.toml")
+    parser.add_argument("bias_run", type=Path, help="the run of signoff/gusq_bias.toml")
     parser.add_argument("--run", dest="words", required=True, help="the run, as the datasheet names it")
     args = parser.parse_args(argv)
     run_values = values(args.run)
@@ -387,18 +391,22 @@ def main(argv=None):
     rows_table, missed = table(args.run)
     core_table, core_missed = table(args.core_run, [CORE_CONFIG], CORE_SOURCE)
     buf_table, buf_missed = table(args.buf_run, [BUF_CONFIG])
-    for more in (core_missed, buf_missed):
+    header_table, header_missed = table(args.header_run, [HEADER_CONFIG])
+    bias_table, bias_missed = table(args.bias_run, [BIAS_CONFIG])
+    for more in (core_missed, buf_missed, header_missed, bias_missed):
         if more != "- none":
             missed += "\n" + more
     text = TEMPLATE.read_text()
-    for key, value in {"{{RUN}}": args.words, "{{TABLE}}": rows_table, "{{CORE_TABLE}}": core_table, "{{BUF_TABLE}}": buf_table, "{{STARTUP}}": startup_words(models),
+    for key, value in {"{{RUN}}": args.words, "{{TABLE}}": rows_table, "{{CORE_TABLE}}": core_table, "{{BUF_TABLE}}": buf_table,
+                       "{{HEADER_TABLE}}": header_table, "{{BIAS_TABLE}}": bias_table, "{{STARTUP}}": startup_words(models),
                        "{{WAKE_AMP}}": wake_amp_words(run_values),
                        "{{PLL_TABLE}}": pll_table(args.run, models), "{{MISSED}}": missed}.items():
         if key not in text:
             fail(f"the template has no {key}")
         text = text.replace(key, value)
     (ROOT / "doc" / "datasheet.md").write_text(text)
-    write_headline(headline([run_values, values(args.core_run), values(args.buf_run)], args.words))
+    write_headline(headline([run_values, values(args.core_run), values(args.buf_run), values(args.header_run),
+                             values(args.bias_run)], args.words))
     return 0
 
 

@@ -41,15 +41,15 @@ coupling sign and a drawn coupling lag of about 40 degrees make I lead Q.
 
 doc/datasheet.md holds every row of the specification with its limit,
 typical and worst figure, the corner of the worst and the figure's source
-(extracted blocks, schematic, routed netlist or model estimate), written by
-scripts/datasheet.py from one whole run: the clean-clone CI run of
-2026-12-24 at commit cbe31f0 (`signoff run` of the three configurations).
-gusq_core and gusq_buf are drawn (layout/gusq_core.py, layout/gusq_buf.py)
-and every row on them ran on Magic's extraction (capacitance only in the
-macro's configuration; gusq_core's own configuration extracts resistance
-too); the header and bias divider are simulated from their schematics and
-the sequencer from the routed netlist of its flow (signoff labels such a
-mixed run "schematic").
+(extracted blocks, routed netlist or model estimate), written by
+scripts/datasheet.py from one whole run, which it names, with the table
+below. Every analog block is drawn (layout/gusq_core.py, gusq_buf.py,
+gusq_header.py, gusq_bias.py) and every row on them runs on Magic's
+extraction (capacitance only in the macro's configuration, the header's
+80 fingers merged into one device by scripts/merge_fingers.py;
+gusq_core's own configuration extracts resistance too); the sequencer
+runs as the routed netlist of its flow (signoff labels such a mixed run
+"schematic").
 
 <!-- headline: written by scripts/datasheet.py from the run it names -->
 <!-- end of headline -->
@@ -90,14 +90,18 @@ phase noise is Leeson's, per core, with F = 1 + S_pair / 4kT G_loss from
 the device's drain noise at its running bias, the tank's loss and swing at
 each code, and the tank's loaded Q where the coupling makes it run; two
 cores locked to each other share one phase, 3 dB below a core's. The
-pair's noise at its balanced bias overstates a switching pair's average, so
-the estimate leans high; flicker noise and the tail resistor's noise are
-left out. Every phase-noise figure is an estimate.
+pair's noise is weighted over the cycle: .noise of the pair device at 16
+phases of the driven waveform, each weighted by its impulse sensitivity,
+reads 1.1 to 1.3 times the balanced-bias figure, and that weight is applied.
+The coupling's penalty (1 + m^2)^2 is printed with m and its phase. The
+1/f^3 corner is estimated from the low-frequency .noise of the tanks'
+common level scaled by the model's pushing through that level; the tail
+resistor's noise is left out. Every phase-noise figure is an estimate.
 
 The bench `model` runs at every corner and prints the least band overlap
 and the worst phase noise over the codes; `agree` holds the model's
-frequency against two transistor transients (as in tune) for each code at
-typical.
+frequency against three transistor transients (as in tune: both ends and
+mid tune) for each code at typical.
 
 ## Use
 

@@ -63,10 +63,11 @@ to VSS and the wells are held at VDD, and the outputs are low.
 ## Figures
 
 All figures come from {{RUN}}. Each row names its source: transistor figures
-of the core and buffers come from Magic's extraction of the drawn blocks
-(capacitance only), simulated with the schematics of the header and bias
-divider and the sequencer's routed netlist; model figures are estimates from the model (gusq/model.py),
-whose parameters are characterised on the same extracted core at the same
+come from Magic's extraction of the drawn core, buffers, header and bias
+divider (capacitance only; the header's 80 fingers merged into one device
+for the macro's benches), simulated with the sequencer's routed netlist;
+model figures are estimates from the model (gusq/model.py), whose
+parameters are characterised on the same extracted blocks at the same
 corner in the same run. Phase noise is a Leeson estimate from .noise of one
 pair device at its running bias, labelled as an estimate.
 
@@ -80,6 +81,16 @@ extracted with wire and via resistance:
 The drawn buffer alone (signoff/gusq_buf.toml, with its layout checks):
 
 {{BUF_TABLE}}
+
+The drawn header alone, finger by finger (signoff/gusq_header.toml, with
+its layout checks):
+
+{{HEADER_TABLE}}
+
+The drawn bias divider alone (signoff/gusq_bias.toml, with its layout
+checks):
+
+{{BIAS_TABLE}}
 
 Rows not met:
 
@@ -120,8 +131,14 @@ estimated 1/f^3 corner the same figure rising as (1 + fc/f).
 The drawn core (layout/gusq_core.py) holds both cores, their varactors,
 banks, coupling networks and part of vcore's decoupling; the coils sit
 outside it. The buffer (layout/gusq_buf.py) is drawn once and placed four
-times.
+times. The header (layout/gusq_header.py) is one row of 80 fingers with its
+gate resistor, clamps, enable inverter and decap; the bias divider
+(layout/gusq_bias.py) interleaves its two resistors between dummies.
 
 ![layout](plots/gusq_core.png)
 
 ![buffer layout](plots/gusq_buf.png)
+
+![header layout](plots/gusq_header.png)
+
+![bias divider layout](plots/gusq_bias.png)
