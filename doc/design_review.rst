@@ -294,25 +294,40 @@ current circuit is kept in the project's review status page.
      - The model's tuning curve was three points joined by lines; no
        KVCO; mid tune never checked against transistors.
      - Medium
-     - Not built yet.
-     - Pending list.
+     - Code 0 driven every 0.1 V (a Vtune staircase between two
+       drives), a monotone (PCHIP) curve, KVCO per code at every
+       corner; agree drives mid tune too.
+     - Row model_agreement_mid; the model bench's kvco figures; the
+       staircase's residual is listed (model_staircase).
    * - R29
      - No pushing or 1/f^3 corner.
      - Medium
-     - Not built yet.
-     - Pending list.
+     - The push bench (a 50 mV supply step while running, tt) and the
+       model's pushing through the tanks' common level; a 1/f^3 corner
+       from the level's low-frequency .noise scaled by that pushing.
+     - Stretch row pushing; the model's level path reads 2.8 times the
+       transistors' figure (listed, model_pushing).
    * - R30
      - The model's settled swing was never held against transistors,
        and every drive ran at 5.5 GHz.
      - Medium
-     - Not built yet.
-     - Pending list.
+     - A second pass drives code 0 at 0.2 V and code 7 at 1.0 V at
+       their own frequency and swing: within 0.21 dB of the core
+       bench at tt and ss_hot, where the first pass was 0.26 to
+       0.83 dB low (design failures).
+     - The model bench's amplitude figures; the other settings keep
+       the first pass (listed, model_second_pass).
    * - R31
      - The claim that the balanced-bias noise leans high is not shown;
        the coupling's noise penalty is uncited.
      - Low
-     - Not built yet.
-     - Pending list.
+     - The pair's noise weighted over 16 phases of the driven cycle by
+       its impulse sensitivity reads 1.1 to 1.3 times the balanced
+       figure, so the claim was wrong and is dropped; the weight is
+       applied. The coupling's penalty (1 + m^2)^2 is derived in
+       gusq/model.py, m and its phase printed.
+     - Row phase_noise; the stretch row is now missed at tt
+       (listed).
    * - R32
      - CI took about 13,000 CPU-seconds, more than a 2-core machine
        finishes in 120 minutes.
@@ -327,8 +342,11 @@ current circuit is kept in the project's review status page.
      - The datasheet lacks KVCO, band step, pushing, drift, the VTUNE
        pin and the 1/f^3 corner; some figures are typed.
      - Medium
-     - Not built yet.
-     - Pending list.
+     - scripts/datasheet.py writes a table of those figures, each with
+       its bench, the KVCO plot and the phase-noise plot with its
+       1/f^3 region, and the README's headline table, from the run it
+       names.
+     - The datasheet and README as generated.
    * - R34
      - doc/crossings.md came from a tree with uncommitted changes.
      - Low
@@ -343,9 +361,14 @@ current circuit is kept in the project's review status page.
      - The budget counted savings only: drawn buffers, dummies and a
        finger-by-finger header add time.
      - High
-     - One quad sample timed on each new extraction; the header and
-       bias divider are still schematics.
-     - CPU-seconds of the clean-clone run.
+     - One quad sample timed on each new extraction. The header is
+       drawn with 80 fingers and given to the macro's configuration as
+       a finger-merged netlist (scripts/merge_fingers.py, from Magic's
+       extraction, every capacitor kept, matched to the schematic by
+       signoff); its own configuration simulates the fingers. Dummies
+       are drawn as no devices, so none is simulated.
+     - CPU-seconds of the clean-clone run; quad samples timed side by
+       side (design failures).
    * - R37
      - A time-step study on nominal circuits cannot show an error that
        grows with the mismatch, and gear reads frequency low by (w
@@ -367,6 +390,6 @@ current circuit is kept in the project's review status page.
      - Medium
      - Rows wake_stress and wake_forward_bias on the wake runs at
        every corner (no added runs), and core_gain_rc in gusq_core's
-       configuration. The header's inrush row waits for the header's
-       own configuration.
-     - Those rows; the inrush row is pending.
+       configuration; drawn_inrush (at most 20 mA at ff_cold) and
+       drawn_drop in the header's own configuration.
+     - Those rows.
