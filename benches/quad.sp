@@ -8,9 +8,12 @@ gusq untrimmed phase error, launched in the stated sequence
 * constant of about 11 ns and amounts to a few hundredths of a degree. Over
 * the 30 samples at tt (extracted core, 60 ns runs of the clean-clone CI at
 * commit 7e1c064) the 20-30 ns window read at most 0.024 degrees below the
-* 50-60 ns one, and moved at most 0.035 degrees from the 10-20 ns one. The
-* run lasts 30 ns, and the post script refuses a sample whose error moves
-* by more than 0.05 degrees (1 % of the limit) from the 10 ns before.
+* 50-60 ns one, and moved at most 0.035 degrees from the 10-20 ns one. On
+* the extraction with every block drawn one sample (4.74 degrees, clean-clone
+* CI at commit dc66aeb) still moved 0.052 degrees between those windows, so
+* the run lasts 35 ns and reads 25-35 ns; the post script refuses a sample
+* whose error moves by more than 0.05 degrees (1 % of the limit) from the
+* 10 ns before.
 
 * Trapezoidal at 3.5 ps: over the three worst mismatch seeds it reads the
 * phase error within 0.04 degrees of a 1 ps run, where gear at 2 ps read
@@ -19,7 +22,7 @@ gusq untrimmed phase error, launched in the stated sequence
 
 .control
 save oip oin oqp oqn
-tran 1p 30n 0 3.5p
+tran 1p 35n 0 3.5p
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(oip) v(oin) v(oqp) v(oqn)

@@ -167,7 +167,9 @@ class Run:
         if self.stair:
             return STAIR_FIRST_NS + (len(STAIR_V) - 1) * STAIR_DWELL_NS
         if self.supply:
-            return DRIVE_NS + SUPPLY_SETTLE_NS + SUPPLY_CYCLES / self.freq_hz * 1e9
+            # rounded up to the 0.1 ps that the deck's stop time is written to, so
+            # that the last window's cycles lie inside the record
+            return math.ceil((DRIVE_NS + SUPPLY_SETTLE_NS + SUPPLY_CYCLES / self.freq_hz * 1e9) * 1e4) / 1e4
         return DRIVE_NS
 
 
