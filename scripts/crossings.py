@@ -18,13 +18,15 @@ OWN_CONFIG = f"{OUT}/gusq_crossings.toml"
 DOC = "doc/crossings.md"
 CORES = 3
 
-BENCHES = ["core", "bufstart", "bufloop", "ready", "sleep"]
+# the core rows read the sequence runs (codes 0 and 7 from their rows), so
+# the core's figures come from there too
+BENCHES = ["sequence", "bufstart", "bufloop", "ready", "sleep"]
 
 # sweep values of each bench's runs, and what each run prints, in order
-RUNS = {"core": [{"code": "0"}, {"code": "7"}]}
+RUNS = {"sequence": [{"code": "0"}, {"code": "7"}]}
 PRINTS = {
-    "core": [("loop_gain", ""), ("swing_v", ""), ("vgs_peak_v", ""), ("fwd_bias_v", ""),
-             ("coupling_lag_deg", "")],
+    "sequence": [("loop_gain", ""), ("swing_v", ""), ("vgs_peak_v", ""), ("fwd_bias_v", ""),
+                 ("coupling_lag_deg", ""), ("i_lead_deg", "")],
     "bufstart": [("settle_ns", ""), ("swing_end", "output swing, settled")],
     "bufloop": [("pm_deg", "")],
     "ready": [("ready_ns", "enable before the edge"), ("ready_ns", "enable after the edge")],
@@ -32,10 +34,10 @@ PRINTS = {
 }
 
 # figures that no row holds: a budget of the architecture, or another row's limit
-BUDGETS = {"core.fwd_bias_v": (None, 0.45, "forward-bias budget")}
+BUDGETS = {}
 JUDGED_BY = {"sleep.i_stopped_ua": "sleep.i_ua"}
 
-UNITS = {"loop_gain": "", "swing_v": "V", "vgs_peak_v": "V", "fwd_bias_v": "V", "coupling_lag_deg": "deg",
+UNITS = {"loop_gain": "", "i_lead_deg": "deg", "swing_v": "V", "vgs_peak_v": "V", "fwd_bias_v": "V", "coupling_lag_deg": "deg",
          "settle_ns": "ns", "swing_end": "V", "pm_deg": "deg", "ready_ns": "ns", "i_ua": "uA",
          "i_stopped_ua": "uA"}
 
