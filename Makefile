@@ -71,10 +71,6 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # others takes a third longer than alone); each log is printed whole once
 # all have ended
 BLOCKS := gusq_bias gusq_buf gusq_core gusq_header
-# gusq's run on five eighths of the cores, beside the blocks' runs: with a
-# run on every core and the blocks beside them each run took 1.4 times as
-# long as alone (clean-clone CI at commit dc66aeb)
-GUSQ_JOBS := $(shell echo $$(( ($$(nproc) * 5 + 7) / 8 )))
 
 test: layout
 	@test "$(CONFIGS)" = "signoff/gusq.toml $(BLOCKS:%=signoff/%.toml)" || \
@@ -85,7 +81,7 @@ test: layout
 	  signoff run -j 1 signoff/$$block.toml > build/signoff-$$block.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	if $(MAKE) seq && $(PYTHON) -m pytest -q tests; then \
-	  signoff run -j $(GUSQ_JOBS) signoff/gusq.toml > build/signoff-gusq.log 2>&1 || status=1; \
+	  signoff run signoff/gusq.toml > build/signoff-gusq.log 2>&1 || status=1; \
 	  cat build/signoff-gusq.log; \
 	else status=1; fi; \
 	for pid in $$pids; do wait $$pid || status=1; done; \

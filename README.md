@@ -52,6 +52,35 @@ runs as the routed netlist of its flow (signoff labels such a mixed run
 "schematic").
 
 <!-- headline: written by scripts/datasheet.py from the run it names -->
+Headline rows of the clean-clone CI run of 2026-12-24 at commit f9c430c (signoff run of the five configurations), written from it by scripts/datasheet.py:
+
+| row | limit | typical | worst (where) |
+|---|---|---|---|
+| function_tt | 45 to 135 deg | 90.16 deg | 90.16 deg (tt kick=2) |
+| wake_amp | at most 1 dB | 0.0068 dB | 0.02095 dB (ss_hot kick=2) |
+| wake_quad | at most 5 deg | 0.1765 deg | 0.2821 deg (ff_cold kick=1) |
+| ready_time | 75 to 100 ns | 99.45 ns | 99.73 ns (ss_cold) |
+| tune_low | at most 5.15 GHz | 4.966 GHz | 5.041 GHz (ff_cold) |
+| tune_high | at least 5.85 GHz | 6.039 GHz | 5.987 GHz (ff_hot) |
+| band_overlap | at least 20 MHz | 84.34 MHz | 84.34 MHz (tt code=6) |
+| model_overlap | at least 20 MHz | 94.19 MHz | 72.07 MHz (ff_hot) |
+| model_agreement | at most 2 % | 0.406 % | 0.406 % (tt code=4) |
+| model_agreement_mid | at most 2 % | 0.586 % | 0.586 % (tt code=0) |
+| phase_noise | at most -105 dBc/Hz | -111.5 dBc/Hz | -110 dBc/Hz (ff_hot) |
+| phase_mm | at most 5 deg | 4.75 deg | 4.75 deg (tt sample 19) |
+| phase_mm_spread | at most 4.2 deg |  | 4.985 deg (tt, 3sigma of 30 samples) |
+| sleep | at most 2 uA | 0.5033 uA | 1.297 uA (ff_hot) |
+| drive | at least 0.8 V | 2.263 V | 1.177 V (ss_hot kick=2) |
+| power | at most 10 mW | 6.667 mW | 6.667 mW (tt kick=2) |
+| core_gain | at least 1.5 | 2.702 | 1.634 (ss_hot code=7) |
+| core_stress | at most 1.65 V | 1.317 V | 1.511 V (ff_cold code=7) |
+| wake_stress | at most 1.65 V | 1.368 V | 1.571 V (ff_cold kick=1) |
+| wake_forward_bias | at most 0.45 V | 0.134 V | 0.2081 V (ff_cold kick=1) |
+| core_gain_rc | at least 1.5 |  | 1.541 (ss_hot code=7) |
+| drawn_drive | at least 0.8 V | 1.426 V | 0.8122 V (ss_hot) |
+| drawn_inrush | at most 20 mA |  | 12.76 mA (ff_cold) |
+| drawn_drop | at most 60 mV |  | 49.71 mV (ss_hot) |
+| drawn_ratio | 0.97804 to 0.98196 | 0.9804 | 0.9814 (ss_hot) |
 <!-- end of headline -->
 The crossings of the corners, run outside CI, are in doc/crossings.md
 (from an earlier drawing, to be rerun); EN's phase against the clock in

@@ -635,3 +635,33 @@ uses between its own segments), the divider failed Sal.b, EXTB.b, EXTB.c
 and pSD.b between instances: each instance's SalBlock, EXTBlock and pSD
 reach 0.2 um past its body, so neighbours stood 0.1 um apart. Every strip,
 within an instance and between instances, is now 1.9 um from the next.
+
+## Whole run still over its CPU budget, third attempt
+With the cuts above, the header and bias divider drawn (two more
+configurations), the model's new figures (+25 % a model run, +13 % an agree
+run, the push bench) and quad at 35 ns, the clean-clone CI run used 16,772
+CPU-seconds (commit f9c430c; 16,083 at dc66aeb with 30 ns quad runs)
+against 9,000. Run-folder sums: wake 5,402 s, quad 3,316, sequence 1,592,
+agree 1,514, drawn_core 1,425, model 910, tune 811, bands 469. Running
+gusq's configuration on five of the eight cores instead of all of them
+lengthened the run from 40 to 60 minutes and saved no CPU time, so it was
+undone. Alone, the ten wake runs (366 s each) and the thirty quad samples
+(about 80 s each) come to about 6,000 CPU-seconds; what is left to cut is
+the number of runs that the rows ask for, which is the plan's to decide.
+
+## Phase error spread on a new draw
+The extraction with every block drawn renumbers the devices and so redraws
+the 30 mismatch seeds: phase_mm reads 4.75 degrees (sample 19, which needed
+35 ns to settle within 0.05 degrees) and the spread row 4.98 against 4.2,
+where the previous draw of the same circuit read 3.81 and 4.14 (clean-clone
+CI at commits f9c430c and cbe31f0). The samples' rms is about 2.0 degrees
+on this draw. No device was changed, so this is the draw, not the design;
+the row's margin needs the pair's share (1.38 degrees rms) cut.
+
+## A planted fault that the model stops on
+With bit 2 drawn with one unit, the model bench stops at ff_cold: the
+settled swing, 1.751 V, lies 1 mV past the half-spacing beyond the drives'
+0.70 to 1.40 V that the model trusts. model_overlap then errs there rather
+than failing, and signoff counts the fault as not caught (clean-clone CI at
+commit f9c430c). The drives' bracket should be widened and rerun at every
+corner; listed until then.
