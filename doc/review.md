@@ -1,33 +1,34 @@
 # Review status
 
 The cases of the design review stand against the current circuit as below.
-Figures are from the clean-clone CI run of 2026-12-24 at commit cbe31f0
-(`signoff run` of the three configurations; gusq_core and gusq_buf on Magic's
-extraction, the sequencer on its routed netlist, the header and bias divider
-on their schematics), unless another run is named. The reasons and fixes of each
+Figures are from the clean-clone CI run of 2026-12-24 at commit f9c430c
+(`signoff run` of the five configurations; every analog block on Magic's
+extraction, the header's fingers merged, the sequencer on its routed
+netlist), unless another run is named. That run ended SIGNOFF FAIL on two
+items now listed: phase_mm_spread and the bank-weight fault. The reasons and fixes of each
 case are in design_review.rst.
 
 | case | shown by | status |
 |---|---|---|
-| R1 start-up and gate stress | rows core_gain, core_stress, core_gain_rc | met: loop gain 1.63 at worst (ss_hot, code 7), 1.54 on the core extracted with resistance; peak gate voltage 1.50 V (ff_cold, code 0) |
+| R1 start-up and gate stress | rows core_gain, core_stress (on the sequence runs), core_gain_rc | met: loop gain 1.634 at worst (ss_hot, code 7), 1.541 on the core extracted with resistance; peak gate voltage 1.511 V (ff_cold, code 7, the turn from the wrong sequence included) |
 | R2 sequence | rows sequence, sequence_spread, function | met: I leads by 89.3 to 90.4 degrees |
 | R3 phase measurement | tests of gusq/measure.py | met |
 | R4 band overlap from large-signal tuning | rows band_overlap, model_overlap, model_agreement; the model bench's varactor figures | met: 84.4 MHz least on transistors at typical (code 6), 72.8 MHz least of the model (ff_hot); the model within 0.40 % of the transistors (code 4) |
-| R5 wake-up forward bias and inrush | rows core_forward_bias, wake_forward_bias; wake prints inrush_ma | met: 0.21 V at worst (ff_cold, code 7, and over the wake-up) against 0.45 V; inrush has no row until the header has its own configuration (pending) |
+| R5 wake-up forward bias and inrush | rows core_forward_bias, wake_forward_bias, drawn_inrush | met: 0.208 V over the wake-up at worst (ff_cold) against 0.45 V; the drawn header's inrush 12.76 mA at ff_cold against 20 mA |
 | R6 ready at the ends of EN's window | rows ready_time, seq_bench, seq_setup, seq_hold; the EN-phase sweep | met: 76.3 to 99.7 ns on the routed netlist; the sequencer's bench 0 failures; the flow's slacks 0.062 and 0.121 ns; the EN-phase sweep (doc/en_phase.md, an earlier run) puts ready within 75.8 to 99.5 ns at all 238 phases outside the window, never metastable, and one edge late only for EN 0.06 ns or less before an edge |
 | R7 sleep with the clock running | row sleep, on the routed sequencer | met: 1.30 uA at ff_hot; the sequencer's own share is listed against its 0.6 uA budget (pending) |
 | R8 ff_cold corner | every row at ff_cold | in place |
-| R9 simulation cost | CI timed | a quad sample 122 CPU-s alone and a wake run about 600 to 800 CPU-s in a whole run on the drawn core and buffers, over their budgets (pending); see R32 |
+| R9 simulation cost | CI timed | a quad sample 79 CPU-s alone (30 ns) and a wake run 366 CPU-s alone (86 ns), over their budgets (pending); see R32 |
 | S1 n-well resistance lost on extraction | row sequence_spread | met on the extraction: the estimate sits in gusq_analog, outside the drawn cell |
 | S2 mismatch error still building up | quad refuses a sample still moving by more than 0.05 degrees over 10 ns (30 ns runs) | in place; all 30 samples settled |
 | S3 error figures as magnitudes | tests of gusq/measure.py; agree | met for amp_err_db, quad_err_deg, phase_err_deg; f_err_pct is the largest absolute deviation |
-| R10, R11, R18 phase error | rows phase_mm, phase_mm_spread; the decomposition | met: 3.81 degrees worst of 30, mean plus three sigma 4.14 against 4.2; the decomposition on the drawn core and buffers names the pair (1.38 degrees rms of I lead), then the core's resistors (0.74) and the buffers (0.69) (design failures) |
+| R10, R11, R18 phase error | rows phase_mm, phase_mm_spread; the decomposition | phase_mm met, 4.75 degrees worst of 30; phase_mm_spread missed, 4.98 against 4.2 on this draw of the seeds (4.14 on the previous draw; pending) |
 | R12 drive | rows drive, drawn_drive | met: 1.18 Vpp at worst (ss_hot) in the macro; the drawn buffers alone from the weakest tank swing 0.81 Vpp at ss_hot |
 | R13 ss_hot swing and Q | row core_gain; row phase_noise | phase noise -110.4 dBc/Hz at ss_hot and -112.1 at tt (model estimate) against -105 and the -112 stretch row; the model's swing against the core bench's is not printed yet (pending) |
 | R14 extraction margin | rows tune_low, tune_high | met on the extraction: 5.040 GHz at ff_cold, 5.987 GHz at ff_hot (tune at trapezoidal 1.5 ps) |
 | R15 estimates outside the drawn cell | lvs of gusq_core | met: LVS matched; the estimates are one subcircuit, gusq_nwell |
 | R16 buffer enable stress | row wake_stress | met: 1.57 V at ff_cold |
-| R17 faults once drawn | faults of the configurations | coupling sign caught by sequence_spread (-34.0 degrees at tt, code 7, twice the spreading resistance), the missing via by lvs, bank weight by model_overlap (-19.4 MHz at ff_hot), ready on the third edge by seq_bench |
+| R17 faults once drawn | faults of the configurations | coupling sign caught by sequence_spread, the missing via by lvs, ready on the third edge by seq_bench; bank weight not caught: the model stops at ff_cold under it (pending) |
 | R19 well capacitance on extraction | rows core_forward_bias, wake_forward_bias | met, 0.21 V |
 | R20 CI time on the extraction | CI timed | KLU solver on Magic's netlist; see R32 |
 | R21 housekeeping | reading | fixed |
@@ -37,10 +38,10 @@ case are in design_review.rst.
 | R25 vcore decap in the core | reading the drawing | in place: 2 pF under the pair rows, the header keeps 2 pF |
 | R26 dummies | lvs of gusq_core and gusq_buf | in place |
 | R27 one n-well estimate | row drawn_quadrature; pytest | met: 89.9 to 90.3 degrees on the capacitance-only extraction (scratch), 82.2 to 94.1 degrees on the resistance extraction |
-| R28 to R31, R33 the model and datasheet for a PLL designer | pending | not built yet |
-| R32, R36 the run's CPU budget | CI timed | missed: 17,418 CPU-seconds against 9,000 (pending); the time-step study is in the design failures page |
-| R34 crossings on a committed tree | pending | not rerun yet |
+| R28 to R31, R33 the model and datasheet for a PLL designer | row model_agreement_mid (0.586 % at worst); stretch row pushing (101 MHz/V); the datasheet's PLL table and plots | built; the model's pushing, second pass and staircase are listed (pending) |
+| R32, R36 the run's CPU budget | CI timed | missed after three recorded attempts: 16,772 CPU-seconds against 9,000 (pending) |
+| R34 crossings on a committed tree | pending | not rerun: stopped unfinished for time |
 | R35 bank-weight fault | faults of signoff/gusq.toml | met: caught by model_overlap, -19.4 MHz at ff_hot |
 | R37 time-step study on the worst seeds and against fine runs | the design failures page | done |
-| R38 margin on the spread | row phase_mm_spread | met: 4.14 degrees against 4.2 |
-| R39 stress, forward bias and loop gain as rows | rows wake_stress, wake_forward_bias, core_gain_rc | met; the inrush row waits for the header's configuration |
+| R38 margin on the spread | row phase_mm_spread | missed on this draw: 4.98 degrees against 4.2 (pending) |
+| R39 stress, forward bias and loop gain as rows | rows wake_stress, wake_forward_bias, core_gain_rc, drawn_inrush | met: 1.571 V, 0.208 V, 1.541; inrush 12.76 mA at ff_cold |
