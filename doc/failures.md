@@ -648,6 +648,10 @@ lengthened the run from 40 to 60 minutes and saved no CPU time, so it was
 undone. Alone, the ten wake runs (366 s each) and the thirty quad samples
 (about 80 s each) come to about 6,000 CPU-seconds; what is left to cut is
 the number of runs that the rows ask for, which is the plan's to decide.
+The next clean-clone run, of the same simulations at commit a1e321c, used
+11,249 CPU-seconds in 29.1 minutes (run-folder sums: wake 3,757 s, quad
+2,241, sequence 1,163): the machine's own speed moved the total by a
+third within the hour, so one run's sum is not the budget's measure.
 
 ## Phase error spread on a new draw
 The extraction with every block drawn renumbers the devices and so redraws
