@@ -97,6 +97,13 @@ def margin(row, value):
     return min(margins)
 
 
+def typical_and_worst(row, results):
+    """The typical corner's least-margin value (None without one), and the worst value with where it is."""
+    typical = [value for value, where in results if where.split()[0] == "tt"]
+    return (min(typical, key=lambda v: margin(row, v)) if typical else None,
+            min(results, key=lambda item: margin(row, item[0])))
+
+
 def limit_text(row):
     unit = f" {row['unit']}" if row.get("unit") else ""
     if "min" in row and "max" in row:
@@ -132,9 +139,8 @@ def table(run, configs=CONFIGS, sources=None):
                          f"**not measured** |")
             missed.append(row["name"])
             continue
-        typical = [value for value, where in results if where.split()[0] == "tt"]
-        worst_value, worst_where = min(results, key=lambda item: margin(row, item[0]))
-        typical_text = number(min(typical, key=lambda v: margin(row, v))) if typical else ""
+        typical, (worst_value, worst_where) = typical_and_worst(row, results)
+        typical_text = number(typical) if typical is not None else ""
         met = all(margin(row, value) >= 0 for value, _ in results)
         status = "met" if met else "**missed**"
         if row.get("stretch"):
@@ -207,11 +213,13 @@ def printed(run, bench):
     return found
 
 
-def one(run, bench, folder, name):
-    figures = printed(run, bench).get(folder)
-    if figures is None or name not in figures:
-        fail(f"{bench} at {folder} printed no {name} under {run / 'spec' / bench}")
-    return figures[name]
+def one_run(run, bench, folder, names):
+    """The named figures of one run of a bench, each of which it must have printed."""
+    figures = printed(run, bench).get(folder, {})
+    missing = [name for name in names if name not in figures]
+    if missing:
+        fail(f"{bench} at {folder} printed no {', '.join(missing)} under {run / 'spec' / bench}")
+    return figures
 
 
 def pll_table(run, models):
@@ -225,7 +233,8 @@ def pll_table(run, models):
                      f"at tt; {min(spread):.0f} to {max(spread):.0f} MHz/V at 0.6 V over the corners | model bench |")
     steps = [(tt["mid_tune_hz"][str(code)] - tt["mid_tune_hz"][str(code + 1)]) / 1e6 for code in range(7)]
     lines.append(f"| band step at Vtune 0.6 V, code k to k+1 | {min(steps):.0f} to {max(steps):.0f} MHz at tt | model bench |")
-    push = one(run, "push", "tt", "pushing_mhz_v")
+    push_run = one_run(run, "push", "tt", ("pushing_mhz_v", "vtune_cap_pf", "vtune_leak_na"))
+    push = push_run["pushing_mhz_v"]
     level = tt["pushing_hz_per_v"] / 1e6
     lines.append(f"| pushing, code 0 at Vtune 0.6 V | {push:.0f} MHz/V at tt from a 50 mV supply step "
                  f"(the model's tank-level path alone: {level:.0f} MHz/V) | push bench; model bench |")
@@ -237,8 +246,7 @@ def pll_table(run, models):
             drifts.append((hot - cold) / ((hot + cold) / 2) / 125 * 1e6)
         lines.append(f"| drift with temperature, {setting}, -40 to 85 C | {drifts[0]:.0f} ppm/K (ss, 1.08 V), "
                      f"{drifts[1]:.0f} ppm/K (ff, 1.32 V) | tune bench |")
-    cap = one(run, "push", "tt", "vtune_cap_pf")
-    leak = one(run, "push", "tt", "vtune_leak_na")
+    cap, leak = push_run["vtune_cap_pf"], push_run["vtune_leak_na"]
     lines.append(f"| VTUNE pin, code 0 at 0.6 V | {cap * 1e3:.0f} fF at 1 MHz; {leak:.2f} nA leakage at tt | push bench |")
     corners = {corner: data["flicker_corner_hz"] / 1e3 for corner, data in models.items()}
     low, high = min(corners, key=corners.get), max(corners, key=corners.get)
@@ -354,9 +362,8 @@ def headline(runs_values, words):
         if row is None or not results:
             fail(f"the headline row {name} is not in the configurations or the run")
         unit = f" {row['unit']}" if row.get("unit") else ""
-        typical = [value for value, where in results if where.split()[0] == "tt"]
-        typical_text = f"{number(min(typical, key=lambda v: margin(row, v)))}{unit}" if typical else ""
-        value, where = min(results, key=lambda item: margin(row, item[0]))
+        typical, (value, where) = typical_and_worst(row, results)
+        typical_text = f"{number(typical)}{unit}" if typical is not None else ""
         lines.append(f"| {name} | {limit_text(row)} | {typical_text} | {number(value)}{unit} ({where}) |")
     return "\n".join(lines)
 
