@@ -20,8 +20,12 @@ xccouple in gate cap_cmim w=16.3u l=16.3u
 * self bias
 * 52 kohm, no dc current, so the gate sits at the trip point. Its current
 * across the stage's gain loads the tank: 29 kohm gave 3 % more drive for
-* 13 % more tank conductance at ss_hot.
-xrfeedback out feedback vss rppd w=0.5u l=100u
+* 13 % more tank conductance at ss_hot. Of rhigh, drawn in three segments
+* of 5.75 um (rppd took seven of 14.3 um, each a device that every run
+* evaluates at every step); its sheet's spread and temperature slope move
+* it between about 34 and 75 kohm, highest, and so loading the tank least,
+* at the slow corners.
+xrfeedback out feedback vss rhigh w=0.5u l=17.25u
 
 * stage
 * 10/5 um: 1.2 V of drive at ss_hot and code 7, 0.88 V from a 0.33 V

@@ -86,9 +86,9 @@ xbank_q qp qn code2 code1 code0 ctq vss gusq_bank
 
 * The drawing adds dummies that are no devices: a poly gate on the field
 * at each end of every pair half and varactor, tied off, and at each end of
-* each bank a unit's caps and resistors with all their nets on vss, without
-* its switch (a shorted device would be evaluated at every step of every
-* run and change nothing).
+* each bank a unit's caps with all their nets on vss, without its switch or
+* bias resistors (a shorted device would be evaluated at every step of every
+* run and change nothing, and a bias resistor matches nothing).
 
 .ends gusq_core
 
@@ -125,17 +125,21 @@ xpull_down code_b code vss vss sg13_lv_nmos w=0.3u l=0.5u
 xcap_plus plus side_plus cap_cmim w=4u l=4u
 xcap_minus minus side_minus cap_cmim w=4u l=4u
 
-* 4.8/0.13 um: about 90 ohm on, a unit Q near 40 at 5.5 GHz
-xswitch side_plus code side_minus vss sg13_lv_nmos w=4.8u l=0.13u ng=4
+* 4.8/0.13 um: about 90 ohm on, a unit Q near 40 at 5.5 GHz. Two fingers:
+* the gate is held at dc, so a finger's length of poly costs nothing, and
+* each finger is a device that every run evaluates at every step.
+* On, the switch nodes sit at ground through the bias resistors below, whose
+* far ends the driver then holds at vss; no grounding device is drawn, as
+* one would load each side differentially and add off-state capacitance.
+xswitch side_plus code side_minus vss sg13_lv_nmos w=4.8u l=0.13u ng=2
 
-* dc path of the switch nodes when on; minimum size to add little
-* capacitance when off
-xground_plus side_plus code vss vss sg13_lv_nmos w=0.5u l=0.13u
-xground_minus side_minus code vss vss sg13_lv_nmos w=0.5u l=0.13u
-
-* 10 kohm to the off-state bias
-xbias_plus side_plus code_b vss rppd w=0.5u l=20u
-xbias_minus side_minus code_b vss rppd w=0.5u l=20u
+* 10 kohm to the off-state bias, of rhigh: one segment of 3.5 um fits under
+* the plate, where rppd took four, each a device that every run evaluates at
+* every step. Its sheet's spread and temperature slope (about -0.23 %/K)
+* move it between about 7 and 15 kohm; at ss_hot, where the loop gain is
+* least, it reads highest, so it loads the tank least there.
+xbias_plus side_plus code_b vss rhigh w=0.5u l=3.5u
+xbias_minus side_minus code_b vss rhigh w=0.5u l=3.5u
 
 .ends gusq_bank_unit
 

@@ -43,8 +43,11 @@ SCHEMATICS = [ROOT / "cells" / "gusq.spice"]
 
 DRIVE_HZ = 5.5e9
 # each node's swing of the two large-signal drives, bracketing the running
-# swing at every corner (0.42 V a node at ss_hot and code 7 on the core bench)
-AMPLITUDES_V = (0.35, 0.70)
+# swing at every corner: 0.42 V a node at ss_hot and code 7 on the core bench,
+# 0.81 V at ff_cold and code 0 at 1.0 V in the model; with bit 2 drawn as one
+# unit a core settles near 0.88 V at ff_cold, which the law must still reach
+# for the overlap to be judged
+AMPLITUDES_V = (0.35, 0.80)
 # the drive settles in 2 ns (coil current, centre tap, wells); the last 8
 # cycles are read
 DRIVE_NS = 3.5

@@ -124,12 +124,13 @@ def rppd_even(cell, w, l, n, x, y, spacing=1.5):
 
 
 # an odd number of series segments lying across from x, y, the first at the
-# bottom; heads (first's, at the right end; last's, at the left end)
-def rppd_across(cell, w, l, n, x, y, spacing=1.5):
+# bottom; heads (first's, at the right end; last's, at the left end); kind is
+# the kit's rppd or rhigh, whose PCells draw alike
+def rppd_across(cell, w, l, n, x, y, spacing=1.5, kind="rppd"):
     ls = round(l / n, 2)
     span = (n - 1) * spacing + w
-    device(cell, "rppd", {"w": w, "l": ls, "NumberOfSegments": n, "SegmentConnection": "Serial",
-                          "SegmentSpacing": spacing}, x + ls, y, rot=90)
+    device(cell, kind, {"w": w, "l": ls, "NumberOfSegments": n, "SegmentConnection": "Serial",
+                        "SegmentSpacing": spacing}, x + ls, y, rot=90)
     return ((x + ls + 0.13, y + 0.02, x + ls + 0.43, y + w - 0.02),
             (x - 0.43, y + span - w + 0.02, x - 0.13, y + span - 0.02))
 

@@ -13,7 +13,7 @@ HEADER_W, HEADER_L, HEADER_NG = 16.0, 0.13, 4
 SMALL_W, SMALL_L = 0.5, 0.13                 # switch, pull-down, enable inverter
 COUPLE_C = 16.3
 DECOUPLE_C = 16.0
-FEEDBACK_W, FEEDBACK_L, FEEDBACK_FOLDS = 0.5, 100.0, 7
+FEEDBACK_W, FEEDBACK_L, FEEDBACK_FOLDS = 0.5, 17.25, 3   # rhigh
 GATE_PAD_W, GATE_PAD_H = 2.0, 2.9            # the gate's via stack
 
 for w, ng in ((STAGE_P_W, STAGE_P_NG), (STAGE_N_W, STAGE_N_NG), (HEADER_W, HEADER_NG)):
@@ -241,7 +241,7 @@ box(top, "m3", TRUNK_X - 1.4, sy - 0.2, TRUNK_X + 0.15, sy + 0.2)
 OUT_ROUTE = (YP + WF_P - 1.0, YP + WF_P - 0.5)
 fb_length = round(FEEDBACK_L / FEEDBACK_FOLDS, 2)
 fb_out, fb_gate = rppd_across(top, FEEDBACK_W, FEEDBACK_L, FEEDBACK_FOLDS,
-                              CC_PLATE[1] - 1.6 - fb_length, OUT_ROUTE[0] - 0.02)
+                              CC_PLATE[1] - 1.6 - fb_length, OUT_ROUTE[0] - 0.02, kind="rhigh")
 box(top, "m2", fb_out[0] - 0.05, OUT_ROUTE[0], out_x[1], OUT_ROUTE[1])
 vias(top, 1, *fb_out)
 stack(top, (fb_gate[0] + fb_gate[2]) / 2, (fb_gate[1] + fb_gate[3]) / 2, 1, 5)

@@ -3,7 +3,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import ly, box, label, array, vias, stack, device, mos, rppd, rppd_folded, rppd_even, cmim, cmim_rect, write, plates, strap  # noqa: E402
+from draw import ly, box, label, array, vias, stack, device, mos, rppd, rppd_folded, rppd_across, cmim, cmim_rect, write, plates, strap  # noqa: E402
 
 # device sizes in um, as in cells/gusq_core.spice
 PAIR_W, PAIR_L, PAIR_NG = 16.0, 0.13, 8      # each half of a pair device
@@ -17,10 +17,8 @@ TAIL_W, TAIL_L = 5.0, 4.4
 DECAP_C = 25.0
 VCORE_W, VCORE_L = 31.5, 21.1                # vcore decap, one a core
 UNIT_C = 4.0
-SWITCH_W, SWITCH_L, SWITCH_NG = 4.8, 0.13, 4
-GROUND_W, GROUND_L = 0.5, 0.13
-UNIT_R_W, UNIT_R_L = 0.5, 20.0
-UNIT_R_FOLDS = 4                             # drawn in four series segments, under its plate
+SWITCH_W, SWITCH_L, SWITCH_NG = 4.8, 0.13, 2
+UNIT_R_W, UNIT_R_L = 0.5, 3.5               # rhigh, one segment lying across under its plate
 INV_W, INV_L = 0.3, 0.5
 
 # bank rows from the bottom up: bits interleaved about the middle unit
@@ -219,62 +217,48 @@ def fixed_row(cell):
     vias(cell, 4, SPINE, strip[1], SPINE + 2.0, strip[3])
 
 
-# One bank unit; a dummy has its caps, resistors and rail with every net on vss, and no switch. Each unit plate
-# is reached from its bus through 4 TopVia2 (0.3 ohm). Side plus: 9 contacts 1.9 + 14 Via1 0.6 + Metal2 run 0.3 + 3 x 18 cuts under the
-# plate 1.5 = 4.3 ohm. Side minus: 6 contacts 2.8 + 8 Via1 1.1 + Metal2 run 0.2 + 3 x 36 cuts 0.8 = 4.9 ohm; the
-# switch's two odd strips bound it.
+# One bank unit; a dummy has its caps and rail with every net on vss, and no switch or resistors. Each unit plate
+# is reached from its bus through 4 TopVia2 (0.3 ohm). Side plus: 14 contacts 1.2 + 12 Via1 0.7 + Metal2 run 0.3 + 3 x 18 cuts
+# under the plate 1.5 = 3.7 ohm. Side minus: 7 contacts 2.4 + 7 Via1 1.2 + Metal2 run 0.2 + 3 x 36 cuts 0.8 = 4.6 ohm; the
+# switch's one middle strip bounds it.
 def unit(cell, y0, bit, dummy=False):
-    yr = y0 + 1.2                                   # resistor bodies, folded under the plates
+    yr = y0 + 0.67                                  # resistor bodies' lower edge, under the plates
     plus, plus_tm1 = cmim(cell, UNIT_C, BP - UNIT_C / 2, y0 + 1.6)
     minus, minus_tm1 = cmim(cell, UNIT_C, BM - UNIT_C / 2, y0 + 1.6)
     rail = (plus[0], y0 + 7.25, SPINE + 2.0, y0 + 7.65)
     if not dummy:
-        # the switch between its two grounding devices
+        # the switch, its two outer strips side plus and its middle one side minus
         act_s = SWITCH_NG * (SWITCH_L + 0.38) + 0.3
-        act_g = GROUND_L + 0.38 + 0.3
         xc = (plus[2] + minus[0]) / 2 - act_s / 2
         yc = y0 + 2.8
         strips, gates, wfs = mos(cell, "nmos", SWITCH_W, SWITCH_L, SWITCH_NG, xc, yc)
-        gp_strips, gp_gates, wfg = mos(cell, "nmos", GROUND_W, GROUND_L, 1, xc - 0.79 - act_g, yc)
-        gm_strips, gm_gates, _ = mos(cell, "nmos", GROUND_W, GROUND_L, 1, xc + act_s + 0.91, yc)
-        m1 = strap(cell, gp_gates + gates + gm_gates, SWITCH_L, yc, -1, rows=1)
-        # side plus: even strips and the left ground's drain up to a bar, Metal2 to the plate
+        m1 = strap(cell, gates, SWITCH_L, yc, -1, rows=1)
+        # side plus: even strips up to a bar reaching left over the field, Metal2 to the plate
         for s in strips[0::2]:
             box(cell, "m1", s, yc + wfs, s + 0.16, yc + wfs + 0.2)
-        box(cell, "m1", gp_strips[1], yc + wfg, gp_strips[1] + 0.16, yc + wfs + 0.2)
-        bar = (gp_strips[1], yc + wfs + 0.18, strips[-1] + 0.16, yc + wfs + 1.18)
+        bar = (xc - 1.9, yc + wfs + 0.18, strips[-1] + 0.16, yc + wfs + 1.18)
         box(cell, "m1", *bar)
         vias(cell, 1, *bar)
         box(cell, "m2", plus[0] + 0.5, bar[1], bar[2], bar[3])
         plates(cell, 2, 5, plus[0] + 0.5, bar[1], plus[2] - 0.2, bar[3])
-        # side minus: odd strips and the right ground's drain, Metal2 over them to the plate
+        # side minus: odd strips, Metal2 over them to the plate
         for s in strips[1::2]:
             c = s + 0.08
             box(cell, "m1", c - 0.145, m1[3] + 0.18, c + 0.145, yc + wfs - 0.05)
             vias(cell, 1, c - 0.145, m1[3] + 0.18, c + 0.145, yc + wfs - 0.05)
-        c = gm_strips[0] + 0.08
-        box(cell, "m1", c - 0.145, yc, c + 0.145, yc + wfg)
-        array(cell, "v1", 0.19, 0.29, c - 0.095, yc + wfg / 2 - 0.095, c + 0.095, yc + wfg / 2 + 0.095)
         run = (strips[1] + 0.08 - 0.195, m1[3] + 0.18, minus[2] - 0.8, yc + wfs - 0.05)
         box(cell, "m2", *run)
         plates(cell, 2, 5, minus[0] + 0.2, run[1], run[2], run[3])
-        # grounds' sources up to the vss rail
-        for s in (gp_strips[0], gm_strips[1]):
-            box(cell, "m1", s, yc + wfg, s + 0.16, rail[3])
-    # bias resistors, each folded under its own plate, code_b on the left and the side node on the right
-    span = (UNIT_R_FOLDS - 1) * 1.5 + UNIT_R_W
+    # bias resistors, each lying across under its own plate, code_b on the left and the side node on the right;
+    # a dummy has none, since a bias resistor matches nothing and would be a device evaluated at every step
     heads = {}
-    for name, centre in (("plus", BP), ("minus", BM)):
-        heads[name] = rppd_even(cell, UNIT_R_W, UNIT_R_L, UNIT_R_FOLDS, centre - span / 2, yr)
-        right = heads[name][1]
+    for name, centre in (() if dummy else (("plus", BP), ("minus", BM))):
+        right, left = rppd_across(cell, UNIT_R_W, UNIT_R_L, 1, centre - UNIT_R_L / 2, yr, kind="rhigh")
+        heads[name] = (left, right)
         stack(cell, (right[0] + right[2]) / 2, (right[1] + right[3]) / 2, 1, 5, 0.5, 0.5)
     if dummy:
         # no switch: its devices would be evaluated at every step of every run, and its share of the phase
-        # error is the least of the bank's; both plates of each cap and both ends of each resistor on the
-        # bottom plates, those to the spine
-        for name in ("plus", "minus"):
-            left = heads[name][0]
-            stack(cell, (left[0] + left[2]) / 2, (left[1] + left[3]) / 2, 1, 5, 0.5, 0.5)
+        # error is the least of the bank's; both plates of each cap on the bottom plates, those to the spine
         for plate, tm1 in ((plus, plus_tm1), (minus, minus_tm1)):
             tab = (plate[2] - 0.1, y0 + 3.0, plate[2] + 1.6, y0 + 4.7)
             box(cell, "m5", *tab)
@@ -289,8 +273,8 @@ def unit(cell, y0, bit, dummy=False):
         plate_vias(cell, plus)
         plate_vias(cell, minus)
         # code to the gates, Metal3
-        gx = gp_gates[0] + GROUND_L / 2
-        gy = (m1[1] + m1[3]) / 2
+        gx = gates[0] + SWITCH_L / 2
+        gy = (m1[1] + m1[3]) / 2 - 0.1     # its Metal2 pad clear of side minus's run above
         stack(cell, gx, gy, 1, 3, 0.4, 0.4)
         box(cell, "m3", code - 0.15, gy - 0.2, gx + 0.2, gy + 0.2)
         vias(cell, 2, code - 0.15, gy - 0.2, code + 0.15, gy + 0.2)

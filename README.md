@@ -106,7 +106,7 @@ corner of the run (gusq/characterise.py, decks in benches/model):
 - the coil's differential impedance, an AC sweep;
 - the running circuit with each tank held to a sinusoid by a floating
   source, the common mode left to the circuit: at the operating point (AC)
-  and at 0.35 and 0.70 V a node (transients), read as admittances. Code 0 is
+  and at 0.35 and 0.80 V a node (transients), read as admittances. Code 0 is
   driven at each end of the tune range and at mid tune, each bank bit alone
   at mid tune, and the coupling from the two sequences' difference;
 - one pair device at its running bias with its well network, for its gain
