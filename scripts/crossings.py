@@ -1,6 +1,12 @@
 #!/usr/bin/env python3
-"""Run each block's shortest bench at the crossings of the corners and write doc/crossings.md."""
+"""Run each block's shortest bench at the crossings of the corners and write doc/crossings.md.
 
+--only names some of the blocks (macro, header, bias), for example
+`--only header,bias` to run the two drawn blocks alone; such a partial run
+writes build/crossings/crossings.md and leaves doc/crossings.md as it is.
+"""
+
+import argparse
 import datetime
 import hashlib
 import json
@@ -12,15 +18,24 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIG = "signoff/gusq.toml"
 OUT = "build/crossings"
-OWN_CONFIG = f"{OUT}/gusq_crossings.toml"
 DOC = "doc/crossings.md"
-CORES = 3
+PARTIAL_DOC = f"{OUT}/crossings.md"
 
-# the core rows read the sequence runs (codes 0 and 7 from their rows), so
-# the core's figures come from there too
-BENCHES = ["sequence", "bufstart", "bufloop", "ready", "sleep"]
+# each configuration and its shortest benches. the drawn blocks' own
+# configurations lack ss_cold and ff_hot for --at, so all ten crossings are
+# corners of the configuration written for them; their rows that CI runs at
+# one corner name it as the worst, so the crossings hold those rows too
+BLOCKS = {
+    "macro": {"config": "signoff/gusq.toml", "cores": 3, "supply_at": True, "cornered_rows": False,
+              # the core rows read the sequence runs (codes 0 and 7 from their
+              # rows), so the core's figures come from there too
+              "benches": ["sequence", "bufstart", "bufloop", "ready", "sleep"]},
+    "header": {"config": "signoff/gusq_header.toml", "cores": 2, "supply_at": False,
+               "cornered_rows": True, "benches": ["drawn_header"]},
+    "bias": {"config": "signoff/gusq_bias.toml", "cores": 2, "supply_at": False,
+             "cornered_rows": True, "benches": ["drawn_bias"]},
+}
 
 # sweep values of each bench's runs, and what each run prints, in order
 RUNS = {"sequence": [{"code": "0"}, {"code": "7"}]}
@@ -31,6 +46,9 @@ PRINTS = {
     "bufloop": [("pm_deg", "")],
     "ready": [("ready_ns", "enable before the edge"), ("ready_ns", "enable after the edge")],
     "sleep": [("i_ua", "code 0"), ("i_ua", "code 7"), ("i_stopped_ua", "clock stopped")],
+    "drawn_header": [("settle_ns", "from pwr_on"), ("inrush_ma", ""),
+                     ("load_ma", "load at the settled vcore"), ("drop_mv", "scaled to 6 mA")],
+    "drawn_bias": [("ratio", "vbias over vdd, enabled")],
 }
 
 # figures that no row holds: a budget of the architecture, or another row's limit
@@ -39,7 +57,7 @@ JUDGED_BY = {"sleep.i_stopped_ua": "sleep.i_ua"}
 
 UNITS = {"loop_gain": "", "i_lead_deg": "deg", "swing_v": "V", "vgs_peak_v": "V", "fwd_bias_v": "V", "coupling_lag_deg": "deg",
          "settle_ns": "ns", "swing_end": "V", "pm_deg": "deg", "ready_ns": "ns", "i_ua": "uA",
-         "i_stopped_ua": "uA"}
+         "i_stopped_ua": "uA", "inrush_ma": "mA", "load_ma": "mA", "drop_mv": "mV", "ratio": ""}
 
 # locked corners, supply at the other end of its range
 SUPPLY_CROSSINGS = [
@@ -47,6 +65,14 @@ SUPPLY_CROSSINGS = [
      "devices": "ss", "passives": "wcs", "vdd": 1.32, "temp": -40},
     {"name": "ff_hot_1v08", "corner": "ff_hot", "at": "vdd=1.08",
      "devices": "ff", "passives": "bcs", "vdd": 1.08, "temp": 85},
+]
+
+# the supply crossings as corners, for configurations that lack ss_cold and ff_hot
+SUPPLY_CORNERS = [
+    {"name": crossing["name"], "process": crossing["devices"], "vdd": crossing["vdd"],
+     "temp": crossing["temp"], "res": crossing["passives"], "cap": crossing["passives"],
+     "hbt": crossing["passives"]}
+    for crossing in SUPPLY_CROSSINGS
 ]
 
 # passives against transistors, both supplies, both temperatures
@@ -63,10 +89,21 @@ PASSIVE_CHOICE = (
     "the buffer its smallest swing, 1.32 V the largest gate stress, forward bias and sleep "
     "current, and the eight runs of each bench take about five minutes.")
 
+# every crossing, as the table's columns
+COLUMNS = [{"name": crossing["name"], "devices": crossing["devices"],
+            "passives": crossing["passives"], "vdd": crossing["vdd"], "temp": crossing["temp"]}
+           for crossing in SUPPLY_CROSSINGS] + \
+          [{"name": corner["name"], "devices": corner["process"], "passives": corner["res"],
+            "vdd": corner["vdd"], "temp": corner["temp"]} for corner in PASSIVE_CORNERS]
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf"
 SIGNOFF_LINE = re.compile(r"^(\w+) ([^:]+): (.*)$")
 SIGNOFF_FIGURE = re.compile(rf"^(\w+)=({NUMBER})(?:\.\.({NUMBER}))?$", re.IGNORECASE)
 LOG_FIGURE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})(?:\s|$)", re.IGNORECASE)
+
+
+def own_config(block):
+    return f"{OUT}/{Path(BLOCKS[block]['config']).stem}_crossings.toml"
 
 
 def git(*arguments):
@@ -104,19 +141,26 @@ def all_rows(config):
     return rows
 
 
-def limits(config):
-    """figure -> (least, greatest, source), the tightest of the rows held at every corner."""
+def crossing_rows(config, benches, cornered):
+    """The rows of these benches that the crossings hold: never a mismatch or stretch row,
+    and a row that CI runs at named corners only where cornered is set."""
+    return [row for row in all_rows(config)
+            if row["figure"].split(".")[0] in benches and not row.get("stretch")
+            and "samples" not in row and (cornered or "corners" not in row)]
+
+
+def limits(config, benches, cornered=False):
+    """figure -> (least, greatest, source), the tightest of the rows that the crossings hold."""
     found = {}
-    for row in all_rows(config):
-        if row.get("stretch") or "corners" in row:
-            continue
+    for row in crossing_rows(config, benches, cornered):
         least, greatest, names = found.get(row["figure"], (None, None, []))
         if "min" in row:
             least = row["min"] if least is None else max(least, row["min"])
         if "max" in row:
             greatest = row["max"] if greatest is None else min(greatest, row["max"])
-        found[row["figure"]] = (least, greatest, names + [row["name"]])
-    table = {figure: (least, greatest, "row " + ", ".join(names))
+        name = row["name"] + (f", {' and '.join(row['corners'])} alone in CI" if "corners" in row else "")
+        found[row["figure"]] = (least, greatest, names + [name])
+    table = {figure: (least, greatest, "row " + "; ".join(names))
              for figure, (least, greatest, names) in found.items()}
     for figure, budget in BUDGETS.items():
         table.setdefault(figure, budget)
@@ -145,17 +189,22 @@ def toml_table(header, table):
     return [header] + [f"{key} = {toml_value(value)}" for key, value in table.items()] + [""]
 
 
-def write_own_config():
-    """The project's benches, cells and spice settings with the passive crossings as its corners."""
-    project = read_config(CONFIG)
+def corners_of(block):
+    return PASSIVE_CORNERS if BLOCKS[block]["supply_at"] else SUPPLY_CORNERS + PASSIVE_CORNERS
+
+
+def own_config_text(block):
+    """The block's benches, cells, spice settings and rows with the crossings as its corners."""
+    settings = BLOCKS[block]
+    project = read_config(settings["config"])
     locked = project.get("included", [])
-    top = {"name": "gusq_crossings"}
+    top = {"name": Path(own_config(block)).stem}
     for part in locked + [project]:
         for key in ("kind", "kit", "patience"):
             if key in part:
                 top[key] = part[key]
 
-    lines = [f"# written by scripts/crossings.py from {CONFIG}; the corner crossings, never CI", ""]
+    lines = [f"# written by scripts/crossings.py from {settings['config']}; the corner crossings, never CI", ""]
     lines += [f"{key} = {toml_value(value)}" for key, value in top.items()] + [""]
     for part in locked + [project]:
         for key in ("models", "vars", "library", "spice"):
@@ -163,38 +212,49 @@ def write_own_config():
                 lines += toml_table(f"[{key}]", part[key])
     for cell in project.get("cell", []):
         lines += toml_table("[[cell]]", cell)
-    for corner in PASSIVE_CORNERS:
+    # an analog configuration needs tt and two extremes to validate, so the
+    # block's own corners stay in it; --corner runs the crossings alone
+    kept = [] if settings["supply_at"] else [corner for part in locked + [project]
+                                             for corner in part.get("corner", [])]
+    for corner in kept + corners_of(block):
         lines += toml_table("[[corner]]", corner)
     for bench in project.get("bench", []):
-        if bench["name"] in BENCHES:
+        if bench["name"] in settings["benches"]:
             lines += toml_table("[[bench]]", bench)
-    for row in all_rows(project):
-        if row["figure"].split(".")[0] in BENCHES and "corners" not in row and "samples" not in row:
-            lines += toml_table("[[spec]]", row)
+    for row in crossing_rows(project, settings["benches"], settings["cornered_rows"]):
+        row = {key: value for key, value in row.items() if key not in ("corners", "reason")}
+        lines += toml_table("[[spec]]", row)
+    return "\n".join(lines)
 
-    path = ROOT / OWN_CONFIG
+
+def write_own_config(block):
+    path = ROOT / own_config(block)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines))
+    path.write_text(own_config_text(block))
 
 
-def groups():
-    """Each signoff call: its name, configuration, corners, --at and the columns it fills."""
+def groups(blocks):
+    """Each signoff call: its name, configuration, benches, corners, --at and the columns it fills."""
     calls = []
-    for crossing in SUPPLY_CROSSINGS:
-        calls.append({"name": crossing["name"], "config": CONFIG, "corners": [crossing["corner"]],
-                      "at": crossing["at"], "columns": [crossing]})
-    columns = [{"name": corner["name"], "corner": corner["name"], "devices": corner["process"],
-                "passives": corner["res"], "vdd": corner["vdd"], "temp": corner["temp"]}
-               for corner in PASSIVE_CORNERS]
-    calls.append({"name": "passives", "config": OWN_CONFIG,
-                  "corners": [corner["name"] for corner in PASSIVE_CORNERS], "at": None,
-                  "columns": columns})
+    for block in blocks:
+        settings = BLOCKS[block]
+        if settings["supply_at"]:
+            for crossing in SUPPLY_CROSSINGS:
+                calls.append({"name": crossing["name"], "block": block, "config": settings["config"],
+                              "corners": [crossing["corner"]], "at": crossing["at"],
+                              "columns": [{"name": crossing["name"], "corner": crossing["corner"]}]})
+        calls.append({"name": "passives" if settings["supply_at"] else block, "block": block,
+                      "config": own_config(block),
+                      "corners": [corner["name"] for corner in corners_of(block)], "at": None,
+                      "columns": [{"name": corner["name"], "corner": corner["name"]}
+                                  for corner in corners_of(block)]})
     for call in calls:
+        call["benches"] = BLOCKS[call["block"]]["benches"]
         call["out"] = f"{OUT}/{call['name']}"
-        call["command"] = (["signoff", "sim", call["config"], *BENCHES,
+        call["command"] = (["signoff", "sim", call["config"], *call["benches"],
                             "--corner", ",".join(call["corners"])]
                            + (["--at", call["at"]] if call["at"] else [])
-                           + ["--out", call["out"], "-j", str(CORES)])
+                           + ["--out", call["out"], "-j", str(BLOCKS[call["block"]]["cores"])])
     return calls
 
 
@@ -228,7 +288,7 @@ def read_call(call, output):
     printed = {}
     for line in output.splitlines():
         match = SIGNOFF_LINE.match(line)
-        if not match or match[1] not in BENCHES:
+        if not match or match[1] not in call["benches"]:
             continue
         where = match[2].split()
         if not where or where[0] not in corners:
@@ -245,7 +305,7 @@ def read_call(call, output):
 
     results = {}
     for column in call["columns"]:
-        for bench in BENCHES:
+        for bench in call["benches"]:
             for sweep in RUNS.get(bench, [{}]):
                 key = (column["corner"], bench, tuple(sorted(sweep.items())))
                 found, folder = printed.get(key, (f"signoff printed no result for this run, "
@@ -308,9 +368,33 @@ def figure_label(bench, sweep, name, note):
     return ", ".join(words + ([note] if note else []))
 
 
-def write_doc(calls, results, table, state, started, changed, netlists):
+def method_text(blocks):
+    """How each selected block's crossings reach signoff, in sentences."""
+    sentences = []
+    if "macro" in blocks:
+        sentences.append(
+            f"The supply crossings of gusq run its locked corners at the other supply through "
+            f"--at. Its passive crossings take their corners from {own_config('macro')}, which "
+            f"the script writes from {BLOCKS['macro']['config']} (its benches, library, cells and "
+            "spice settings, and the rows of these benches) with corners of its own.")
+    drawn = [block for block in blocks if not BLOCKS[block]["supply_at"]]
+    if drawn:
+        sources = ", ".join(f"{own_config(block)} from {BLOCKS[block]['config']}" for block in drawn)
+        sentences.append(
+            "The drawn blocks' own configurations hold only tt, ss_hot and ff_cold, so every "
+            "crossing of theirs is a corner of a configuration that the script writes from the "
+            f"block's own ({sources}), with its library, cell, spice settings, bench and rows, "
+            "and its own corners, which are not run. "
+            "Their rows that CI runs at one corner, the one that their reasons name as the worst, "
+            "are held at every crossing here.")
+    sentences.append("Nothing under signoff/ changes.")
+    if "macro" in blocks:
+        sentences.append(PASSIVE_CHOICE)
+    return " ".join(sentences)
+
+
+def write_doc(path, blocks, calls, results, table, state, started, changed, netlists, command):
     head, clean, _ = state
-    columns = [column for call in calls for column in call["columns"]]
     lines = [
         "This file is generated by scripts/crossings.py (make crossings); edit the script, not this file.",
         "",
@@ -320,11 +404,13 @@ def write_doc(calls, results, table, state, started, changed, netlists):
         "with best-case passives at 1.32 V. The crossings below are the other combinations that "
         "the supply range of 1.08 to 1.32 V and the temperature range of -40 to 85 C allow, and "
         "each block's shortest bench runs once at each of them. They are run outside CI, because "
-        "a corner added to signoff/gusq.toml would run every row there.",
+        "a corner added to a configuration under signoff/ would run every row of it there.",
         "",
         f"Run on {started:%Y-%m-%d} at commit {head}"
         + ("" if clean else " plus uncommitted changes")
-        + ", by `python3 scripts/crossings.py` (`make crossings`). "
+        + f", by `{command}`"
+        + (" (`make crossings`). " if command == "python3 scripts/crossings.py" else
+           f", for {' and '.join(blocks)} alone. ")
         + (f"These files changed while the runs were going, so some figures may be from their "
            f"earlier state: {', '.join(changed)}. " if changed else "")
         + f"Every figure comes from a simulation of this run, on the netlists that signoff "
@@ -335,62 +421,86 @@ def write_doc(calls, results, table, state, started, changed, netlists):
         "| Crossing | Devices | Passives | Supply (V) | Temperature (C) |",
         "|---|---|---|---|---|",
     ]
-    for column in columns:
+    for column in COLUMNS:
         lines.append(f"| {column['name']} | {column['devices']} | {column['passives']} "
                      f"| {column['vdd']} | {column['temp']} |")
     lines += ["", "Each group of crossings is one run of signoff:", ""]
     lines += [f"    {' '.join(call['command'])}" for call in calls]
     lines += [
         "",
-        f"The passive crossings take their corners from {OWN_CONFIG}, which the script writes "
-        f"from {CONFIG} (its benches, library, cells and spice settings, and the rows of these "
-        "benches) with corners of its own. Nothing under signoff/ changes. " + PASSIVE_CHOICE,
+        method_text(blocks),
         "",
         "## Figures",
         "",
         "Each value reads met or missed against its limit, and failed where no value could be "
         "read. A figure with no limit is printed for reference.",
         "",
-        "| Figure | Unit | Limit | " + " | ".join(column["name"] for column in columns) + " |",
-        "|---|---|---|" + "---|" * len(columns),
+        "| Figure | Unit | Limit | " + " | ".join(column["name"] for column in COLUMNS) + " |",
+        "|---|---|---|" + "---|" * len(COLUMNS),
     ]
     misses = []
-    for bench in BENCHES:
-        for sweep in RUNS.get(bench, [{}]):
-            seen = {}
-            for name, note in PRINTS[bench]:
-                index = seen.get(name, 0)
-                seen[name] = index + 1
-                limit = table.get(f"{bench}.{name}")
-                label = figure_label(bench, sweep, name, note)
-                cells = []
-                for column in columns:
-                    value, why = results[(column["name"], bench, json.dumps(sweep), name, index)]
-                    status = judge(value, limit)
-                    if status == "failed":
-                        cells.append("failed")
-                    elif status == "no limit":
-                        cells.append(f"{value:.5g}")
-                    else:
-                        cells.append(f"{value:.5g} {status}")
-                    if status in ("missed", "failed"):
-                        shown = why or f"{value:.5g} {unit(name)}".strip()
-                        misses.append(f"- {column['name']}, {label}: {status} ({shown}), "
-                                      f"limit {limit_text(limit)}.")
-                lines.append(f"| {label} | {unit(name)} | {limit_text(limit)} | " + " | ".join(cells) + " |")
+    for block in blocks:
+        for bench in BLOCKS[block]["benches"]:
+            for sweep in RUNS.get(bench, [{}]):
+                seen = {}
+                for name, note in PRINTS[bench]:
+                    index = seen.get(name, 0)
+                    seen[name] = index + 1
+                    limit = table.get(f"{bench}.{name}")
+                    label = figure_label(bench, sweep, name, note)
+                    cells = []
+                    for column in COLUMNS:
+                        value, why = results.get((column["name"], bench, json.dumps(sweep), name, index),
+                                                 (None, "no run of this crossing"))
+                        status = judge(value, limit)
+                        if status == "failed":
+                            cells.append("failed")
+                        elif status == "no limit":
+                            cells.append(f"{value:.5g}")
+                        else:
+                            cells.append(f"{value:.5g} {status}")
+                        if status in ("missed", "failed"):
+                            shown = why or f"{value:.5g} {unit(name)}".strip()
+                            misses.append(f"- {column['name']}, {label}: {status} ({shown}), "
+                                          f"limit {limit_text(limit)}.")
+                    lines.append(f"| {label} | {unit(name)} | {limit_text(limit)} | "
+                                 + " | ".join(cells) + " |")
     lines += ["", "## Misses", ""]
     lines += misses or ["Every figure is read and meets its limit at every crossing."]
     lines += ["", f"Each run's deck and log are left under {OUT}/, which is not committed.", ""]
-    (ROOT / DOC).write_text("\n".join(lines))
+    (ROOT / path).parent.mkdir(parents=True, exist_ok=True)
+    (ROOT / path).write_text("\n".join(lines))
     return misses
 
 
-def main():
+def selection(text):
+    blocks = [block.strip() for block in text.split(",") if block.strip()]
+    unknown = [block for block in blocks if block not in BLOCKS]
+    if unknown or not blocks:
+        raise argparse.ArgumentTypeError(
+            f"blocks are {', '.join(BLOCKS)}, not {', '.join(unknown) or 'none'}")
+    return [block for block in BLOCKS if block in blocks]
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--only", type=selection, default=list(BLOCKS),
+                        help=f"these blocks, with commas between them ({', '.join(BLOCKS)})")
+    options = parser.parse_args(arguments)
+    blocks = options.only
+    partial = blocks != list(BLOCKS)
+    command = "python3 scripts/crossings.py" + (f" --only {','.join(blocks)}" if partial else "")
+    doc = PARTIAL_DOC if partial else DOC
+
     started = datetime.datetime.now()
     state = tree_state()
-    table = limits(read_config(CONFIG))
-    write_own_config()
-    calls = groups()
+    table = {}
+    for block in blocks:
+        settings = BLOCKS[block]
+        table.update(limits(read_config(settings["config"]), settings["benches"],
+                            settings["cornered_rows"]))
+        write_own_config(block)
+    calls = groups(blocks)
     results = {}
     netlists = set()
     for call in calls:
@@ -412,8 +522,8 @@ def main():
     before, after = state[2], tree_state()[2]
     changed = sorted(path for path in before.keys() | after.keys() if before.get(path) != after.get(path))
     netlists = "; ".join(sorted(netlists)) if netlists else "no netlist that signoff named"
-    misses = write_doc(calls, results, table, state, started, changed, netlists)
-    print(f"crossings: wrote {DOC}, {len(misses)} figures missed or failed")
+    misses = write_doc(doc, blocks, calls, results, table, state, started, changed, netlists, command)
+    print(f"crossings: wrote {doc}, {len(misses)} figures missed or failed")
     return 1 if misses else 0
 
 
