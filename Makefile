@@ -59,7 +59,7 @@ wake: seq
 	$(PYTHON) scripts/plot_wake.py $(WAKE_RUN) doc/plots/wake.png
 
 # each block's shortest bench at the crossings of the corners, outside CI
-crossings: seq
+crossings: seq layout
 	$(PYTHON) scripts/crossings.py
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

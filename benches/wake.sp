@@ -47,16 +47,20 @@ ikick_q 0 xdut.xanalog.qp pulse(0 {10u*(kick-1)} 5.95n 10p 10p 90p 1)
 * 2.26229, the amplitude error 0.0076 dB against 0.0074, the frequency
 * 5.38900 GHz against 5.38902 and every other figure the same to four
 * digits; earlier runs to 131 ns had moved power by 5 uW.
-* Gear at 3 ps: trapezoidal integration stops on the clock's edges
-* ('timestep too small' at ss_hot), and 3 ps holds every figure within 2 %
-* of its row's margin and 0.05 degrees of the 2 ps run (design failures,
-* time-step study).
+* Trapezoidal at 4 ps: against gear at 1 ps (tt, ss_hot and ff_cold, kick 1,
+* commit 35bb94d) it read the quadrature error at ready within 0.048
+* degrees, drive within 0.4 mV and the peak gate voltage 3.2 mV high at
+* ff_cold, where gear at 3 ps, which ran here before, read 0.12 degrees and
+* 12 mV off. It ran through the clock's edges in all ten runs on the
+* extraction before and in those three on this one, where it had stopped
+* on an earlier drawing (design failures, time-step study).
+.option method=trap
 .control
 save oip oin oqp oqn rdy en vdd supply i(vsupply) vtune
 save xdut.xanalog.vcore xdut.xanalog.ip xdut.xanalog.in xdut.xanalog.qp xdut.xanalog.qn
 save xdut.xanalog.well_ip xdut.xanalog.well_in xdut.xanalog.well_qp xdut.xanalog.well_qn
 save xdut.buf_on xdut.xanalog.xbuffer_ip.gate xdut.xanalog.xbuffer_ip.psrc xdut.xanalog.xbuffer_ip.buf_off xdut.xanalog.xbuffer_in.gate xdut.xanalog.xbuffer_in.psrc xdut.xanalog.xbuffer_in.buf_off xdut.xanalog.xbuffer_qp.gate xdut.xanalog.xbuffer_qp.psrc xdut.xanalog.xbuffer_qp.buf_off xdut.xanalog.xbuffer_qn.gate xdut.xanalog.xbuffer_qn.psrc xdut.xanalog.xbuffer_qn.buf_off
-tran 1p 86n 0 3p
+tran 1p 86n 0 4p
 
 * supply
 meas tran supply_a avg i(vsupply) from=81n to=86n
