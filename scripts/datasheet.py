@@ -257,8 +257,9 @@ def pll_table(run, models):
     if len(errors) != len(wake):
         fail("a wake run printed no f_ready_err_ppm")
     worst = max(errors, key=lambda folder: abs(errors[folder]))
-    lines.append(f"| frequency at RDY against settled | {errors[worst]:+.0f} ppm at worst ({worst.replace('_', ' ')}) "
-                 f"| wake bench |")
+    # the wake's time step resolves this difference to about 450 ppm only (design failures, time-step study)
+    lines.append(f"| frequency at RDY against settled | {errors[worst]:+.0f} ppm at worst ({worst.replace('_', ' ')}); "
+                 f"the step resolves it to about 450 ppm | wake bench |")
     return "\n".join(lines)
 
 

@@ -484,9 +484,9 @@ model and transistors err alike too, so bands, agree and the model's
 drives run trapezoidal at 4 ps, within 0.2 MHz and 0.011 points of the
 0.5 ps runs.
 
-Wake could not follow: trapezoidal integration stopped on the clock's
-falling edge at ss_hot ('timestep too small' at 14.45 ns) at 4 ps, with
-xmu = 0.45 too. Wake runs gear at 3 ps, which read every figure within 2 %
+Wake could not follow at first: trapezoidal integration stopped on the
+clock's falling edge at ss_hot ('timestep too small' at 14.45 ns) at 4 ps,
+with xmu = 0.45 too. Wake ran gear at 3 ps, which read every figure within 2 %
 of its row's margin of the 2 ps run at tt and ss_hot (quadrature at ready
 0.016 and 0.033 degrees lower, drive 3 mV lower, peak gate voltage 5 mV
 lower). A gear 1 ps run at tt read the quadrature error at ready 0.44
@@ -496,6 +496,35 @@ row's margin. Wake also ends 100 ns after enable instead of 130, with the
 settled window at 81 to 101 ns after ready at 76.5 ns: at tt and ss_hot
 every figure but power read the same to four digits as 131 ns runs at the
 same step, amplitude error within 0.0005 dB, power within 5 uW.
+
+On a later drawing (commit a1e321c) trapezoidal at 4 ps ran all ten wake
+runs through every clock edge, and on the drawing after the bank and
+buffer resistors were redrawn (commit 35bb94d) it was held against gear at
+1 ps, kick 1 (ngspice on copies of `signoff sim` run decks, 2026-12-25);
+differences from the 1 ps run:
+
+| figure (row's margin) | corner | gear 3 ps | trap. 4 ps | trap. 3.5 ps |
+|---|---|---|---|---|
+| quad_err_deg (about 4.7) | tt | +0.122 | -0.048 | +0.019 |
+| | ss_hot | -0.072 | -0.017 | -0.060 |
+| | ff_cold | -0.019 | -0.029 | |
+| vgs_peak_v (0.059 V at ff_cold) | tt | +0.0128 | +0.0131 | +0.0111 |
+| | ss_hot | -0.0088 | -0.0060 | +0.0012 |
+| | ff_cold | +0.0119 | +0.0032 | |
+| drive_vpp (0.42 V at ss_hot) | ss_hot | -0.0036 | +0.0004 | +0.0003 |
+| fwd_bias_v | every one | within 0.0008 | within 0.0007 | within 0.0001 |
+| i_lead_deg (45) | every one | within 0.12 | within 0.094 | within 0.105 |
+
+Trapezoidal at 4 ps is closer to the 1 ps run than the gear 3 ps that had
+signed off, on every figure but the peak gate voltage at tt, which it reads
+13 mV high (the safe side, with 267 mV of margin there); at ff_cold, where
+the stress row's margin is least, it reads 3.2 mV high. Wake now runs
+trapezoidal at 4 ps: 21,600 time points against 28,700, and 29 % less CPU
+time a run side by side (16 ns runs at tt, same machine, same minute).
+The frequency at ready against settled (f_ready_err_ppm, a datasheet
+figure that no row holds) is not resolved by any of these steps: it moved
+by up to 450 ppm between them, so the datasheet gives it with that
+resolution.
 
 ## Resistance extraction that splits nets apart
 gusq_core's own configuration extracts the core with wire and via
