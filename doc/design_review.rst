@@ -335,8 +335,13 @@ current circuit is kept in the project's review status page.
      - A time-step study per bench (design failures, 'Time step: gear
        at 2 ps neither cheap nor converged'): trapezoidal integration
        where no clock edge runs, at the largest step within 2 % of
-       each row's margin and 0.05 degrees of phase; wake at gear 3 ps,
-       ending 100 ns after enable; sleep's step limit 200 ps.
+       each row's margin and 0.05 degrees of phase; wake ending 86 ns
+       after enable, at trapezoidal 4 ps once held against gear at 1 ps;
+       sleep's step limit 200 ps. Devices that no row needs as devices
+       taken out of every run: the bank's bias resistors and the buffers'
+       feedback resistors in rhigh, one and three segments; no resistors
+       in the bank's dummy units; the bank switch in two fingers without
+       grounding devices (design failures, fourth attempt).
      - CPU-seconds of the clean-clone run, in the review status page.
    * - R33
      - The datasheet lacks KVCO, band step, pushing, drift, the VTUNE
@@ -355,7 +360,10 @@ current circuit is kept in the project's review status page.
    * - R35
      - The bank-weight fault moved to band_overlap is never caught.
      - High
-     - The fault stays on model_overlap.
+     - The fault stays on model_overlap. The model's drives widened to
+       0.35 and 0.80 V a node, so that the swing the fault settles at,
+       1.75 V across the tank at ff_cold, lies within the model's trusted
+       bracket and the overlap is judged there.
      - Faults of signoff/gusq.toml.
    * - R36
      - The budget counted savings only: drawn buffers, dummies and a

@@ -52,32 +52,32 @@ runs as the routed netlist of its flow (signoff labels such a mixed run
 "schematic").
 
 <!-- headline: written by scripts/datasheet.py from the run it names -->
-Headline rows of the clean-clone CI run of 2026-12-24 at commit f9c430c (signoff run of the five configurations), written from it by scripts/datasheet.py:
+Headline rows of the clean-clone CI run of 2026-12-25 at commit d73b849, written from it by scripts/datasheet.py:
 
 | row | limit | typical | worst (where) |
 |---|---|---|---|
-| function_tt | 45 to 135 deg | 90.16 deg | 90.16 deg (tt kick=2) |
-| wake_amp | at most 1 dB | 0.0068 dB | 0.02095 dB (ss_hot kick=2) |
-| wake_quad | at most 5 deg | 0.1765 deg | 0.2821 deg (ff_cold kick=1) |
+| function_tt | 45 to 135 deg | 90.19 deg | 90.19 deg (tt kick=1) |
+| wake_amp | at most 1 dB | 0.007694 dB | 0.02061 dB (ss_hot kick=1) |
+| wake_quad | at most 5 deg | 0.3187 deg | 0.3187 deg (tt kick=1) |
 | ready_time | 75 to 100 ns | 99.45 ns | 99.73 ns (ss_cold) |
-| tune_low | at most 5.15 GHz | 4.966 GHz | 5.041 GHz (ff_cold) |
-| tune_high | at least 5.85 GHz | 6.039 GHz | 5.987 GHz (ff_hot) |
-| band_overlap | at least 20 MHz | 84.34 MHz | 84.34 MHz (tt code=6) |
-| model_overlap | at least 20 MHz | 94.19 MHz | 72.07 MHz (ff_hot) |
-| model_agreement | at most 2 % | 0.406 % | 0.406 % (tt code=4) |
-| model_agreement_mid | at most 2 % | 0.586 % | 0.586 % (tt code=0) |
-| phase_noise | at most -105 dBc/Hz | -111.5 dBc/Hz | -110 dBc/Hz (ff_hot) |
-| phase_mm | at most 5 deg | 4.75 deg | 4.75 deg (tt sample 19) |
-| phase_mm_spread | at most 4.2 deg |  | 4.985 deg (tt, 3sigma of 30 samples) |
+| tune_low | at most 5.15 GHz | 4.974 GHz | 5.052 GHz (ff_cold) |
+| tune_high | at least 5.85 GHz | 6.109 GHz | 6.052 GHz (ff_hot) |
+| band_overlap | at least 20 MHz | 80.14 MHz | 80.14 MHz (tt code=6) |
+| model_overlap | at least 20 MHz | 87.07 MHz | 63.73 MHz (ff_hot) |
+| model_agreement | at most 2 % | 0.318 % | 0.318 % (tt code=0) |
+| model_agreement_mid | at most 2 % | 0.869 % | 0.869 % (tt code=0) |
+| phase_noise | at most -105 dBc/Hz | -111.2 dBc/Hz | -109.5 dBc/Hz (ff_hot) |
+| phase_mm | at most 5 deg | 3.474 deg | 3.474 deg (tt sample 9) |
+| phase_mm_spread | at most 4.2 deg |  | 3.362 deg (tt, 3sigma of 30 samples) |
 | sleep | at most 2 uA | 0.5033 uA | 1.297 uA (ff_hot) |
-| drive | at least 0.8 V | 2.263 V | 1.177 V (ss_hot kick=2) |
-| power | at most 10 mW | 6.667 mW | 6.667 mW (tt kick=2) |
-| core_gain | at least 1.5 | 2.702 | 1.634 (ss_hot code=7) |
-| core_stress | at most 1.65 V | 1.317 V | 1.511 V (ff_cold code=7) |
-| wake_stress | at most 1.65 V | 1.368 V | 1.571 V (ff_cold kick=1) |
-| wake_forward_bias | at most 0.45 V | 0.134 V | 0.2081 V (ff_cold kick=1) |
-| core_gain_rc | at least 1.5 |  | 1.541 (ss_hot code=7) |
-| drawn_drive | at least 0.8 V | 1.426 V | 0.8122 V (ss_hot) |
+| drive | at least 0.8 V | 2.295 V | 1.224 V (ss_hot kick=1) |
+| power | at most 10 mW | 6.651 mW | 6.651 mW (tt kick=2) |
+| core_gain | at least 1.5 | 2.749 | 1.661 (ss_hot code=7) |
+| core_stress | at most 1.65 V | 1.331 V | 1.516 V (ff_cold code=7) |
+| wake_stress | at most 1.65 V | 1.382 V | 1.582 V (ff_cold kick=1) |
+| wake_forward_bias | at most 0.45 V | 0.1352 V | 0.2083 V (ff_cold kick=2) |
+| core_gain_rc | at least 1.5 |  | 1.542 (ss_hot code=7) |
+| drawn_drive | at least 0.8 V | 1.475 V | 0.8344 V (ss_hot) |
 | drawn_inrush | at most 20 mA |  | 12.76 mA (ff_cold) |
 | drawn_drop | at most 60 mV |  | 49.71 mV (ss_hot) |
 | drawn_ratio | 0.97804 to 0.98196 | 0.9804 | 0.9814 (ss_hot) |
@@ -144,8 +144,10 @@ make en-sweep   # ready against EN's phase at typical (doc/en_phase.md)
 ```
 
 `make test` is what CI runs (.ci/run). The clean-clone run at commit
-cbe31f0 took 40.2 minutes of wall time on 8 cores and 17,418 CPU-seconds,
-over the 30-minute aim and the 9,000 CPU-second budget (signoff/pending).
+d73b849 took 21.4 minutes of wall time on 8 cores and 8,417 CPU-seconds
+(user and system time of .ci/run), within the 30-minute aim and the 9,000
+CPU-second budget; the machine's speed has moved such totals by up to a
+third from one hour to the next, so the margin is thin.
 It needs the sign-off command
 `signoff` (tested, installed on the machine), ngspice 45, Yosys with
 read_slang, Magic, Netgen, KLayout, Verilator, Icarus Verilog,
@@ -162,7 +164,7 @@ failed is on the pending list.
 | rtl | the sequencer in SystemVerilog |
 | tb | the sequencer's Verilator bench against its reference model, and its Icarus reset test |
 | flow | the sequencer's OpenROAD flow (the kit's stock flow, slow and fast corners) |
-| layout | the drawn core and buffer, KLayout scripts of the kit's PCells, and the drawing primitives they share |
+| layout | the drawn core, buffer, header and bias divider, KLayout scripts of the kit's PCells, and the drawing primitives they share |
 | benches | ngspice decks, one for each bench of the configuration; benches/model holds the circuits that the model drives |
 | gusq | measurement of phases, amplitudes and device stress from saved waveforms; the model, its characterisation and its benches |
 | signoff | the configurations (the macro, and each drawn block alone), the locked limits and the pending list |

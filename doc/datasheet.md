@@ -52,8 +52,8 @@ late (doc/en_phase.md has the sweep). The sequence is:
 
 The cores start from the kick of the wake bench (10 uA for 100 ps into either
 core) or from noise. From that kick the model's envelope reaches 1 dB of the
-settled swing within 4.6 ns at its slowest (ss_hot, code 7 at Vtune 1.0 V; 2.1 ns at tt), far inside the 75 ns before RDY; the wake bench finds the
-outputs within 0.021 dB (ss_hot kick=2) of their settled swing at RDY.
+settled swing within 4.4 ns at its slowest (ss_hot, code 7 at Vtune 1.0 V; 2.1 ns at tt), far inside the 75 ns before RDY; the wake bench finds the
+outputs within 0.021 dB (ss_hot kick=1) of their settled swing at RDY.
 
 ![wake](plots/wake.png)
 
@@ -62,7 +62,7 @@ to VSS and the wells are held at VDD, and the outputs are low.
 
 ## Figures
 
-All figures come from the clean-clone CI run of 2026-12-24 at commit f9c430c (signoff run of the five configurations). Each row names its source: transistor figures
+All figures come from the clean-clone CI run of 2026-12-25 at commit d73b849. Each row names its source: transistor figures
 come from Magic's extraction of the drawn core, buffers, header and bias
 divider (capacitance only; the header's 80 fingers merged into one device
 for the macro's benches), simulated with the sequencer's routed netlist;
@@ -73,54 +73,54 @@ pair device at its running bias, labelled as an estimate.
 
 | row | what | limit | typical | worst (where) | source | status |
 |---|---|---|---|---|---|---|
-| function_tt | Whole circuit wakes, I leads Q (typical) | 45 to 135 deg | 90.16 | 90.16 (tt kick=2) | whole macro: every analog block extracted, routed sequencer | met |
-| function | Whole circuit wakes, I leads Q (every corner) | 45 to 135 deg | 90.16 | 90.19 (ss_hot kick=2) | whole macro: every analog block extracted, routed sequencer | met |
-| wake_amp | Amplitude at ready against settled, worst output | at most 1 dB | 0.0068 | 0.02095 (ss_hot kick=2) | whole macro: every analog block extracted, routed sequencer | met |
-| wake_quad | Quadrature error at ready, I leading Q, worst output | at most 5 deg | 0.1765 | 0.2821 (ff_cold kick=1) | whole macro: every analog block extracted, routed sequencer | met |
+| function_tt | Whole circuit wakes, I leads Q (typical) | 45 to 135 deg | 90.19 | 90.19 (tt kick=1) | whole macro: every analog block extracted, routed sequencer | met |
+| function | Whole circuit wakes, I leads Q (every corner) | 45 to 135 deg | 90.19 | 90.31 (ss_hot kick=2) | whole macro: every analog block extracted, routed sequencer | met |
+| wake_amp | Amplitude at ready against settled, worst output | at most 1 dB | 0.007694 | 0.02061 (ss_hot kick=1) | whole macro: every analog block extracted, routed sequencer | met |
+| wake_quad | Quadrature error at ready, I leading Q, worst output | at most 5 deg | 0.3187 | 0.3187 (tt kick=1) | whole macro: every analog block extracted, routed sequencer | met |
 | ready_time | Ready after enable, both enable phases | 75 to 100 ns | 99.45 | 99.73 (ss_cold) | routed sequencer netlist (transistors) | met |
-| tune_low | Lowest frequency, lowest-frequency setting | at most 5.15 GHz | 4.966 | 5.041 (ff_cold) | every analog block extracted (the header's fingers merged) | met |
-| tune_high | Highest frequency, highest-frequency setting | at least 5.85 GHz | 6.039 | 5.987 (ff_hot) | every analog block extracted (the header's fingers merged) | met |
-| band_overlap | Overlap of adjacent bands, transistors | at least 20 MHz | 84.34 | 84.34 (tt code=6) | every analog block extracted (the header's fingers merged) | met |
-| model_overlap | Overlap of adjacent bands, model | at least 20 MHz | 94.19 | 72.07 (ff_hot) | model estimate, characterised on the extracted core | met |
-| phase_mm | Untrimmed phase error, worst mismatch sample | at most 5 deg | 4.75 | 4.75 (tt sample 19) | every analog block extracted (the header's fingers merged) | met |
+| tune_low | Lowest frequency, lowest-frequency setting | at most 5.15 GHz | 4.974 | 5.052 (ff_cold) | every analog block extracted (the header's fingers merged) | met |
+| tune_high | Highest frequency, highest-frequency setting | at least 5.85 GHz | 6.109 | 6.052 (ff_hot) | every analog block extracted (the header's fingers merged) | met |
+| band_overlap | Overlap of adjacent bands, transistors | at least 20 MHz | 80.14 | 80.14 (tt code=6) | every analog block extracted (the header's fingers merged) | met |
+| model_overlap | Overlap of adjacent bands, model | at least 20 MHz | 87.07 | 63.73 (ff_hot) | model estimate, characterised on the extracted core | met |
+| phase_mm | Untrimmed phase error, worst mismatch sample | at most 5 deg | 3.474 | 3.474 (tt sample 9) | every analog block extracted (the header's fingers merged) | met |
 | sleep | Supply current with enable low, clock running | at most 2 uA | 0.5033 | 1.297 (ff_hot) | whole macro: every analog block extracted, routed sequencer | met |
-| drive | Differential swing per phase into the load, worst phase | at least 0.8 V | 2.263 | 1.177 (ss_hot kick=2) | whole macro: every analog block extracted, routed sequencer | met |
-| power | Running power from the supply, settled | at most 10 mW | 6.667 | 6.667 (tt kick=2) | whole macro: every analog block extracted, routed sequencer | met |
-| phase_noise | Phase noise at 1 MHz offset, Leeson estimate from .noise | at most -105 dBc/Hz | -111.5 | -110 (ff_hot) | model estimate, characterised on the extracted core | met |
-| phase_noise_stretch | Phase noise at 1 MHz offset, typical (stretch) | at most -112 dBc/Hz | -111.5 | -111.5 (tt) | model estimate, characterised on the extracted core | **missed** (stretch) |
-| model_agreement | Model frequency against transistors, both Vtune ends | at most 2 % | 0.406 | 0.406 (tt code=4) | model against the extracted core | met |
-| buffer_stability | Phase margin of the buffer's self-bias loop | at least 60 deg | 91.46 | 79.44 (ss_cold) | buffer schematic, its loop opened | met |
-| buffer_startup | Buffer settled after its enable | at most 50 ns | 16.73 | 18 (ss_hot) | extracted buffer | met |
+| drive | Differential swing per phase into the load, worst phase | at least 0.8 V | 2.295 | 1.224 (ss_hot kick=1) | whole macro: every analog block extracted, routed sequencer | met |
+| power | Running power from the supply, settled | at most 10 mW | 6.651 | 6.651 (tt kick=2) | whole macro: every analog block extracted, routed sequencer | met |
+| phase_noise | Phase noise at 1 MHz offset, Leeson estimate from .noise | at most -105 dBc/Hz | -111.2 | -109.5 (ff_hot) | model estimate, characterised on the extracted core | met |
+| phase_noise_stretch | Phase noise at 1 MHz offset, typical (stretch) | at most -112 dBc/Hz | -111.2 | -111.2 (tt) | model estimate, characterised on the extracted core | **missed** (stretch) |
+| model_agreement | Model frequency against transistors, both Vtune ends | at most 2 % | 0.318 | 0.318 (tt code=0) | model against the extracted core | met |
+| buffer_stability | Phase margin of the buffer's self-bias loop | at least 60 deg | 92.21 | 81.31 (ss_cold) | buffer schematic, its loop opened | met |
+| buffer_startup | Buffer settled after its enable | at most 50 ns | 18.36 | 23.09 (ss_cold) | extracted buffer | met |
 | seq_bench | Sequencer bench failures against its model | at most 0 checks | 0 | 0 (tt) | RTL with the kit's cell models | met |
 | seq_reset | Unknown outputs after reset, Icarus | at most 0 outputs | 0 | 0 (tt) | RTL with the kit's cell models | met |
 | seq_route | Routing violations of the sequencer's flow | at most 0 markers | 0 | 0 (tt) | routed sequencer, flow's slow and fast corners | met |
 | seq_setup | Worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 0.062 | 0.062 (tt) | routed sequencer, flow's slow and fast corners | met |
 | seq_hold | Worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.1208 | 0.1208 (tt) | routed sequencer, flow's slow and fast corners | met |
-| sequence | I leads Q within 40 ns when launched in the wrong sequence | 45 to 135 deg | 90.24 | 89.25 (ss_cold code=7) | every analog block extracted (the header's fingers merged) | met |
-| sequence_spread | As sequence, with half and twice the estimated n-well spreading resistance | 45 to 135 deg | 90.24 | 90.24 (tt code=0 spread=2) | every analog block extracted (the header's fingers merged) | met |
-| core_gain | Small-signal loop gain of each core at start-up, loaded | at least 1.5 | 2.702 | 1.634 (ss_hot code=7) | every analog block extracted (the header's fingers merged) | met |
-| core_stress | Peak gate-source and gate-drain voltage of the pair and varactors | at most 1.65 V | 1.317 | 1.511 (ff_cold code=7) | every analog block extracted (the header's fingers merged) | met |
-| core_forward_bias | Peak forward bias of a pair device's source or drain to its well | at most 0.45 V | 0.2016 | 0.2291 (ff_cold code=7) | every analog block extracted (the header's fingers merged) | met |
-| phase_mm_spread | Untrimmed phase error, mean plus three sigma of the mismatch samples | at most 4.2 deg |  | 4.985 (tt, 3sigma of 30 samples) | every analog block extracted (the header's fingers merged) | **missed** |
-| wake_stress | Peak gate voltage to source and drain of the pair and varactors, and to every terminal of each buffer device, over the wake-up | at most 1.65 V | 1.368 | 1.571 (ff_cold kick=1) | whole macro: every analog block extracted, routed sequencer | met |
-| wake_forward_bias | Peak forward bias of a pair device's source or drain to its well, over the wake-up | at most 0.45 V | 0.134 | 0.2081 (ff_cold kick=1) | whole macro: every analog block extracted, routed sequencer | met |
+| sequence | I leads Q within 40 ns when launched in the wrong sequence | 45 to 135 deg | 90.35 | 89.3 (ss_cold code=7) | every analog block extracted (the header's fingers merged) | met |
+| sequence_spread | As sequence, with half and twice the estimated n-well spreading resistance | 45 to 135 deg | 90.36 | 90.36 (tt code=0 spread=2) | every analog block extracted (the header's fingers merged) | met |
+| core_gain | Small-signal loop gain of each core at start-up, loaded | at least 1.5 | 2.749 | 1.661 (ss_hot code=7) | every analog block extracted (the header's fingers merged) | met |
+| core_stress | Peak gate-source and gate-drain voltage of the pair and varactors | at most 1.65 V | 1.331 | 1.516 (ff_cold code=7) | every analog block extracted (the header's fingers merged) | met |
+| core_forward_bias | Peak forward bias of a pair device's source or drain to its well | at most 0.45 V | 0.2047 | 0.2312 (ff_cold code=7) | every analog block extracted (the header's fingers merged) | met |
+| phase_mm_spread | Untrimmed phase error, mean plus three sigma of the mismatch samples | at most 4.2 deg |  | 3.362 (tt, 3sigma of 30 samples) | every analog block extracted (the header's fingers merged) | met |
+| wake_stress | Peak gate voltage to source and drain of the pair and varactors, and to every terminal of each buffer device, over the wake-up | at most 1.65 V | 1.382 | 1.582 (ff_cold kick=1) | whole macro: every analog block extracted, routed sequencer | met |
+| wake_forward_bias | Peak forward bias of a pair device's source or drain to its well, over the wake-up | at most 0.45 V | 0.1352 | 0.2083 (ff_cold kick=2) | whole macro: every analog block extracted, routed sequencer | met |
 | coil_q | Coil quality factor at 5.5 GHz and 27 C | 11.5 to 12.5 | 12.06 | 12.06 (tt) | coil model | met |
-| model_agreement_mid | Model frequency against transistors, mid tune | at most 2 % | 0.586 | 0.586 (tt code=0) | model against the extracted core | met |
-| pushing | Frequency against supply while running, a 50 mV step, code 0 at mid tune | -300 to 300 MHz/V | 101.1 | 101.1 (tt) | every analog block extracted (the header's fingers merged) | met (stretch) |
+| model_agreement_mid | Model frequency against transistors, mid tune | at most 2 % | 0.869 | 0.869 (tt code=0) | model against the extracted core | met |
+| pushing | Frequency against supply while running, a 50 mV step, code 0 at mid tune | -300 to 300 MHz/V | 109.4 | 109.4 (tt) | every analog block extracted (the header's fingers merged) | met (stretch) |
 
 The drawn core alone (signoff/gusq_core.toml, with its layout checks),
 extracted with wire and via resistance:
 
 | row | what | limit | typical | worst (where) | source | status |
 |---|---|---|---|---|---|---|
-| drawn_quadrature | Drawn core with its coils locks with I leading Q, codes 0 and 7 | 45 to 135 deg | 86.9 | 81.94 (ff_cold code=0) | core extracted with resistance, with its coils, block alone | met |
-| core_gain_rc | Small-signal loop gain of each core at start-up, loaded, on the extraction with wire and via resistance | at least 1.5 |  | 1.541 (ss_hot code=7) | core extracted with resistance, the other blocks' schematics | met |
+| drawn_quadrature | Drawn core with its coils locks with I leading Q, codes 0 and 7 | 45 to 135 deg | 86.75 | 82.03 (ff_cold code=0) | core extracted with resistance, with its coils, block alone | met |
+| core_gain_rc | Small-signal loop gain of each core at start-up, loaded, on the extraction with wire and via resistance | at least 1.5 |  | 1.542 (ss_hot code=7) | core extracted with resistance, the other blocks' schematics | met |
 
 The drawn buffer alone (signoff/gusq_buf.toml, with its layout checks):
 
 | row | what | limit | typical | worst (where) | source | status |
 |---|---|---|---|---|---|---|
-| drawn_drive | Differential swing of a phase pair into 30 fF per output, from 0.33 V a side | at least 0.8 V | 1.426 | 0.8122 (ss_hot) | extracted buffers, block alone | met |
+| drawn_drive | Differential swing of a phase pair into 30 fF per output, from 0.33 V a side | at least 0.8 V | 1.475 | 0.8344 (ss_hot) | extracted buffers, block alone | met |
 
 The drawn header alone, finger by finger (signoff/gusq_header.toml, with
 its layout checks):
@@ -140,11 +140,11 @@ checks):
 
 Rows not met:
 
-- phase_mm_spread: see signoff/pending
+- none
 
 ## For a PLL designer
 
-From the clean-clone CI run of 2026-12-24 at commit f9c430c (signoff run of the five configurations); each figure names its bench. The model's figures are
+From the clean-clone CI run of 2026-12-25 at commit d73b849; each figure names its bench. The model's figures are
 estimates from the model (gusq/model.py) characterised on the extracted
 core at each corner; KVCO is the slope of the model's tuning curve, which
 code 0 driven every 0.1 V of Vtune sets (a monotone interpolation between
@@ -152,21 +152,21 @@ the driven points) and each code's bank steps shift.
 
 | figure | value | source |
 |---|---|---|
-| KVCO, code 0, at Vtune 0.2 / 0.6 / 1.0 V | -314 / -349 / -385 MHz/V at tt; -585 to -32 MHz/V at 0.6 V over the corners | model bench |
-| KVCO, code 1, at Vtune 0.2 / 0.6 / 1.0 V | -275 / -323 / -374 MHz/V at tt; -541 to -29 MHz/V at 0.6 V over the corners | model bench |
-| KVCO, code 2, at Vtune 0.2 / 0.6 / 1.0 V | -242 / -301 / -364 MHz/V at tt; -502 to -27 MHz/V at 0.6 V over the corners | model bench |
-| KVCO, code 3, at Vtune 0.2 / 0.6 / 1.0 V | -213 / -280 / -353 MHz/V at tt; -468 to -26 MHz/V at 0.6 V over the corners | model bench |
-| KVCO, code 4, at Vtune 0.2 / 0.6 / 1.0 V | -188 / -263 / -344 MHz/V at tt; -438 to -24 MHz/V at 0.6 V over the corners | model bench |
-| KVCO, code 5, at Vtune 0.2 / 0.6 / 1.0 V | -166 / -246 / -334 MHz/V at tt; -410 to -23 MHz/V at 0.6 V over the corners | model bench |
-| KVCO, code 6, at Vtune 0.2 / 0.6 / 1.0 V | -147 / -232 / -325 MHz/V at tt; -386 to -21 MHz/V at 0.6 V over the corners | model bench |
-| KVCO, code 7, at Vtune 0.2 / 0.6 / 1.0 V | -130 / -218 / -316 MHz/V at tt; -363 to -20 MHz/V at 0.6 V over the corners | model bench |
-| band step at Vtune 0.6 V, code k to k+1 | 100 to 148 MHz at tt | model bench |
-| pushing, code 0 at Vtune 0.6 V | 101 MHz/V at tt from a 50 mV supply step (the model's tank-level path alone: 267 MHz/V) | push bench; model bench |
-| drift with temperature, code 7 at 1.0 V, -40 to 85 C | -55 ppm/K (ss, 1.08 V), -10 ppm/K (ff, 1.32 V) | tune bench |
-| drift with temperature, code 0 at 0.2 V, -40 to 85 C | -24 ppm/K (ss, 1.08 V), -59 ppm/K (ff, 1.32 V) | tune bench |
+| KVCO, code 0, at Vtune 0.2 / 0.6 / 1.0 V | -231 / -355 / -468 MHz/V at tt; -605 to -51 MHz/V at 0.6 V over the corners | model bench |
+| KVCO, code 1, at Vtune 0.2 / 0.6 / 1.0 V | -200 / -327 / -447 MHz/V at tt; -556 to -47 MHz/V at 0.6 V over the corners | model bench |
+| KVCO, code 2, at Vtune 0.2 / 0.6 / 1.0 V | -174 / -302 / -427 MHz/V at tt; -513 to -44 MHz/V at 0.6 V over the corners | model bench |
+| KVCO, code 3, at Vtune 0.2 / 0.6 / 1.0 V | -151 / -281 / -409 MHz/V at tt; -476 to -41 MHz/V at 0.6 V over the corners | model bench |
+| KVCO, code 4, at Vtune 0.2 / 0.6 / 1.0 V | -131 / -262 / -394 MHz/V at tt; -444 to -38 MHz/V at 0.6 V over the corners | model bench |
+| KVCO, code 5, at Vtune 0.2 / 0.6 / 1.0 V | -115 / -245 / -378 MHz/V at tt; -414 to -36 MHz/V at 0.6 V over the corners | model bench |
+| KVCO, code 6, at Vtune 0.2 / 0.6 / 1.0 V | -100 / -230 / -364 MHz/V at tt; -388 to -33 MHz/V at 0.6 V over the corners | model bench |
+| KVCO, code 7, at Vtune 0.2 / 0.6 / 1.0 V | -87 / -216 / -351 MHz/V at tt; -364 to -31 MHz/V at 0.6 V over the corners | model bench |
+| band step at Vtune 0.6 V, code k to k+1 | 107 to 162 MHz at tt | model bench |
+| pushing, code 0 at Vtune 0.6 V | 109 MHz/V at tt from a 50 mV supply step (the model's tank-level path alone: 270 MHz/V) | push bench; model bench |
+| drift with temperature, code 7 at 1.0 V, -40 to 85 C | -53 ppm/K (ss, 1.08 V), -10 ppm/K (ff, 1.32 V) | tune bench |
+| drift with temperature, code 0 at 0.2 V, -40 to 85 C | -33 ppm/K (ss, 1.08 V), -67 ppm/K (ff, 1.32 V) | tune bench |
 | VTUNE pin, code 0 at 0.6 V | 114 fF at 1 MHz; 0.12 nA leakage at tt | push bench |
-| 1/f^3 corner, estimate | 492 kHz at tt; 4 (ff_cold) to 1091 kHz (ss_cold) | model bench |
-| frequency at RDY against settled | -173 ppm at worst (ss hot kick 2) | wake bench |
+| 1/f^3 corner, estimate | 466 kHz at tt; 10 (ff_cold) to 1115 kHz (ss_cold) | model bench |
+| frequency at RDY against settled | -321 ppm at worst (ff hot kick 1); the step resolves it to about 450 ppm | wake bench |
 
 ![kvco](plots/kvco.png)
 

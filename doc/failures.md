@@ -691,6 +691,12 @@ CI at commits f9c430c and cbe31f0). The samples' rms is about 2.0 degrees
 on this draw. No device was changed, so this is the draw, not the design;
 the row's margin needs the pair's share (1.38 degrees rms) cut.
 
+The bank and buffers redrawn with fewer devices (fourth attempt on the CPU
+budget, below) redraw the seeds again: phase_mm reads 3.47 degrees (sample
+9) and the spread row 3.36 against 4.2 (clean-clone CI at commit d73b849).
+The pair is unchanged, so this is in part the draw; the decomposition was
+not rerun on this drawing.
+
 ## A planted fault that the model stops on
 With bit 2 drawn with one unit, the model bench stops at ff_cold: the
 settled swing, 1.751 V, lies 1 mV past the half-spacing beyond the drives'
@@ -698,3 +704,57 @@ settled swing, 1.751 V, lies 1 mV past the half-spacing beyond the drives'
 than failing, and signoff counts the fault as not caught (clean-clone CI at
 commit f9c430c). The drives' bracket should be widened and rerun at every
 corner; listed until then.
+
+Mended: the drives now hold each node at 0.35 and 0.80 V (0.70 and 1.60 V
+across the tank), so the law is trusted from 0.25 to 2.05 V and the
+normal design's widest swing, 1.62 V at ff_cold (code 0 at 1.0 V), lies
+inside the drives. Under the fault the model at ff_cold reads
+model_overlap -21.4 MHz (`signoff sim signoff/gusq.toml model --corner
+ff_cold` on a copy of commit 35bb94d with the patch applied, 2026-12-25),
+and the clean-clone CI run at commit d73b849 counts the fault caught. The
+model's own figures moved with the wider bracket: model_overlap 63.7 MHz at
+worst (ff_hot, was 72.1), agreement at mid tune 0.87 % (was 0.59), the
+phase-noise estimate -111.2 dBc/Hz at tt (was -111.5).
+
+## Whole run within its CPU budget, fourth attempt
+Where a run's time goes was measured with ngspice's `rusage` on copies of
+the clean-clone run's decks at commit a1e321c, run side by side (same
+machine, same minute; a run's time alone and among eight differs by a
+third, so only runs made together are compared):
+- the device models' load is 84 % of a wake run's analysis time; the
+  solver's factor and solve take 10 %;
+- the routed sequencer's 176 transistors are 35 % of a wake run (the same
+  16 ns with pwr_on and buf_on driven by sources, for the count only);
+- the kit's rppd is an r3_cmc model with its own thermal node: 178 of them
+  as plain resistors cut a wake run by 19 %, and 162 of the core's 216
+  devices besides transistors were rppd segments, 144 of them the bank's
+  bias resistors in four segments each and the dummy units' resistors;
+- in a 12 ns quad run, leaving out the bank's 28 grounding devices cut
+  10 %, and the switches in half as many fingers 9 %.
+
+Changed, none easing a check:
+- the bank units' 10 kohm bias resistors are one rhigh segment each under
+  the plate (28 devices where rppd took 112); the dummy units keep their
+  caps but no resistors, which match nothing;
+- the bank switch is two fingers of 2.4 um (the gate is held at dc) and has
+  no grounding devices: on, its nodes sit at ground through the bias
+  resistors, and the grounding devices only loaded each side; the loop
+  gain on the resistance extraction read 1.542 at ss_hot and code 7
+  against 1.541 before (`signoff sim signoff/gusq_core.toml gain --corner
+  ss_hot`, commit 35bb94d);
+- the buffers' 52 kohm feedback resistor is three rhigh segments instead of
+  seven rppd;
+- wake runs trapezoidal at 4 ps (time-step study above).
+The core now extracts 160 transistors and 46 resistors (216 and 162
+before). One wake run takes 202 CPU-seconds alone and one quad sample 52 s
+alone (35 ns), against 366 and 79 s (30 ns) on the drawing before
+(ngspice alone on the decks of the clean-clone runs at d73b849 and earlier).
+The clean-clone CI run at commit d73b849 used 8,417 CPU-seconds (user and
+system time of `.ci/run`) and 21.4 minutes on 8 cores, against 11,249 and
+29.1 at a1e321c; summed over the run folders wake took 2,548 s, quad 1,785,
+sequence 853, agree 771, model 487, the bank-weight fault 405, drawn_core
+401 and tune 351. The margin is 7 %, and the machine's speed has moved the
+same run's total by a third from one hour to the next (failures above), so
+a slower hour can miss the budget with nothing changed; the cost left is
+the pair's fingers, each its own length draw, and the sequencer, which the
+specification asks on transistors in every wake run.
