@@ -355,7 +355,8 @@ current circuit is kept in the project's review status page.
    * - R34
      - doc/crossings.md came from a tree with uncommitted changes.
      - Low
-     - To be rerun on a committed tree once the drawn blocks settle.
+     - Rerun on a committed tree (commit 9457c6a), the drawn header's
+       and bias divider's benches included.
      - Pending list.
    * - R35
      - The bank-weight fault moved to band_overlap is never caught.
