@@ -15,14 +15,16 @@ gusq untrimmed phase error, launched in the stated sequence
 * whose error moves by more than 0.05 degrees (1 % of the limit) from the
 * 10 ns before.
 
-* Trapezoidal at 3.5 ps: over the three worst mismatch seeds it reads the
-* phase error within 0.04 degrees of a 1 ps run, where gear at 2 ps read
-* 0.04 low and at 3 ps 0.09 low (time-step study, design failures).
+* Trapezoidal at 4 ps: over the three worst of the 30 seeds it reads the
+* phase error 0.012 to 0.036 degrees below a 1 ps run (3.5 ps: 0.010 to
+* 0.028), within the 0.05 that the settle check allows (ngspice on the
+* sample decks of the clean-clone CI run at commit e333f65, tt); gear at
+* 2 ps read 0.04 low and at 3 ps 0.09 low (time-step study, design failures).
 .option method=trap
 
 .control
 save oip oin oqp oqn
-tran 1p 35n 0 3.5p
+tran 1p 35n 0 4p
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(oip) v(oin) v(oqp) v(oqn)

@@ -5,7 +5,10 @@ gusq sequence selection, launched in the wrong sequence; the core's start-up gai
 
 .include benches/loop_gain.inc
 
-* quad's integration and step
+* quad's integration and step: at 4 ps the peak gate voltage at ff_cold
+* reads within 2.6 mV above a 1 ps run (codes 0 and 7), forward bias within
+* 0.5 mV and I's lead within 0.03 degrees (ngspice on the run decks of the
+* clean-clone CI run at commit e333f65)
 .option method=trap
 
 * The core rows read their figures here, from the same circuit, corners
@@ -15,7 +18,7 @@ gusq sequence selection, launched in the wrong sequence; the core's start-up gai
 * coupling lag over 10-40 ns, the turn included.
 .control
 save oip oin oqp oqn xdut.ip xdut.in xdut.qp xdut.qn xdut.vcore vtune xdut.well_ip xdut.well_in xdut.well_qp xdut.well_qn
-tran 1p 40n 0 3.5p
+tran 1p 40n 0 4p
 let tank = v(xdut.ip) - v(xdut.in)
 meas tran swing_pp pp tank from=35n to=40n
 let swing_v = swing_pp / 2

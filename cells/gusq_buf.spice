@@ -47,12 +47,12 @@ xnstage2 out gate vss vss sg13_lv_nmos w=1.25u l=0.13u as=0.35625p ad=0.2375p ps
 xnstage3 out gate vss vss sg13_lv_nmos w=1.25u l=0.13u as=0.35625p ad=0.2375p ps=2.445u pd=1.63u
 xnstage4 out gate vss vss sg13_lv_nmos w=1.25u l=0.13u as=0.35625p ad=0.2375p ps=2.445u pd=1.63u
 * enable on the pmos side, so that off, the output is pulled low and
-* nothing conducts; 16 um, most of the buffer's 54 nA off at ff_hot. A
-* finger an instance as well, its end sources outside.
-xpheader1 psrc buf_off vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.06p ad=0.76p ps=6.53u pd=4.38u
-xpheader2 psrc buf_off vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.06p ad=0.76p ps=6.53u pd=4.38u
-xpheader3 psrc buf_off vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.06p ad=0.76p ps=6.53u pd=4.38u
-xpheader4 psrc buf_off vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.06p ad=0.76p ps=6.53u pd=4.38u
+* nothing conducts; 16 um, most of the buffer's 54 nA off at ff_hot. Two
+* fingers of 8 um, a finger an instance, its end sources outside: its gate
+* is held at dc while running, and each finger is a device that every run
+* evaluates at every step.
+xpheader1 psrc buf_off vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=1.52p ps=16.68u pd=8.38u
+xpheader2 psrc buf_off vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=1.52p ps=16.68u pd=8.38u
 * 384 fF takes the header out of the stage at 5 GHz: 6 % more drive and
 * 6 % less tank conductance
 xcdecouple psrc vdd cap_cmim w=16u l=16u

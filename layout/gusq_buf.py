@@ -9,7 +9,7 @@ from draw import ly, box, label, vias, stack, cont, device, mos, gate_strap, rpp
 STAGE_L = 0.13
 STAGE_P_W, STAGE_P_NG = 10.0, 4
 STAGE_N_W, STAGE_N_NG = 5.0, 4
-HEADER_W, HEADER_L, HEADER_NG = 16.0, 0.13, 4
+HEADER_W, HEADER_L, HEADER_NG = 16.0, 0.13, 2
 SMALL_W, SMALL_L = 0.5, 0.13                 # switch, pull-down, enable inverter
 COUPLE_C = 16.3
 DECOUPLE_C = 16.0
@@ -255,6 +255,7 @@ box(top, "tm2", PSRC_STACK_X - 1.0, psrc_y - 1.0, dc_tm1[2], psrc_y + 1.0)
 box(top, "tm2", dc_tm1[0], dc_tm1[1], dc_tm1[2], dc_tm1[3])
 vdd_y = sum(VDD_TAP) / 2
 stack(top, DC_X + 0.6, vdd_y, 1, 5, 1.6, 0.6)
+box(top, "m5", DC_X - 0.2, min(vdd_y, dc_plate[3] - 1.0), DC_X + 1.4, vdd_y)   # down to the plate when the tap lies above it
 
 # ports
 label(top, "in", "tm2", CC_X + COUPLE_C / 2, CC_X + COUPLE_C / 2)

@@ -526,6 +526,17 @@ figure that no row holds) is not resolved by any of these steps: it moved
 by up to 450 ppm between them, so the datasheet gives it with that
 resolution.
 
+On the same drawing the phase benches were held once more against 1 ps
+(ngspice on the decks of the clean-clone CI run at commit e333f65,
+2026-12-25): quad's three worst seeds (samples 9, 27 and 3) read 0.036,
+0.012 and 0.029 degrees below 1 ps at trapezoidal 4 ps, within the 0.05 of
+the settle check, and sequence at ff_cold, codes 0 and 7, read the peak
+gate voltage 2.6 and 0.3 mV above 1 ps, forward bias within 0.5 mV and I's
+lead within 0.03 degrees. Quad and sequence now run at 4 ps. With the
+margins of that run (tune_low 98 MHz at ff_cold, tune_high 202 MHz at
+ff_hot), tune's reading at trapezoidal 2 ps, 1.6 and 2.5 MHz low in the
+table above, is within 2 % of each, so tune runs at 2 ps.
+
 ## Resistance extraction that splits nets apart
 gusq_core's own configuration extracts the core with wire and via
 resistance (Magic's extresist). On the whole drawn core it writes 1,636
