@@ -52,32 +52,32 @@ runs as the routed netlist of its flow (signoff labels such a mixed run
 "schematic").
 
 <!-- headline: written by scripts/datasheet.py from the run it names -->
-Headline rows of the clean-clone CI run of 2026-12-25 at commit d73b849, written from it by scripts/datasheet.py:
+Headline rows of the clean-clone CI run of 2026-12-25 at commit 9225a35, written from it by scripts/datasheet.py:
 
 | row | limit | typical | worst (where) |
 |---|---|---|---|
 | function_tt | 45 to 135 deg | 90.19 deg | 90.19 deg (tt kick=1) |
-| wake_amp | at most 1 dB | 0.007694 dB | 0.02061 dB (ss_hot kick=1) |
-| wake_quad | at most 5 deg | 0.3187 deg | 0.3187 deg (tt kick=1) |
+| wake_amp | at most 1 dB | 0.008095 dB | 0.02083 dB (ss_hot kick=1) |
+| wake_quad | at most 5 deg | 0.3213 deg | 0.3213 deg (tt kick=1) |
 | ready_time | 75 to 100 ns | 99.45 ns | 99.73 ns (ss_cold) |
 | tune_low | at most 5.15 GHz | 4.974 GHz | 5.052 GHz (ff_cold) |
-| tune_high | at least 5.85 GHz | 6.109 GHz | 6.052 GHz (ff_hot) |
-| band_overlap | at least 20 MHz | 80.14 MHz | 80.14 MHz (tt code=6) |
+| tune_high | at least 5.85 GHz | 6.108 GHz | 6.051 GHz (ff_hot) |
+| band_overlap | at least 20 MHz | 80.2 MHz | 80.2 MHz (tt code=6) |
 | model_overlap | at least 20 MHz | 87.07 MHz | 63.73 MHz (ff_hot) |
 | model_agreement | at most 2 % | 0.318 % | 0.318 % (tt code=0) |
-| model_agreement_mid | at most 2 % | 0.869 % | 0.869 % (tt code=0) |
+| model_agreement_mid | at most 2 % | 0.87 % | 0.87 % (tt code=0) |
 | phase_noise | at most -105 dBc/Hz | -111.2 dBc/Hz | -109.5 dBc/Hz (ff_hot) |
-| phase_mm | at most 5 deg | 3.474 deg | 3.474 deg (tt sample 9) |
-| phase_mm_spread | at most 4.2 deg |  | 3.362 deg (tt, 3sigma of 30 samples) |
-| sleep | at most 2 uA | 0.5033 uA | 1.297 uA (ff_hot) |
-| drive | at least 0.8 V | 2.295 V | 1.224 V (ss_hot kick=1) |
-| power | at most 10 mW | 6.651 mW | 6.651 mW (tt kick=2) |
+| phase_mm | at most 5 deg | 4.61 deg | 4.61 deg (tt sample 9) |
+| phase_mm_spread | at most 4.2 deg |  | 4.111 deg (tt, 3sigma of 30 samples) |
+| sleep | at most 2 uA | 0.5022 uA | 1.286 uA (ff_hot) |
+| drive | at least 0.8 V | 2.294 V | 1.223 V (ss_hot kick=2) |
+| power | at most 10 mW | 6.65 mW | 6.65 mW (tt kick=1) |
 | core_gain | at least 1.5 | 2.749 | 1.661 (ss_hot code=7) |
-| core_stress | at most 1.65 V | 1.331 V | 1.516 V (ff_cold code=7) |
+| core_stress | at most 1.65 V | 1.331 V | 1.517 V (ff_cold code=0) |
 | wake_stress | at most 1.65 V | 1.382 V | 1.582 V (ff_cold kick=1) |
 | wake_forward_bias | at most 0.45 V | 0.1352 V | 0.2083 V (ff_cold kick=2) |
 | core_gain_rc | at least 1.5 |  | 1.542 (ss_hot code=7) |
-| drawn_drive | at least 0.8 V | 1.475 V | 0.8344 V (ss_hot) |
+| drawn_drive | at least 0.8 V | 1.473 V | 0.8338 V (ss_hot) |
 | drawn_inrush | at most 20 mA |  | 12.76 mA (ff_cold) |
 | drawn_drop | at most 60 mV |  | 49.71 mV (ss_hot) |
 | drawn_ratio | 0.97804 to 0.98196 | 0.9804 | 0.9814 (ss_hot) |
@@ -144,10 +144,11 @@ make en-sweep   # ready against EN's phase at typical (doc/en_phase.md)
 ```
 
 `make test` is what CI runs (.ci/run). The clean-clone run at commit
-d73b849 took 21.4 minutes of wall time on 8 cores and 8,417 CPU-seconds
+9225a35 took 19.7 minutes of wall time on 8 cores and 7,444 CPU-seconds
 (user and system time of .ci/run), within the 30-minute aim and the 9,000
-CPU-second budget; the machine's speed has moved such totals by up to a
-third from one hour to the next, so the margin is thin.
+CPU-second budget. The machine's speed moves such totals: before the
+last cuts, one set of simulations took 8,417 and 9,272 CPU-seconds in two
+hours (commits d73b849 and e333f65).
 It needs the sign-off command
 `signoff` (tested, installed on the machine), ngspice 45, Yosys with
 read_slang, Magic, Netgen, KLayout, Verilator, Icarus Verilog,

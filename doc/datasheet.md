@@ -62,7 +62,7 @@ to VSS and the wells are held at VDD, and the outputs are low.
 
 ## Figures
 
-All figures come from the clean-clone CI run of 2026-12-25 at commit d73b849. Each row names its source: transistor figures
+All figures come from the clean-clone CI run of 2026-12-25 at commit 9225a35. Each row names its source: transistor figures
 come from Magic's extraction of the drawn core, buffers, header and bias
 divider (capacitance only; the header's 80 fingers merged into one device
 for the macro's benches), simulated with the sequencer's routed netlist;
@@ -75,37 +75,37 @@ pair device at its running bias, labelled as an estimate.
 |---|---|---|---|---|---|---|
 | function_tt | Whole circuit wakes, I leads Q (typical) | 45 to 135 deg | 90.19 | 90.19 (tt kick=1) | whole macro: every analog block extracted, routed sequencer | met |
 | function | Whole circuit wakes, I leads Q (every corner) | 45 to 135 deg | 90.19 | 90.31 (ss_hot kick=2) | whole macro: every analog block extracted, routed sequencer | met |
-| wake_amp | Amplitude at ready against settled, worst output | at most 1 dB | 0.007694 | 0.02061 (ss_hot kick=1) | whole macro: every analog block extracted, routed sequencer | met |
-| wake_quad | Quadrature error at ready, I leading Q, worst output | at most 5 deg | 0.3187 | 0.3187 (tt kick=1) | whole macro: every analog block extracted, routed sequencer | met |
+| wake_amp | Amplitude at ready against settled, worst output | at most 1 dB | 0.008095 | 0.02083 (ss_hot kick=1) | whole macro: every analog block extracted, routed sequencer | met |
+| wake_quad | Quadrature error at ready, I leading Q, worst output | at most 5 deg | 0.3213 | 0.3213 (tt kick=1) | whole macro: every analog block extracted, routed sequencer | met |
 | ready_time | Ready after enable, both enable phases | 75 to 100 ns | 99.45 | 99.73 (ss_cold) | routed sequencer netlist (transistors) | met |
 | tune_low | Lowest frequency, lowest-frequency setting | at most 5.15 GHz | 4.974 | 5.052 (ff_cold) | every analog block extracted (the header's fingers merged) | met |
-| tune_high | Highest frequency, highest-frequency setting | at least 5.85 GHz | 6.109 | 6.052 (ff_hot) | every analog block extracted (the header's fingers merged) | met |
-| band_overlap | Overlap of adjacent bands, transistors | at least 20 MHz | 80.14 | 80.14 (tt code=6) | every analog block extracted (the header's fingers merged) | met |
+| tune_high | Highest frequency, highest-frequency setting | at least 5.85 GHz | 6.108 | 6.051 (ff_hot) | every analog block extracted (the header's fingers merged) | met |
+| band_overlap | Overlap of adjacent bands, transistors | at least 20 MHz | 80.2 | 80.2 (tt code=6) | every analog block extracted (the header's fingers merged) | met |
 | model_overlap | Overlap of adjacent bands, model | at least 20 MHz | 87.07 | 63.73 (ff_hot) | model estimate, characterised on the extracted core | met |
-| phase_mm | Untrimmed phase error, worst mismatch sample | at most 5 deg | 3.474 | 3.474 (tt sample 9) | every analog block extracted (the header's fingers merged) | met |
-| sleep | Supply current with enable low, clock running | at most 2 uA | 0.5033 | 1.297 (ff_hot) | whole macro: every analog block extracted, routed sequencer | met |
-| drive | Differential swing per phase into the load, worst phase | at least 0.8 V | 2.295 | 1.224 (ss_hot kick=1) | whole macro: every analog block extracted, routed sequencer | met |
-| power | Running power from the supply, settled | at most 10 mW | 6.651 | 6.651 (tt kick=2) | whole macro: every analog block extracted, routed sequencer | met |
+| phase_mm | Untrimmed phase error, worst mismatch sample | at most 5 deg | 4.61 | 4.61 (tt sample 9) | every analog block extracted (the header's fingers merged) | met |
+| sleep | Supply current with enable low, clock running | at most 2 uA | 0.5022 | 1.286 (ff_hot) | whole macro: every analog block extracted, routed sequencer | met |
+| drive | Differential swing per phase into the load, worst phase | at least 0.8 V | 2.294 | 1.223 (ss_hot kick=2) | whole macro: every analog block extracted, routed sequencer | met |
+| power | Running power from the supply, settled | at most 10 mW | 6.65 | 6.65 (tt kick=1) | whole macro: every analog block extracted, routed sequencer | met |
 | phase_noise | Phase noise at 1 MHz offset, Leeson estimate from .noise | at most -105 dBc/Hz | -111.2 | -109.5 (ff_hot) | model estimate, characterised on the extracted core | met |
 | phase_noise_stretch | Phase noise at 1 MHz offset, typical (stretch) | at most -112 dBc/Hz | -111.2 | -111.2 (tt) | model estimate, characterised on the extracted core | **missed** (stretch) |
 | model_agreement | Model frequency against transistors, both Vtune ends | at most 2 % | 0.318 | 0.318 (tt code=0) | model against the extracted core | met |
 | buffer_stability | Phase margin of the buffer's self-bias loop | at least 60 deg | 92.21 | 81.31 (ss_cold) | buffer schematic, its loop opened | met |
-| buffer_startup | Buffer settled after its enable | at most 50 ns | 18.36 | 23.09 (ss_cold) | extracted buffer | met |
+| buffer_startup | Buffer settled after its enable | at most 50 ns | 18.18 | 23.09 (ss_cold) | extracted buffer | met |
 | seq_bench | Sequencer bench failures against its model | at most 0 checks | 0 | 0 (tt) | RTL with the kit's cell models | met |
 | seq_reset | Unknown outputs after reset, Icarus | at most 0 outputs | 0 | 0 (tt) | RTL with the kit's cell models | met |
 | seq_route | Routing violations of the sequencer's flow | at most 0 markers | 0 | 0 (tt) | routed sequencer, flow's slow and fast corners | met |
 | seq_setup | Worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 0.062 | 0.062 (tt) | routed sequencer, flow's slow and fast corners | met |
 | seq_hold | Worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.1208 | 0.1208 (tt) | routed sequencer, flow's slow and fast corners | met |
-| sequence | I leads Q within 40 ns when launched in the wrong sequence | 45 to 135 deg | 90.35 | 89.3 (ss_cold code=7) | every analog block extracted (the header's fingers merged) | met |
+| sequence | I leads Q within 40 ns when launched in the wrong sequence | 45 to 135 deg | 90.33 | 89.28 (ss_cold code=7) | every analog block extracted (the header's fingers merged) | met |
 | sequence_spread | As sequence, with half and twice the estimated n-well spreading resistance | 45 to 135 deg | 90.36 | 90.36 (tt code=0 spread=2) | every analog block extracted (the header's fingers merged) | met |
 | core_gain | Small-signal loop gain of each core at start-up, loaded | at least 1.5 | 2.749 | 1.661 (ss_hot code=7) | every analog block extracted (the header's fingers merged) | met |
-| core_stress | Peak gate-source and gate-drain voltage of the pair and varactors | at most 1.65 V | 1.331 | 1.516 (ff_cold code=7) | every analog block extracted (the header's fingers merged) | met |
-| core_forward_bias | Peak forward bias of a pair device's source or drain to its well | at most 0.45 V | 0.2047 | 0.2312 (ff_cold code=7) | every analog block extracted (the header's fingers merged) | met |
-| phase_mm_spread | Untrimmed phase error, mean plus three sigma of the mismatch samples | at most 4.2 deg |  | 3.362 (tt, 3sigma of 30 samples) | every analog block extracted (the header's fingers merged) | met |
+| core_stress | Peak gate-source and gate-drain voltage of the pair and varactors | at most 1.65 V | 1.331 | 1.517 (ff_cold code=0) | every analog block extracted (the header's fingers merged) | met |
+| core_forward_bias | Peak forward bias of a pair device's source or drain to its well | at most 0.45 V | 0.205 | 0.2313 (ff_cold code=7) | every analog block extracted (the header's fingers merged) | met |
+| phase_mm_spread | Untrimmed phase error, mean plus three sigma of the mismatch samples | at most 4.2 deg |  | 4.111 (tt, 3sigma of 30 samples) | every analog block extracted (the header's fingers merged) | met |
 | wake_stress | Peak gate voltage to source and drain of the pair and varactors, and to every terminal of each buffer device, over the wake-up | at most 1.65 V | 1.382 | 1.582 (ff_cold kick=1) | whole macro: every analog block extracted, routed sequencer | met |
 | wake_forward_bias | Peak forward bias of a pair device's source or drain to its well, over the wake-up | at most 0.45 V | 0.1352 | 0.2083 (ff_cold kick=2) | whole macro: every analog block extracted, routed sequencer | met |
 | coil_q | Coil quality factor at 5.5 GHz and 27 C | 11.5 to 12.5 | 12.06 | 12.06 (tt) | coil model | met |
-| model_agreement_mid | Model frequency against transistors, mid tune | at most 2 % | 0.869 | 0.869 (tt code=0) | model against the extracted core | met |
+| model_agreement_mid | Model frequency against transistors, mid tune | at most 2 % | 0.87 | 0.87 (tt code=0) | model against the extracted core | met |
 | pushing | Frequency against supply while running, a 50 mV step, code 0 at mid tune | -300 to 300 MHz/V | 109.4 | 109.4 (tt) | every analog block extracted (the header's fingers merged) | met (stretch) |
 
 The drawn core alone (signoff/gusq_core.toml, with its layout checks),
@@ -120,7 +120,7 @@ The drawn buffer alone (signoff/gusq_buf.toml, with its layout checks):
 
 | row | what | limit | typical | worst (where) | source | status |
 |---|---|---|---|---|---|---|
-| drawn_drive | Differential swing of a phase pair into 30 fF per output, from 0.33 V a side | at least 0.8 V | 1.475 | 0.8344 (ss_hot) | extracted buffers, block alone | met |
+| drawn_drive | Differential swing of a phase pair into 30 fF per output, from 0.33 V a side | at least 0.8 V | 1.473 | 0.8338 (ss_hot) | extracted buffers, block alone | met |
 
 The drawn header alone, finger by finger (signoff/gusq_header.toml, with
 its layout checks):
@@ -144,7 +144,7 @@ Rows not met:
 
 ## For a PLL designer
 
-From the clean-clone CI run of 2026-12-25 at commit d73b849; each figure names its bench. The model's figures are
+From the clean-clone CI run of 2026-12-25 at commit 9225a35; each figure names its bench. The model's figures are
 estimates from the model (gusq/model.py) characterised on the extracted
 core at each corner; KVCO is the slope of the model's tuning curve, which
 code 0 driven every 0.1 V of Vtune sets (a monotone interpolation between
@@ -153,7 +153,7 @@ the driven points) and each code's bank steps shift.
 | figure | value | source |
 |---|---|---|
 | KVCO, code 0, at Vtune 0.2 / 0.6 / 1.0 V | -231 / -355 / -468 MHz/V at tt; -605 to -51 MHz/V at 0.6 V over the corners | model bench |
-| KVCO, code 1, at Vtune 0.2 / 0.6 / 1.0 V | -200 / -327 / -447 MHz/V at tt; -556 to -47 MHz/V at 0.6 V over the corners | model bench |
+| KVCO, code 1, at Vtune 0.2 / 0.6 / 1.0 V | -200 / -327 / -446 MHz/V at tt; -556 to -47 MHz/V at 0.6 V over the corners | model bench |
 | KVCO, code 2, at Vtune 0.2 / 0.6 / 1.0 V | -174 / -302 / -427 MHz/V at tt; -513 to -44 MHz/V at 0.6 V over the corners | model bench |
 | KVCO, code 3, at Vtune 0.2 / 0.6 / 1.0 V | -151 / -281 / -409 MHz/V at tt; -476 to -41 MHz/V at 0.6 V over the corners | model bench |
 | KVCO, code 4, at Vtune 0.2 / 0.6 / 1.0 V | -131 / -262 / -394 MHz/V at tt; -444 to -38 MHz/V at 0.6 V over the corners | model bench |
@@ -166,7 +166,7 @@ the driven points) and each code's bank steps shift.
 | drift with temperature, code 0 at 0.2 V, -40 to 85 C | -33 ppm/K (ss, 1.08 V), -67 ppm/K (ff, 1.32 V) | tune bench |
 | VTUNE pin, code 0 at 0.6 V | 114 fF at 1 MHz; 0.12 nA leakage at tt | push bench |
 | 1/f^3 corner, estimate | 466 kHz at tt; 10 (ff_cold) to 1115 kHz (ss_cold) | model bench |
-| frequency at RDY against settled | -321 ppm at worst (ff hot kick 1); the step resolves it to about 450 ppm | wake bench |
+| frequency at RDY against settled | -319 ppm at worst (ff hot kick 1); the step resolves it to about 450 ppm | wake bench |
 
 ![kvco](plots/kvco.png)
 

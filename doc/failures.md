@@ -704,9 +704,11 @@ the row's margin needs the pair's share (1.38 degrees rms) cut.
 
 The bank and buffers redrawn with fewer devices (fourth attempt on the CPU
 budget, below) redraw the seeds again: phase_mm reads 3.47 degrees (sample
-9) and the spread row 3.36 against 4.2 (clean-clone CI at commit d73b849).
-The pair is unchanged, so this is in part the draw; the decomposition was
-not rerun on this drawing.
+9) and the spread row 3.36 against 4.2 (clean-clone CI at commit d73b849),
+and with the buffers' header in two fingers 4.61 and 4.11 (commit 9225a35).
+The pair is unchanged, so these are draws of one design, and the spread
+row's margin is 0.09 degrees on the last; the decomposition was not rerun
+on these drawings.
 
 ## A planted fault that the model stops on
 With bit 2 drawn with one unit, the model bench stops at ff_cold: the
@@ -762,10 +764,18 @@ alone (35 ns), against 366 and 79 s (30 ns) on the drawing before
 (ngspice alone on the decks of the clean-clone runs at d73b849 and earlier).
 The clean-clone CI run at commit d73b849 used 8,417 CPU-seconds (user and
 system time of `.ci/run`) and 21.4 minutes on 8 cores, against 11,249 and
-29.1 at a1e321c; summed over the run folders wake took 2,548 s, quad 1,785,
-sequence 853, agree 771, model 487, the bank-weight fault 405, drawn_core
-401 and tune 351. The margin is 7 %, and the machine's speed has moved the
-same run's total by a third from one hour to the next (failures above), so
-a slower hour can miss the budget with nothing changed; the cost left is
-the pair's fingers, each its own length draw, and the sequencer, which the
-specification asks on transistors in every wake run.
+29.1 at a1e321c. The same simulations at commit e333f65, an hour later,
+used 9,272 CPU-seconds and 24.0 minutes, over the budget with nothing
+changed but the machine's hour. So the step study was carried to quad,
+sequence and tune (above: 4, 4 and 2 ps), and the buffers' header went
+from four fingers to two (its gate is held at dc): the clean-clone CI run
+at commit 9225a35 used 7,444 CPU-seconds and 19.7 minutes, 17 % under the
+budget. Summed over its run folders wake took 2,238 s, quad 1,405,
+sequence 750, agree 677, model 502, the bank-weight fault 424, drawn_core
+383 and coupling-sign fault 340. One wake run takes 211 CPU-seconds alone
+and one quad sample 50 s alone on that drawing (ngspice on the run's decks,
+two at a time). The cost left is the pair's fingers, each its own length
+draw, and the sequencer, which the specification asks on transistors in
+every wake run. That redrawing of the buffer renumbered the devices once
+more: phase_mm reads 4.61 degrees (sample 9) and the spread row 4.11
+against 4.2 at commit 9225a35, where the drawing before read 3.47 and 3.36.

@@ -1,32 +1,30 @@
 # Review status
 
 The cases of the design review stand against the current circuit as below.
-Figures are from the clean-clone CI run of 2026-12-25 at commit d73b849
+Figures are from the clean-clone CI run of 2026-12-25 at commit 9225a35
 (`signoff run` of the five configurations; every analog block on Magic's
 extraction, the header's fingers merged, the sequencer on its routed
-netlist), unless another run is named. That run ended SIGNOFF FAIL for
-gusq only because two pending rows, phase_mm_spread and the bank-weight
-fault, no longer failed; both rows are now off the list. The reasons and
-fixes of each case are in design_review.rst.
+netlist), unless another run is named. Each configuration ended SIGNOFF
+PASS. The reasons and fixes of each case are in design_review.rst.
 
 | case | shown by | status |
 |---|---|---|
-| R1 start-up and gate stress | rows core_gain, core_stress (on the sequence runs), core_gain_rc | met: loop gain 1.661 at worst (ss_hot, code 7), 1.542 on the core extracted with resistance; peak gate voltage 1.516 V (ff_cold, code 7, the turn from the wrong sequence included) |
+| R1 start-up and gate stress | rows core_gain, core_stress (on the sequence runs), core_gain_rc | met: loop gain 1.661 at worst (ss_hot, code 7), 1.542 on the core extracted with resistance; peak gate voltage 1.517 V (ff_cold, code 0, the turn from the wrong sequence included) |
 | R2 sequence | rows sequence, sequence_spread, function | met: I leads by 89.3 to 90.6 degrees |
 | R3 phase measurement | tests of gusq/measure.py | met |
-| R4 band overlap from large-signal tuning | rows band_overlap, model_overlap, model_agreement; the model bench's varactor figures | met: 80.1 MHz least on transistors at typical (code 6), 63.7 MHz least of the model (ff_hot); the model within 0.32 % of the transistors at the tune ends (code 0) and 0.87 % at mid tune |
+| R4 band overlap from large-signal tuning | rows band_overlap, model_overlap, model_agreement; the model bench's varactor figures | met: 80.2 MHz least on transistors at typical (code 6), 63.7 MHz least of the model (ff_hot); the model within 0.32 % of the transistors at the tune ends (code 0) and 0.87 % at mid tune |
 | R5 wake-up forward bias and inrush | rows core_forward_bias, wake_forward_bias, drawn_inrush | met: 0.208 V over the wake-up at worst (ff_cold) against 0.45 V, 0.231 V on the sequence runs; the drawn header's inrush 12.76 mA at ff_cold against 20 mA |
 | R6 ready at the ends of EN's window | rows ready_time, seq_bench, seq_setup, seq_hold; the EN-phase sweep | met: 76.3 to 99.7 ns on the routed netlist; the sequencer's bench 0 failures; the flow's slacks 0.062 and 0.121 ns; the EN-phase sweep (doc/en_phase.md, an earlier run) puts ready within 75.8 to 99.5 ns at all 238 phases outside the window, never metastable, and one edge late only for EN 0.06 ns or less before an edge |
 | R7 sleep with the clock running | row sleep, on the routed sequencer | met: 1.30 uA at ff_hot; the sequencer's own share is listed against its 0.6 uA budget (pending) |
 | R8 ff_cold corner | every row at ff_cold | in place |
-| R9 simulation cost | CI timed | a wake run 202 CPU-s alone (86 ns), within its 300; a quad sample 52 CPU-s alone (35 ns), over its 30 (pending); see R32 |
+| R9 simulation cost | CI timed | a wake run 211 CPU-s alone (86 ns), within its 300; a quad sample 50 CPU-s alone (35 ns), over its 30 (pending); see R32 |
 | S1 n-well resistance lost on extraction | row sequence_spread | met on the extraction: the estimate sits in gusq_analog, outside the drawn cell |
 | S2 mismatch error still building up | quad refuses a sample still moving by more than 0.05 degrees over 10 ns (30 ns runs) | in place; all 30 samples settled (35 ns runs) |
 | S3 error figures as magnitudes | tests of gusq/measure.py; agree | met for amp_err_db, quad_err_deg, phase_err_deg; f_err_pct is the largest absolute deviation |
-| R10, R11, R18 phase error | rows phase_mm, phase_mm_spread; the decomposition | met: 3.47 degrees worst of 30 and 3.36 mean plus three sigma, on this draw of the seeds (4.75 and 4.98 on the previous draw, with the same pair) |
+| R10, R11, R18 phase error | rows phase_mm, phase_mm_spread; the decomposition | met: 4.61 degrees worst of 30 and 4.11 mean plus three sigma against 4.2, on this draw of the seeds (3.47 and 3.36, and 4.75 and 4.98, on two earlier draws with the same pair) |
 | R12 drive | rows drive, drawn_drive | met: 1.22 Vpp at worst (ss_hot) in the macro; the drawn buffers alone from the weakest tank swing 0.83 Vpp at ss_hot |
 | R13 ss_hot swing and Q | row core_gain; row phase_noise | phase noise -109.9 dBc/Hz at ss_hot, -109.5 at ff_hot and -111.2 at tt (model estimate) against -105 and the -112 stretch row (missed at tt, listed) |
-| R14 extraction margin | rows tune_low, tune_high | met on the extraction: 5.052 GHz at ff_cold, 6.052 GHz at ff_hot (tune at trapezoidal 1.5 ps) |
+| R14 extraction margin | rows tune_low, tune_high | met on the extraction: 5.052 GHz at ff_cold, 6.051 GHz at ff_hot (tune at trapezoidal 2 ps) |
 | R15 estimates outside the drawn cell | lvs of gusq_core | met: LVS matched; the estimates are one subcircuit, gusq_nwell |
 | R16 buffer enable stress | row wake_stress | met: 1.58 V at ff_cold |
 | R17 faults once drawn | faults of the configurations | each caught: the coupling sign by sequence_spread, the missing via by lvs, ready on the third edge by seq_bench, the bank weight by model_overlap |
@@ -40,9 +38,9 @@ fixes of each case are in design_review.rst.
 | R26 dummies | lvs of gusq_core and gusq_buf | in place |
 | R27 one n-well estimate | row drawn_quadrature; pytest | met: 82.0 to 93.5 degrees on the resistance extraction (89.9 to 90.3 on the capacitance-only extraction of an earlier drawing, scratch) |
 | R28 to R31, R33 the model and datasheet for a PLL designer | row model_agreement_mid (0.869 % at worst); stretch row pushing (109 MHz/V); the datasheet's PLL table and plots | built; the model's pushing, second pass and staircase are listed (pending) |
-| R32, R36 the run's CPU budget | CI timed | met at the fourth attempt: 8,417 CPU-seconds against 9,000 and 21.4 minutes on 8 cores (the bank and buffers redrawn with fewer devices, wake at trapezoidal 4 ps); a 7 % margin that the machine's hourly speed can take |
+| R32, R36 the run's CPU budget | CI timed | met at the fourth attempt: 7,444 CPU-seconds against 9,000 and 19.7 minutes on 8 cores (the bank and buffers redrawn with fewer devices; wake, quad and sequence at trapezoidal 4 ps, tune at 2 ps); the same simulations before the last cuts read 8,417 and 9,272 on two hours of the machine |
 | R34 crossings on a committed tree | doc/crossings.md | met: rerun at commit 9457c6a with the header and bias divider; every figure within its limit at all ten crossings, the least margin the peak gate voltage at code 7, 1.611 V against 1.65 (ss devices, bcs passives, 1.32 V, -40 C) |
 | R35 bank-weight fault | faults of signoff/gusq.toml | met: caught by model_overlap (-21.4 MHz at ff_cold in a scratch run of the patched tree), with the drives at 0.35 and 0.80 V a node |
-| R37 time-step study on the worst seeds and against fine runs | the design failures page | done; wake held against gear at 1 ps at tt, ss_hot and ff_cold |
-| R38 margin on the spread | row phase_mm_spread | met on this draw: 3.36 degrees against 4.2 |
+| R37 time-step study on the worst seeds and against fine runs | the design failures page | done; wake held against gear at 1 ps at tt, ss_hot and ff_cold, quad on its three worst seeds and sequence at ff_cold against 1 ps |
+| R38 margin on the spread | row phase_mm_spread | met on this draw: 4.11 degrees against 4.2 |
 | R39 stress, forward bias and loop gain as rows | rows wake_stress, wake_forward_bias, core_gain_rc, drawn_inrush | met: 1.582 V, 0.208 V, 1.542; inrush 12.76 mA at ff_cold |
