@@ -355,7 +355,7 @@ current circuit is kept in the project's review status page.
    * - R34
      - doc/crossings.md came from a tree with uncommitted changes.
      - Low
-     - Rerun on a committed tree (commit 9457c6a), the drawn header's
+     - Rerun on a committed tree (commit a251c74), the drawn header's
        and bias divider's benches included.
      - Pending list.
    * - R35

@@ -39,7 +39,7 @@ PASS. The reasons and fixes of each case are in design_review.rst.
 | R27 one n-well estimate | row drawn_quadrature; pytest | met: 82.0 to 93.5 degrees on the resistance extraction (89.9 to 90.3 on the capacitance-only extraction of an earlier drawing, scratch) |
 | R28 to R31, R33 the model and datasheet for a PLL designer | row model_agreement_mid (0.869 % at worst); stretch row pushing (109 MHz/V); the datasheet's PLL table and plots | built; the model's pushing, second pass and staircase are listed (pending) |
 | R32, R36 the run's CPU budget | CI timed | met at the fourth attempt: 7,444 CPU-seconds against 9,000 and 19.7 minutes on 8 cores (the bank and buffers redrawn with fewer devices; wake, quad and sequence at trapezoidal 4 ps, tune at 2 ps); the same simulations before the last cuts read 8,417 and 9,272 on two hours of the machine |
-| R34 crossings on a committed tree | doc/crossings.md | met: rerun at commit 9457c6a with the header and bias divider; every figure within its limit at all ten crossings, the least margin the peak gate voltage at code 7, 1.611 V against 1.65 (ss devices, bcs passives, 1.32 V, -40 C) |
+| R34 crossings on a committed tree | doc/crossings.md | met: rerun at commit a251c74 with the header and bias divider; every figure within its limit at all ten crossings, the least margin the peak gate voltage at code 7, 1.611 V against 1.65 (ss devices, bcs passives, 1.32 V, -40 C) |
 | R35 bank-weight fault | faults of signoff/gusq.toml | met: caught by model_overlap (-21.4 MHz at ff_cold in a scratch run of the patched tree), with the drives at 0.35 and 0.80 V a node |
 | R37 time-step study on the worst seeds and against fine runs | the design failures page | done; wake held against gear at 1 ps at tt, ss_hot and ff_cold, quad on its three worst seeds and sequence at ff_cold against 1 ps |
 | R38 margin on the spread | row phase_mm_spread | met on this draw: 4.11 degrees against 4.2 |
