@@ -255,7 +255,8 @@ box(top, "tm2", PSRC_STACK_X - 1.0, psrc_y - 1.0, dc_tm1[2], psrc_y + 1.0)
 box(top, "tm2", dc_tm1[0], dc_tm1[1], dc_tm1[2], dc_tm1[3])
 vdd_y = sum(VDD_TAP) / 2
 stack(top, DC_X + 0.6, vdd_y, 1, 5, 1.6, 0.6)
-box(top, "m5", DC_X - 0.2, min(vdd_y, dc_plate[3] - 1.0), DC_X + 1.4, vdd_y)   # down to the plate when the tap lies above it
+if vdd_y > dc_plate[3] - 1.0:
+    box(top, "m5", DC_X - 0.2, dc_plate[3] - 1.0, DC_X + 1.4, vdd_y)   # the tap lies above the plate: down to it
 
 # ports
 label(top, "in", "tm2", CC_X + COUPLE_C / 2, CC_X + COUPLE_C / 2)
