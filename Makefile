@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/gusq.toml
 WAKE_RUN := build/signoff/gusq.sim.wake/spec/wake
 
-.PHONY: all seq en-sweep layout plot-layout wake test crossings datasheet clean
+.PHONY: all seq en-sweep layout plot-layout wake test crossings quad-sweep datasheet clean
 
 all: seq layout
 
@@ -61,6 +61,13 @@ wake: seq
 # each block's shortest bench at the crossings of the corners, outside CI
 crossings: seq layout
 	$(PYTHON) scripts/crossings.py
+
+# the analog part's settled quadrature on the core's extraction with wire
+# resistance, every code at both ends and the middle of Vtune, at the two
+# corners where the cores' offset is largest, outside CI
+quad-sweep: layout
+	signoff sim signoff/gusq_core.toml settled --corner ss_hot,ff_cold \
+	  --at set_code=0,1,2,3,4,5,6,7 --at set_vtune=0.2,0.6,1.0 --out build/quad_sweep
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

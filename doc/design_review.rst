@@ -6,7 +6,8 @@ the specification and the plan. A second reading of the plan added three
 cases (S1 to S3). A review of the first cut, held after it landed on its
 netlists, benches and sign-off figures, added R10 to R21. A review of the
 drawn core and the model, with one more reviewer on its revision, added
-R22 to R39. Each row below is
+R22 to R39, and a review of the drawn leaves and the run added R40 to
+R51, of which R43 stands below. Each row below is
 a failing case that held, with its severity, the fix or the reason for
 none, and the test or run that covers it. The status of each against the
 current circuit is kept in the project's review status page.
@@ -402,3 +403,9 @@ current circuit is kept in the project's review status page.
        configuration; drawn_inrush (at most 20 mA at ff_cold) and
        drawn_drop in the header's own configuration.
      - Those rows.
+   * - R43
+     - On the core's extraction with resistance, the settled quadrature
+       was 7.2 degrees off at ff_cold, code 0.
+     - High
+     - vss fed on the mirror axis; returns of I and Q equal.
+     - Rows quad_rc, quad_rc_low.

@@ -169,7 +169,7 @@ def pair_row(cell):
     ptap(cell, RING_X, PY - 0.75, RING_X + 0.6, PY + 3.9)
     box(cell, "m1", RING_X + 0.15, PY - 1.2, RING_X + 0.45, PY + 4.35)
     stack(cell, RING_X + 0.3, PY + 1.6, 1, 4, 0.3, 3.0)
-    return {"vcore": (1.0, PY - 1.35), "well_p": (NET_B - 0.7, WELL_P + 0.15), "well_m": (NET_A - 0.4, WELL_M + 0.15)}
+    return {"vcore": (0.0, PY - 1.35), "well_p": (NET_B - 0.7, WELL_P + 0.15), "well_m": (NET_A - 0.4, WELL_M + 0.15)}
 
 
 # Varactors of fourteen fingers, a dummy gate on the field at each end tied to vtune (0.09 off the active, so
@@ -449,10 +449,16 @@ for name in NETWORKS:
 device(top, "ptap1", {"w": 1.9, "l": 5.85}, -0.95, PY - 1.35)
 box(top, "m1", -0.95, PY - 1.2, 0.95, PY + 4.35)
 
-# cores joined: vss below, code lines across the axis
-box(top, "m4", -SPINE - 2.0, TY - 3.0, SPINE + 2.0, TY - 1.0)
-box(top, "m4", -SPINE - 2.0, TY - 3.0, -SPINE, TY)
-box(top, "m4", SPINE, TY - 3.0, SPINE + 2.0, TY)
+# vss fed on the axis: a Metal4 and Metal5 bar under both cores, each spine on its ends and the centre-tap
+# decaps' bottom plates along it, so that core I's returns are the mirror of core Q's. From the port, solved on
+# the net of the extraction with wire resistance (scripts/returns.py): centre-tap decap 0.10 ohm, fixed caps
+# 3.0, bank switches' bulks 6.1 to 6.3, the tail's end 15.5 (its own Metal1 rail, in series with the tail);
+# I and Q within 0.1 %
+FEED = (-SPINE - 2.0, TY - 6.0, SPINE + 2.0, TY - 0.3)
+plates(top, 4, 5, *FEED)
+for x in (-SPINE - 2.0, SPINE):
+    box(top, "m4", x, FEED[1], x + 2.0, TY)
+# code lines across the axis
 for n, x in enumerate(CODE_X):
     y = IY - 3.0 + 0.6 * n
     box(top, "m3", -x - 0.15, y, x + 0.15, y + 0.3)
@@ -470,10 +476,11 @@ for name, x in NETWORKS.items():
     label(top, f"tap_{name}", "m1", sign * tap[0], tap[1])
     line = well_y["p" if name[1] == "p" else "m"]
     label(top, f"well_{name}", "m1", x - sign * 0.7, line[1])
+# vcore where the two cores' planes meet: every pair source 4.7 to 5.3 ohm from it, I and Q alike
 label(top, "vcore", "m3", *ports["vcore"])
 label(top, "vtune", "m1", *ports["vtune"])
 label(top, "vbias", "m3", 0.0, NY + round(BIAS_L / BIAS_FOLDS, 2) + 0.28)
-label(top, "vss", "m4", SPINE + 1.0, TY - 2.0)
+label(top, "vss", "m5", 0.0, (FEED[1] + FEED[3]) / 2)
 for n, x in enumerate(CODE_X):
     label(top, f"code{2 - n}", "m2", x, BY - 1.0)
 

@@ -45,7 +45,7 @@ SOURCE = {
     "seqflow": "routed sequencer, flow's slow and fast corners",
     "ready": "routed sequencer netlist (transistors)",
     "sleep": "whole macro: every analog block extracted, routed sequencer",
-    "wake": "whole macro: every analog block extracted, routed sequencer",
+    "wake": "whole macro: every analog block extracted with capacitance only, routed sequencer; code 4, Vtune 0.6 V",
     "drawn_core": "core extracted with resistance, with its coils, block alone",
     "drawn_buf": "extracted buffers, block alone",
     "bufloop": "buffer schematic, its loop opened",
@@ -118,7 +118,8 @@ def number(value):
 
 
 # gusq_core's own configuration extracts the core with resistance too
-CORE_SOURCE = {"gain": "core extracted with resistance, the other blocks' schematics"}
+CORE_SOURCE = {"gain": "core extracted with resistance, the other blocks' schematics",
+               "settled": "analog part: core extracted with resistance, the other blocks' schematics, VTUNE on 10 pF"}
 HEADER_CONFIG = ROOT / "signoff" / "gusq_header.toml"
 BIAS_CONFIG = ROOT / "signoff" / "gusq_bias.toml"
 
@@ -344,7 +345,7 @@ def plot_phase_error(run_values, picture):
 HEADLINE = ["function_tt", "wake_amp", "wake_quad", "ready_time", "tune_low", "tune_high", "band_overlap",
             "model_overlap", "model_agreement", "model_agreement_mid", "phase_noise", "phase_mm",
             "phase_mm_spread", "sleep", "drive", "power", "core_gain", "core_stress", "wake_stress",
-            "wake_forward_bias", "core_gain_rc", "drawn_drive", "drawn_inrush", "drawn_drop", "drawn_ratio"]
+            "wake_forward_bias", "core_gain_rc", "quad_rc", "drawn_drive", "drawn_inrush", "drawn_drop", "drawn_ratio"]
 README = ROOT / "README.md"
 HEADLINE_START = "<!-- headline: written by scripts/datasheet.py from the run it names -->"
 HEADLINE_END = "<!-- end of headline -->"

@@ -49,7 +49,10 @@ extraction (capacitance only in the macro's configuration, the header's
 80 fingers merged into one device by scripts/merge_fingers.py;
 gusq_core's own configuration extracts resistance too); the sequencer
 runs as the routed netlist of its flow (signoff labels such a mixed run
-"schematic").
+"schematic"). The wake rows run at code 4 and Vtune 0.6 V on the
+capacitance-only extraction; quad_rc holds the analog part's settled
+quadrature at codes 0 and 7 on the extraction with resistance, where the
+two cores' ground returns must match.
 
 <!-- headline: written by scripts/datasheet.py from the run it names -->
 Headline rows of the clean-clone CI run of 2026-12-25 at commit 9225a35, written from it by scripts/datasheet.py:
@@ -141,6 +144,7 @@ make test       # builds from source, runs pytest and signoff run on every confi
 make datasheet RUN="..."   # doc/datasheet.md and its plots from the last make test
 make crossings  # each block's shortest bench at the crossings of the corners (doc/crossings.md)
 make en-sweep   # ready against EN's phase at typical (doc/en_phase.md)
+make quad-sweep # the analog part's settled quadrature on the core's extraction with resistance, every code at Vtune 0.2, 0.6 and 1.0 V, ss_hot and ff_cold
 ```
 
 `make test` is what CI runs (.ci/run). The clean-clone run at commit
@@ -170,5 +174,5 @@ failed is on the pending list.
 | gusq | measurement of phases, amplitudes and device stress from saved waveforms; the model, its characterisation and its benches |
 | signoff | the configurations (the macro, and each drawn block alone), the locked limits and the pending list |
 | tests | pytest tests, their synthetic inputs and the planted faults |
-| scripts | the routed sequencer's netlist conversion, the crossings run, the EN-phase sweep, the datasheet and its plots, the sequencer's bench |
+| scripts | the routed sequencer's netlist conversion, the crossings run, the EN-phase sweep, the datasheet and its plots, the sequencer's bench, the ground returns' resistances on the core's extraction |
 | doc | design review, review status, design failures, crossings, plots |

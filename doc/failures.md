@@ -547,11 +547,9 @@ drawing). Simulated on that netlist, the drawn core with its coils locks
 with I leading by 81.6 to 93.2 degrees across the corners (row
 drawn_quadrature, met), where the capacitance-only extraction of the same
 GDS reads 90.0 to 90.2 (scratch configuration, tt and ff_cold, code 0).
-The drawing is symmetric, so the spread is the extraction's, not the
-core's. The loop gain on it, 1.54 at ss_hot and code 7 (row core_gain_rc),
-is therefore a lower figure than the drawing's own; the hand sums beside
-each drawn path (at most 4.9 ohm) are the design's figures. The macro's
-rows run on the capacitance-only extraction.
+The spread came from the drawing's ground feed, not from the extraction
+(below, "Quadrature lost to the core's ground feed"). The macro's rows run
+on the capacitance-only extraction.
 
 ## Whole run over its CPU budget with every drawn block
 With the core made whole (dummies, decap, via arrays, networks beside their
@@ -779,3 +777,60 @@ draw, and the sequencer, which the specification asks on transistors in
 every wake run. That redrawing of the buffer renumbered the devices once
 more: phase_mm reads 4.61 degrees (sample 9) and the spread row 4.11
 against 4.2 at commit 9225a35, where the drawing before read 3.47 and 3.36.
+
+## Quadrature lost to the core's ground feed
+On the core's extraction with wire and via resistance, the analog part
+settled with I leading Q by 82.9 degrees at ff_cold, code 0, Vtune 0.6 V
+(an error of 7.16 degrees), 6.70 degrees at Vtune 1.0 V, and with I
+leading by 96.3 degrees at ss_hot (6.34) (`signoff sim
+signoff/gusq_core.toml settled` on the drawing of commit 384126e). The
+capacitance-only extraction of the same GDS reads under 0.6 degrees at
+every corner and code. The drawing mirrors core I onto core Q, but the
+core's one vss port was a Metal4 label at the foot of core Q's spine, so
+every return of core I also crossed the 74 um Metal4 bar that joined the
+two spines. Solved on the net of the extraction (scripts/returns.py), core
+I's centre-tap decap returned through 3.37 ohm and core Q's through 1.03,
+the tails' ends through 17.3 and 15.6 and the bank switches' bulks through
+7.2 and 6.3. With the weak back-gate coupling, that offset between the
+cores is worth degrees. With only vss's wire resistors shorted in copies
+of the same run netlists, code 0 at Vtune 0.6 V read 0.53 degrees at
+ff_cold and 1.19 at ss_hot, so the cause holds at both corners, where the
+error has opposite signs.
+
+No row saw it. The macro's wake, quad and sequence rows run on the
+capacitance-only extraction, and the core's own row drawn_quadrature
+accepts 45 to 135 degrees (it read 82.03 at ff_cold, code 0). The VTUNE
+feed hid part of it as well: through 1 kohm alone, as the quad bench feeds
+the pin, the same case read 3.37 degrees, because the shared VTUNE node
+swings at the tanks' second harmonic and couples the cores' common levels.
+A loop filter holds the pin at RF, so the new rows quad_rc and quad_rc_low
+(gusq_core's configuration, ss_hot and ff_cold, codes 0 and 7) feed it
+through 1 kohm with 10 pF on the pin. At ss_hot, code 7, the error swings
+through zero before it settles with a time constant of about 4 ns, so the
+bench runs 45 ns and reads 35 to 45 ns.
+
+Fix: vss is fed on the axis. A 5.7 um Metal4 and Metal5 bar under both
+cores joins the spines' ends and carries the centre-tap decaps' bottom
+plates along its upper edge, and the vss port sits on it at the axis.
+vcore's port moved 1 um onto the axis, where the cores' planes meet. From
+the ports, the centre-tap decaps now return through 0.10 ohm, the fixed
+caps through 3.0, the bank switches' bulks through 6.1 to 6.3 and the
+tails' ends through 15.5 (their own Metal1 rails), I and Q within 0.1 %;
+every pair source is 4.7 to 5.3 ohm from vcore's port, I and Q within
+0.02 %. VTUNE's port was tried on the axis too: the varactors' returns
+rose from 0.75 to 0.84 ohm and differed by 4 % between the cores instead
+of 2 %, so it stays 0.25 um off the axis. The capacitance-only extraction
+is unchanged but for 0.13 fF more on each centre tap, with the same
+devices in the same order, so the mismatch seeds are not redrawn.
+At 1 ps instead of 4 the settled error moves by 0.010 degrees at ff_cold
+and -0.009 at ss_hot (code 0, Vtune 0.6 V, scratch runs of the same
+decks), within the 0.05 that the settle check allows.
+On the mended drawing the rows read 1.20 degrees at worst (quad_rc, ss_hot,
+code 0, Vtune 0.6 V) and 0.65 (quad_rc_low, ss_hot) (`signoff sim
+signoff/gusq_core.toml settled`). Every code at Vtune 0.2, 0.6 and 1.0 V
+at ss_hot and ff_cold (`make quad-sweep`, 48 settings on the same GDS,
+each settled within the 0.05 degrees of its check) leaves I leading by
+90.59 to 91.20 degrees at ss_hot and 90.38 to 90.61 at ff_cold, so the
+worst is 1.20 degrees at ss_hot, code 0, Vtune 0.6 V. What is left is no
+longer the ground: the same case with vss's wires shorted read 1.19.
+

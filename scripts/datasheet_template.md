@@ -73,8 +73,11 @@ pair device at its running bias, labelled as an estimate.
 
 {{TABLE}}
 
-The drawn core alone (signoff/gusq_core.toml, with its layout checks),
-extracted with wire and via resistance:
+The macro's wake rows above run at code 4 and Vtune 0.6 V on the
+capacitance-only extraction. The drawn core's own configuration
+(signoff/gusq_core.toml, with its layout checks) extracts it with wire and
+via resistance and runs it alone with its coils, or in the analog part with
+the other blocks' schematics and VTUNE held by 10 pF:
 
 {{CORE_TABLE}}
 

@@ -41,3 +41,12 @@ by hand for `test_merge.py`, in the form of Magic's flat extraction.
 |---|---|---|
 | merge_fingers.spice | three 1 um fingers of one pmos, the middle one flipped, one on a continuation line; a 0.5 um long finger; a shorted dummy; an nmos, an rppd and two wiring capacitors | one pmos of w 3 um and ng 3 with ad 3 pm2 and as 8 pm2; the long finger and the rest kept; the dummy dropped |
 | merge_no_width.spice | a pmos line with no w | fails |
+
+The netlists `returns_cores.spice` and `returns_open.spice` are written by
+hand for `test_returns.py`, in the form of Magic's extraction with wire
+resistance.
+
+| file | content | known answer |
+|---|---|---|
+| returns_cores.spice | each core's centre-tap decap, tail and an inverter on vss, core I's decap through 1 ohm and two 2 ohm in parallel, core Q's through 3.5 ohm; one tail written end first, one on a continuation line; the inverters' sources and drains in opposite order; a dummy cap with both plates on vss; a piece joined through 1e14 ohm | decaps 2.0 and 3.5 ohm, tails 6.0 and 4.5 ohm, worst difference 42.86 % either way round |
+| returns_open.spice | a decap whose vss terminal has no wire resistor | fails |
