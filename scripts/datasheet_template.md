@@ -81,6 +81,10 @@ the other blocks' schematics and VTUNE held by 10 pF:
 
 {{CORE_TABLE}}
 
+Over every code at Vtune 0.2, 0.6 and 1.0 V at ss_hot and ff_cold, the same
+settled quadrature is at most 1.20 degrees off (ss_hot, code 0, Vtune
+0.6 V; `make quad-sweep` at commit c60c667, outside CI).
+
 The drawn buffer alone (signoff/gusq_buf.toml, with its layout checks):
 
 {{BUF_TABLE}}
