@@ -237,8 +237,9 @@ def pll_table(run, models):
     push_run = one_run(run, "push", "tt", ("pushing_mhz_v", "vtune_cap_pf", "vtune_leak_na"))
     push = push_run["pushing_mhz_v"]
     level = tt["pushing_hz_per_v"] / 1e6
-    lines.append(f"| pushing, code 0 at Vtune 0.6 V | {push:.0f} MHz/V at tt from a 50 mV supply step "
-                 f"(the model's tank-level path alone: {level:.0f} MHz/V) | push bench; model bench |")
+    lines.append(f"| pushing, code 0 at Vtune 0.6 V | at most {push:.0f} MHz/V at tt from a 50 mV supply step, an upper "
+                 f"bound that includes the frequency's drift after start-up (the model's tank-level path alone: "
+                 f"{level:.0f} MHz/V) | push bench; model bench |")
     tune = printed(run, "tune")
     for name, setting in (("f_min_ghz", "code 7 at 1.0 V"), ("f_max_ghz", "code 0 at 0.2 V")):
         drifts = []

@@ -30,12 +30,12 @@ coupling sign and a drawn coupling lag of about 40 degrees make I lead Q.
 | pin | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V, one supply for analog and logic |
-| EN | in | wake request; low is sleep and the sequencer's reset. Launched from a falling CLK edge, stable from 0.2 ns before to 1 ns after a rising edge |
+| EN | in | wake request; low is sleep and the sequencer's reset. Launched from a falling CLK edge, stable from 0.2 ns before to 1 ns after a rising edge. EN must be held low until VDD is within its range. |
 | CLK | in | 40 MHz reference, running before EN rises |
 | CODE2, CODE1, CODE0 | in | bank code, binary; 0 is the highest band |
 | VTUNE | in | 0.2 to 1.0 V fine tune; a higher voltage lowers the frequency |
 | OIP, OQP, OIN, OQN | out | buffered phases 0, 90, 180 and 270 degrees (I leads Q) |
-| RDY | out | high from the fourth rising CLK edge after EN, straight from a flop |
+| RDY | out | high from the fourth rising CLK edge after EN, into at most 10 fF, straight from a flop |
 
 ## Results
 

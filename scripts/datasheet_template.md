@@ -17,12 +17,12 @@ scripts/datasheet_template.md and the run named below; edit the template.
 | pin | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V, one supply for the analog part and the sequencer |
-| EN | in | wake request; low is sleep and resets the sequencer |
+| EN | in | wake request; low is sleep and resets the sequencer. EN must be held low until VDD is within its range. |
 | CLK | in | 40 MHz reference, running before EN rises |
 | CODE2, CODE1, CODE0 | in | bank code, binary; 0 is the highest band |
 | VTUNE | in | fine tune, 0.2 to 1.0 V; a higher voltage lowers the frequency |
 | OIP, OQP, OIN, OQN | out | buffered phases at 0, 90, 180 and 270 degrees, each for a 30 fF load |
-| RDY | out | high from the fourth rising CLK edge after EN |
+| RDY | out | high from the fourth rising CLK edge after EN, into at most 10 fF |
 
 ## Operating conditions
 
@@ -32,7 +32,7 @@ scripts/datasheet_template.md and the run named below; edit the template.
 | temperature | -40 to 85 C |
 | clock | 40 MHz, running before EN rises |
 | load per output | 30 fF |
-| coil | the macro's own lumped differential coil, 4.44 nH, Q of 12 at 5.5 GHz and 27 C, outside the drawn core |
+| coil | the macro's own lumped differential coil, 4.44 nH, Q of 12 at 5.5 GHz and 27 C, outside the drawn core; two identical coils, drawn and routed as mirror images; a mismatch between them is not covered by the phase-error figures |
 
 The figures hold at five corners: tt (1.2 V, 27 C), ss at 1.08 V with the
 slow passives at -40 and 85 C, and ff at 1.32 V with the fast passives at -40
