@@ -71,26 +71,32 @@ quad-sweep: layout
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# the drawn blocks' own checks need only their layouts, so they run while
-# the sequencer is routed and share the cores with gusq's run instead of
-# adding their time after it, one simulation at a time each, so that the
-# cores are not shared by more runs than they hold (a run beside eight
-# others takes a third longer than alone); each log is printed whole once
-# all have ended
-BLOCKS := gusq_bias gusq_buf gusq_core gusq_header
+# the short checks of the drawn buffer, header and bias divider need only
+# their layouts, so they run while the sequencer is routed, one simulation
+# at a time each. The core's own configuration, whose settled-quadrature
+# runs take about ten minutes of a core, runs after gusq's on every core:
+# beside gusq's run it kept ten runs on eight cores for most of it, and
+# every run sharing a core costs more CPU time than alone. Each log is
+# printed whole once all have ended.
+BESIDE := gusq_bias gusq_buf gusq_header
+AFTER := gusq_core
+BLOCKS := $(sort $(BESIDE) $(AFTER))
 
 test: layout
 	@test "$(CONFIGS)" = "signoff/gusq.toml $(BLOCKS:%=signoff/%.toml)" || \
 	  { echo "make test: runs gusq, $(BLOCKS), not $(CONFIGS)" >&2; exit 1; }
 	@mkdir -p build
 	status=0; pids=; \
-	for block in $(BLOCKS); do \
+	for block in $(BESIDE); do \
 	  signoff run -j 1 signoff/$$block.toml > build/signoff-$$block.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	if $(MAKE) seq && $(PYTHON) -m pytest -q tests; then \
 	  signoff run signoff/gusq.toml > build/signoff-gusq.log 2>&1 || status=1; \
 	  cat build/signoff-gusq.log; \
 	else status=1; fi; \
+	for block in $(AFTER); do \
+	  signoff run signoff/$$block.toml > build/signoff-$$block.log 2>&1 || status=1; \
+	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for block in $(BLOCKS); do cat build/signoff-$$block.log; done; \
 	echo "---- signoff/pending"; cat signoff/pending; \

@@ -806,8 +806,10 @@ swings at the tanks' second harmonic and couples the cores' common levels.
 A loop filter holds the pin at RF, so the new rows quad_rc and quad_rc_low
 (gusq_core's configuration, ss_hot and ff_cold, codes 0 and 7) feed it
 through 1 kohm with 10 pF on the pin. At ss_hot, code 7, the error swings
-through zero before it settles with a time constant of about 4 ns, so the
-bench runs 45 ns and reads 35 to 45 ns.
+through zero before it settles with a time constant of about 4 ns, so its
+25-35 ns window still moved 0.10 degrees from the 10 ns before; the bench
+reads its last 5 ns against the 5 ns before instead, which at 35 ns reads
+within 0.006 degrees of a 45 ns run's last 10 ns.
 
 Fix: vss is fed on the axis. A 5.7 um Metal4 and Metal5 bar under both
 cores joins the spines' ends and carries the centre-tap decaps' bottom
