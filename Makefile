@@ -75,9 +75,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # their layouts, so they run while the sequencer is routed, one simulation
 # at a time each. The core's own configuration, whose settled-quadrature
 # runs take about ten minutes of a core, runs after gusq's on every core:
-# beside gusq's run it kept ten runs on eight cores for most of it, and
-# every run sharing a core costs more CPU time than alone. Each log is
-# printed whole once all have ended.
+# beside gusq's run it kept ten runs on eight cores for most of it, which
+# stretched every run's time in its folder. Each log is printed whole once
+# all have ended.
 BESIDE := gusq_bias gusq_buf gusq_header
 AFTER := gusq_core
 BLOCKS := $(sort $(BESIDE) $(AFTER))

@@ -17,12 +17,12 @@ scripts/datasheet_template.md and the run named below; edit the template.
 | pin | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V, one supply for the analog part and the sequencer |
-| EN | in | wake request; low is sleep and resets the sequencer |
+| EN | in | wake request; low is sleep and resets the sequencer. EN must be held low until VDD is within its range. |
 | CLK | in | 40 MHz reference, running before EN rises |
 | CODE2, CODE1, CODE0 | in | bank code, binary; 0 is the highest band |
 | VTUNE | in | fine tune, 0.2 to 1.0 V; a higher voltage lowers the frequency |
 | OIP, OQP, OIN, OQN | out | buffered phases at 0, 90, 180 and 270 degrees, each for a 30 fF load |
-| RDY | out | high from the fourth rising CLK edge after EN |
+| RDY | out | high from the fourth rising CLK edge after EN, into at most 10 fF |
 
 ## Operating conditions
 
@@ -32,7 +32,7 @@ scripts/datasheet_template.md and the run named below; edit the template.
 | temperature | -40 to 85 C |
 | clock | 40 MHz, running before EN rises |
 | load per output | 30 fF |
-| coil | the macro's own lumped differential coil, 4.44 nH, Q of 12 at 5.5 GHz and 27 C, outside the drawn core |
+| coil | the macro's own lumped differential coil, 4.44 nH, Q of 12 at 5.5 GHz and 27 C, outside the drawn core; two identical coils, drawn and routed as mirror images; a mismatch between them is not covered by the phase-error figures |
 
 The figures hold at five corners: tt (1.2 V, 27 C), ss at 1.08 V with the
 slow passives at -40 and 85 C, and ff at 1.32 V with the fast passives at -40
@@ -62,7 +62,7 @@ to VSS and the wells are held at VDD, and the outputs are low.
 
 ## Figures
 
-All figures come from the clean-clone CI run of 2026-12-25 at commit 9225a35. Each row names its source: transistor figures
+All figures come from the clean-clone CI run of 2026-12-25 at commit 67798e0. Each row names its source: transistor figures
 come from Magic's extraction of the drawn core, buffers, header and bias
 divider (capacitance only; the header's 80 fingers merged into one device
 for the macro's benches), simulated with the sequencer's routed netlist;
@@ -73,19 +73,19 @@ pair device at its running bias, labelled as an estimate.
 
 | row | what | limit | typical | worst (where) | source | status |
 |---|---|---|---|---|---|---|
-| function_tt | Whole circuit wakes, I leads Q (typical) | 45 to 135 deg | 90.19 | 90.19 (tt kick=1) | whole macro: every analog block extracted, routed sequencer | met |
-| function | Whole circuit wakes, I leads Q (every corner) | 45 to 135 deg | 90.19 | 90.31 (ss_hot kick=2) | whole macro: every analog block extracted, routed sequencer | met |
-| wake_amp | Amplitude at ready against settled, worst output | at most 1 dB | 0.008095 | 0.02083 (ss_hot kick=1) | whole macro: every analog block extracted, routed sequencer | met |
-| wake_quad | Quadrature error at ready, I leading Q, worst output | at most 5 deg | 0.3213 | 0.3213 (tt kick=1) | whole macro: every analog block extracted, routed sequencer | met |
+| function_tt | Whole circuit wakes, I leads Q (typical) | 45 to 135 deg | 90.19 | 90.19 (tt kick=1) | whole macro: every analog block extracted with capacitance only, routed sequencer; code 4, Vtune 0.6 V | met |
+| function | Whole circuit wakes, I leads Q (every corner) | 45 to 135 deg | 90.19 | 90.31 (ss_hot kick=2) | whole macro: every analog block extracted with capacitance only, routed sequencer; code 4, Vtune 0.6 V | met |
+| wake_amp | Amplitude at ready against settled, worst output | at most 1 dB | 0.008232 | 0.02092 (ss_hot kick=1) | whole macro: every analog block extracted with capacitance only, routed sequencer; code 4, Vtune 0.6 V | met |
+| wake_quad | Quadrature error at ready, I leading Q, worst output | at most 5 deg | 0.3214 | 0.3214 (tt kick=1) | whole macro: every analog block extracted with capacitance only, routed sequencer; code 4, Vtune 0.6 V | met |
 | ready_time | Ready after enable, both enable phases | 75 to 100 ns | 99.45 | 99.73 (ss_cold) | routed sequencer netlist (transistors) | met |
 | tune_low | Lowest frequency, lowest-frequency setting | at most 5.15 GHz | 4.974 | 5.052 (ff_cold) | every analog block extracted (the header's fingers merged) | met |
 | tune_high | Highest frequency, highest-frequency setting | at least 5.85 GHz | 6.108 | 6.051 (ff_hot) | every analog block extracted (the header's fingers merged) | met |
-| band_overlap | Overlap of adjacent bands, transistors | at least 20 MHz | 80.2 | 80.2 (tt code=6) | every analog block extracted (the header's fingers merged) | met |
+| band_overlap | Overlap of adjacent bands, transistors | at least 20 MHz | 80.08 | 80.08 (tt code=6) | every analog block extracted (the header's fingers merged) | met |
 | model_overlap | Overlap of adjacent bands, model | at least 20 MHz | 87.07 | 63.73 (ff_hot) | model estimate, characterised on the extracted core | met |
 | phase_mm | Untrimmed phase error, worst mismatch sample | at most 5 deg | 4.61 | 4.61 (tt sample 9) | every analog block extracted (the header's fingers merged) | met |
 | sleep | Supply current with enable low, clock running | at most 2 uA | 0.5022 | 1.286 (ff_hot) | whole macro: every analog block extracted, routed sequencer | met |
-| drive | Differential swing per phase into the load, worst phase | at least 0.8 V | 2.294 | 1.223 (ss_hot kick=2) | whole macro: every analog block extracted, routed sequencer | met |
-| power | Running power from the supply, settled | at most 10 mW | 6.65 | 6.65 (tt kick=1) | whole macro: every analog block extracted, routed sequencer | met |
+| drive | Differential swing per phase into the load, worst phase | at least 0.8 V | 2.294 | 1.223 (ss_hot kick=2) | whole macro: every analog block extracted with capacitance only, routed sequencer; code 4, Vtune 0.6 V | met |
+| power | Running power from the supply, settled | at most 10 mW | 6.65 | 6.65 (tt kick=1) | whole macro: every analog block extracted with capacitance only, routed sequencer; code 4, Vtune 0.6 V | met |
 | phase_noise | Phase noise at 1 MHz offset, Leeson estimate from .noise | at most -105 dBc/Hz | -111.2 | -109.5 (ff_hot) | model estimate, characterised on the extracted core | met |
 | phase_noise_stretch | Phase noise at 1 MHz offset, typical (stretch) | at most -112 dBc/Hz | -111.2 | -111.2 (tt) | model estimate, characterised on the extracted core | **missed** (stretch) |
 | model_agreement | Model frequency against transistors, both Vtune ends | at most 2 % | 0.318 | 0.318 (tt code=0) | model against the extracted core | met |
@@ -100,21 +100,30 @@ pair device at its running bias, labelled as an estimate.
 | sequence_spread | As sequence, with half and twice the estimated n-well spreading resistance | 45 to 135 deg | 90.36 | 90.36 (tt code=0 spread=2) | every analog block extracted (the header's fingers merged) | met |
 | core_gain | Small-signal loop gain of each core at start-up, loaded | at least 1.5 | 2.749 | 1.661 (ss_hot code=7) | every analog block extracted (the header's fingers merged) | met |
 | core_stress | Peak gate-source and gate-drain voltage of the pair and varactors | at most 1.65 V | 1.331 | 1.517 (ff_cold code=0) | every analog block extracted (the header's fingers merged) | met |
-| core_forward_bias | Peak forward bias of a pair device's source or drain to its well | at most 0.45 V | 0.205 | 0.2313 (ff_cold code=7) | every analog block extracted (the header's fingers merged) | met |
+| core_forward_bias | Peak forward bias of a pair device's source or drain to its well | at most 0.45 V | 0.205 | 0.2314 (ff_cold code=7) | every analog block extracted (the header's fingers merged) | met |
 | phase_mm_spread | Untrimmed phase error, mean plus three sigma of the mismatch samples | at most 4.2 deg |  | 4.111 (tt, 3sigma of 30 samples) | every analog block extracted (the header's fingers merged) | met |
-| wake_stress | Peak gate voltage to source and drain of the pair and varactors, and to every terminal of each buffer device, over the wake-up | at most 1.65 V | 1.382 | 1.582 (ff_cold kick=1) | whole macro: every analog block extracted, routed sequencer | met |
-| wake_forward_bias | Peak forward bias of a pair device's source or drain to its well, over the wake-up | at most 0.45 V | 0.1352 | 0.2083 (ff_cold kick=2) | whole macro: every analog block extracted, routed sequencer | met |
+| wake_stress | Peak gate voltage to source and drain of the pair and varactors, and to every terminal of each buffer device, over the wake-up | at most 1.65 V | 1.382 | 1.582 (ff_cold kick=1) | whole macro: every analog block extracted with capacitance only, routed sequencer; code 4, Vtune 0.6 V | met |
+| wake_forward_bias | Peak forward bias of a pair device's source or drain to its well, over the wake-up | at most 0.45 V | 0.1352 | 0.2083 (ff_cold kick=2) | whole macro: every analog block extracted with capacitance only, routed sequencer; code 4, Vtune 0.6 V | met |
 | coil_q | Coil quality factor at 5.5 GHz and 27 C | 11.5 to 12.5 | 12.06 | 12.06 (tt) | coil model | met |
 | model_agreement_mid | Model frequency against transistors, mid tune | at most 2 % | 0.87 | 0.87 (tt code=0) | model against the extracted core | met |
-| pushing | Frequency against supply while running, a 50 mV step, code 0 at mid tune | -300 to 300 MHz/V | 109.4 | 109.4 (tt) | every analog block extracted (the header's fingers merged) | met (stretch) |
+| pushing | Frequency against supply while running, a 50 mV step, code 0 at mid tune; an upper bound, since it includes the frequency's drift after start-up | -300 to 300 MHz/V | 109.3 | 109.3 (tt) | every analog block extracted (the header's fingers merged) | met (stretch) |
 
-The drawn core alone (signoff/gusq_core.toml, with its layout checks),
-extracted with wire and via resistance:
+The macro's wake rows above run at code 4 and Vtune 0.6 V on the
+capacitance-only extraction. The drawn core's own configuration
+(signoff/gusq_core.toml, with its layout checks) extracts it with wire and
+via resistance and runs it alone with its coils, or in the analog part with
+the other blocks' schematics and VTUNE held by 10 pF:
 
 | row | what | limit | typical | worst (where) | source | status |
 |---|---|---|---|---|---|---|
-| drawn_quadrature | Drawn core with its coils locks with I leading Q, codes 0 and 7 | 45 to 135 deg | 86.75 | 82.03 (ff_cold code=0) | core extracted with resistance, with its coils, block alone | met |
-| core_gain_rc | Small-signal loop gain of each core at start-up, loaded, on the extraction with wire and via resistance | at least 1.5 |  | 1.542 (ss_hot code=7) | core extracted with resistance, the other blocks' schematics | met |
+| drawn_quadrature | Drawn core with its coils locks with I leading Q, codes 0 and 7 | 45 to 135 deg | 91.01 | 92.23 (ss_hot code=0) | core extracted with resistance, with its coils, block alone | met |
+| core_gain_rc | Small-signal loop gain of each core at start-up, loaded, on the extraction with wire and via resistance | at least 1.5 |  | 1.547 (ss_hot code=7) | core extracted with resistance, the other blocks' schematics | met |
+| quad_rc | Quadrature error of the analog part settled, on the extraction with wire and via resistance, code 0 | at most 5 deg |  | 1.196 (ss_hot set_code=0 set_vtune=0.6) | analog part: core extracted with resistance, the other blocks' schematics, VTUNE on 10 pF | met |
+| quad_rc_low | As quad_rc, code 7 at the top of Vtune | at most 5 deg |  | 0.65 (ss_hot set_code=7 set_vtune=1.0) | analog part: core extracted with resistance, the other blocks' schematics, VTUNE on 10 pF | met |
+
+Over every code at Vtune 0.2, 0.6 and 1.0 V at ss_hot and ff_cold, the same
+settled quadrature is at most 1.20 degrees off (ss_hot, code 0, Vtune
+0.6 V; `make quad-sweep` at commit c60c667, outside CI).
 
 The drawn buffer alone (signoff/gusq_buf.toml, with its layout checks):
 
@@ -144,7 +153,7 @@ Rows not met:
 
 ## For a PLL designer
 
-From the clean-clone CI run of 2026-12-25 at commit 9225a35; each figure names its bench. The model's figures are
+From the clean-clone CI run of 2026-12-25 at commit 67798e0; each figure names its bench. The model's figures are
 estimates from the model (gusq/model.py) characterised on the extracted
 core at each corner; KVCO is the slope of the model's tuning curve, which
 code 0 driven every 0.1 V of Vtune sets (a monotone interpolation between
@@ -161,12 +170,12 @@ the driven points) and each code's bank steps shift.
 | KVCO, code 6, at Vtune 0.2 / 0.6 / 1.0 V | -100 / -230 / -364 MHz/V at tt; -388 to -33 MHz/V at 0.6 V over the corners | model bench |
 | KVCO, code 7, at Vtune 0.2 / 0.6 / 1.0 V | -87 / -216 / -351 MHz/V at tt; -364 to -31 MHz/V at 0.6 V over the corners | model bench |
 | band step at Vtune 0.6 V, code k to k+1 | 107 to 162 MHz at tt | model bench |
-| pushing, code 0 at Vtune 0.6 V | 109 MHz/V at tt from a 50 mV supply step (the model's tank-level path alone: 270 MHz/V) | push bench; model bench |
+| pushing, code 0 at Vtune 0.6 V | at most 109 MHz/V at tt from a 50 mV supply step, an upper bound that includes the frequency's drift after start-up (the model's tank-level path alone: 270 MHz/V) | push bench; model bench |
 | drift with temperature, code 7 at 1.0 V, -40 to 85 C | -53 ppm/K (ss, 1.08 V), -10 ppm/K (ff, 1.32 V) | tune bench |
 | drift with temperature, code 0 at 0.2 V, -40 to 85 C | -33 ppm/K (ss, 1.08 V), -67 ppm/K (ff, 1.32 V) | tune bench |
 | VTUNE pin, code 0 at 0.6 V | 114 fF at 1 MHz; 0.12 nA leakage at tt | push bench |
 | 1/f^3 corner, estimate | 466 kHz at tt; 10 (ff_cold) to 1115 kHz (ss_cold) | model bench |
-| frequency at RDY against settled | -319 ppm at worst (ff hot kick 1); the step resolves it to about 450 ppm | wake bench |
+| frequency at RDY against settled | -320 ppm at worst (ff hot kick 1); the step resolves it to about 450 ppm | wake bench |
 
 ![kvco](plots/kvco.png)
 

@@ -836,3 +836,33 @@ each settled within the 0.05 degrees of its check) leaves I leading by
 worst is 1.20 degrees at ss_hot, code 0, Vtune 0.6 V. What is left is no
 longer the ground: the same case with vss's wires shorted read 1.19.
 
+## Whole run over its CPU budget with the settled rows
+The rows quad_rc and quad_rc_low add six runs of the analog part on the
+core's extraction with resistance, about 100 CPU-seconds each alone. The
+clean-clone run at commit 8d88d4a used 9,557 CPU-seconds (user and system
+time of `.ci/run`, 24.0 minutes on 8 cores), where one wake run had taken
+195 s alone an hour before: 49 wake runs against the 43 of the budget.
+Beside gusq's eight runs the core's configuration ran its settled runs two
+at a time, so ten simulations shared eight cores for most of gusq's run,
+and its settled runs ran 45 ns. Changed: the settled bench runs 35 ns and
+reads its last 5 ns against the 5 ns before (within 0.006 degrees of the
+45 ns runs' last 10 ns on all six), and the core's configuration runs after
+gusq's, on every core. The clean-clone run at commit 67798e0 used 9,034
+CPU-seconds and 24.8 minutes; summed over its run folders wake took 2,638
+s (263.8 a run), quad 1,593, sequence 758, agree 721, the settled runs
+686, model 464 and the bank-weight fault 418.
+
+The machine's speed moved more than the change: one wake run alone took
+195 CPU-seconds at 19:00 and 251 at 19:54 on the same machine, and one
+settled run alone 96 and then 132. Ten copies of that settled run at once
+read 107 to 121 CPU-seconds each at 19:00, and eight or four copies at
+once 119 to 135 at 19:50, beside 132 alone, so sharing cores did not
+measurably cost CPU time; the first reading was the machine's drift, and
+the move of the core's configuration stands for the readable run times in
+its folders, not for CPU. Against its own wake runs, timed under the same
+load in the same run, the whole run is 34.3 wake runs (33.3 at commit
+9225a35); against a wake run timed alone it is 36 to 46, over the 43 of
+the budget at the faster reading. No other time-step was found for the
+settled runs: at 5 ps the error at ff_cold, code 0, Vtune 0.6 V read 0.04
+degrees above a 1 ps run and at 6 ps 0.13 above, where 4 ps reads 0.01
+below.
