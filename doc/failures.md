@@ -866,3 +866,7 @@ the budget at the faster reading. No other time-step was found for the
 settled runs: at 5 ps the error at ff_cold, code 0, Vtune 0.6 V read 0.04
 degrees above a 1 ps run and at 6 ps 0.13 above, where 4 ps reads 0.01
 below.
+
+The same simulations again at commit f197b58 used 9,672 CPU-seconds and
+26.8 minutes (9,983 summed over the run folders), and one wake run alone
+right after took 215.6 s: 44.9 wake runs, over the budget (pending).
