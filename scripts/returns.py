@@ -15,6 +15,8 @@ from collections import defaultdict
 
 import numpy as np
 
+from merge_fingers import logical_lines
+
 SIDE_PATTERNS = {
     "i": re.compile(r"^(cti|ip|in|tap_ip|tap_in|well_ip|well_in|drive_ip|drive_in|xbank_i_.*|net_n.*)$"),
     "q": re.compile(r"^(ctq|qp|qn|tap_qp|tap_qn|well_qp|well_qn|drive_qp|drive_qn|xbank_q_.*|net_[0-9].*)$"),
@@ -42,16 +44,12 @@ def on_net(node, net):
 
 
 def read(path):
-    lines = []
     with open(path) as netlist:
-        for line in netlist:
-            line = line.strip()
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            elif line and not line.startswith("*"):
-                lines.append(line)
+        lines = [line.strip() for line in logical_lines(netlist.read())]
     resistors, devices = [], []
-    for line in lines:
+    for line in filter(None, lines):
+        if line.startswith("*"):
+            continue
         words = line.split()
         kind = words[0][0].upper()
         if kind == "R":
