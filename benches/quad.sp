@@ -3,6 +3,9 @@ gusq untrimmed phase error, launched in the stated sequence
 .param set_code=4 set_vtune=0.6 i_first=1 stop=35n
 .include benches/running.inc
 
+* a loop filter holds VTUNE at RF
+cfilter vtune 0 10p
+
 * The kicks start both cores near their locked phases, so mismatch's error
 * is there within the first 10 ns; what is left settles with a time
 * constant of about 11 ns and amounts to a few hundredths of a degree. Over
