@@ -19,7 +19,7 @@ coupling sign and a drawn coupling lag of about 40 degrees make I lead Q.
  CODE[2:0], VTUNE ───────► core I: PMOS pair, varactor, 3-bit bank ── IP/IN ─┐
                       │    core Q: PMOS pair, varactor, 3-bit bank ── QP/QN ─┤
                       │    each well ◄─ rppd ◄─ cap_cmim ◄─ other core's node │
-                      │    centre taps ─ rppd ─► VSS                          │
+                      │    centre taps, one node ─ rppd ─► VSS                │
                       │    gusq_coil x2 (model, outside the core) ───────────┤
                       └──► 4 x gusq_buf (AC-coupled self-biased inverters) ◄──┘
                                └─► OIP OIN OQP OQN, 30 fF each
