@@ -66,7 +66,7 @@ crossings: seq layout
 # resistance, every code at both ends and the middle of Vtune, at the two
 # corners where the cores' offset is largest, outside CI
 quad-sweep: layout
-	signoff sim signoff/gusq_core.toml settled --corner ss_hot,ff_cold \
+	signoff sim signoff/gusq_core.toml settled --corner ss_hot,ff_cold --samples 0 \
 	  --at set_code=0,1,2,3,4,5,6,7 --at set_vtune=0.2,0.6,1.0 --out build/quad_sweep
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -4,10 +4,10 @@ gusq drawn core with its two coils, running at one code
 * the band's edge at this end and the sense of the margin, read back below
 .param band_edge={5.85-0.7*floor(code/4)} band_sense={1-2*floor(code/4)}
 
-xdut vcore vbias vtune code2 code1 code0 ip in qp qn ct 0
+xdut vcore vbias vtune code2 code1 code0 ip in qp qn cti ctq 0
 + tap_ip tap_in tap_qp tap_qn well_ip well_in well_qp well_qn gusq_core
-xcoil_i ip in ct gusq_coil
-xcoil_q qp qn ct gusq_coil
+xcoil_i ip in cti gusq_coil
+xcoil_q qp qn ctq gusq_coil
 
 * n-well estimates, those of gusq_analog
 .include cells/gusq.spice

@@ -21,7 +21,7 @@ ac lin 1 1e6 1e6
 let vtune_cap_pf = imag(-i(vtune_source) / v(vtune)) / (2 * pi * 1e6) * 1e12
 print vtune_cap_pf
 alter @vtune_source[acmag] = 0
-save xdut.ip xdut.in xdut.vcore xdut.ct xdut.well_ip
+save xdut.ip xdut.in xdut.vcore xdut.cti xdut.well_ip
 tran 1p 19.5n 0 4p
 meas tran before_start when v(xdut.ip)=v(xdut.in) rise=1 td=2n
 meas tran before_stop when v(xdut.ip)=v(xdut.in) rise=31 td=2n
@@ -33,5 +33,5 @@ let pushing_mhz_v = (f_after_ghz - f_before_ghz) * 1e3 / 0.05
 print f_before_ghz f_after_ghz pushing_mhz_v
 set wr_singlescale
 set wr_vecnames
-wrdata nodes.txt v(xdut.ip) v(xdut.in) v(xdut.vcore) v(xdut.ct) v(xdut.well_ip)
+wrdata nodes.txt v(xdut.ip) v(xdut.in) v(xdut.vcore) v(xdut.cti) v(xdut.well_ip)
 .endc

@@ -12,10 +12,10 @@ xheader vdd vss pwr_on vcore vbias gusq_header
 xbias vdd vss pwr_on vbias gusq_bias
 
 * cores and coils
-xcore vcore vbias vtune code2 code1 code0 ip in qp qn ct vss
+xcore vcore vbias vtune code2 code1 code0 ip in qp qn cti ctq vss
 + tap_ip tap_in tap_qp tap_qn well_ip well_in well_qp well_qn gusq_core
-xcoil_i ip in ct gusq_coil
-xcoil_q qp qn ct gusq_coil
+xcoil_i ip in cti gusq_coil
+xcoil_q qp qn ctq gusq_coil
 
 * n-wells of the pair devices, each network's end joined to its well
 xnwell_ip tap_ip well_ip vss gusq_nwell spread={spread}

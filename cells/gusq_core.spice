@@ -1,4 +1,4 @@
-.subckt gusq_core vcore vbias vtune code2 code1 code0 ip in qp qn ct vss
+.subckt gusq_core vcore vbias vtune code2 code1 code0 ip in qp qn cti ctq vss
 + tap_ip tap_in tap_qp tap_qn well_ip well_in well_qp well_qn
 
 * pairs
@@ -54,16 +54,13 @@ xdecap_i vss vcore cap_cmim w=31.5u l=21.1u
 xdecap_q vss vcore cap_cmim w=31.5u l=21.1u
 
 * centre taps
-* Both coils' centre taps are one node, with no capacitor to ground. In
-* quadrature the cores' second harmonics reach it in antiphase and cancel,
-* so it rests as a decoupled tap would; a departure from quadrature meets
-* the tails' 150 ohm there and is pulled back. Beside the weak back-gate
-* coupling this is what holds the phase against mismatch: the spread of
-* I's lead at tt fell from 2.4 to 0.8 degrees rms (design failures).
-* about 300 ohm a core: 2.6 mA a core and a tank level near 0.55 V at
-* typical, so the gate-source peak stays at 1.46 V at ff_cold and code 7
-xtail_i ct vss vss rppd w=5u l=4.4u
-xtail_q ct vss vss rppd w=5u l=4.4u
+* about 300 ohm: 2.6 mA a core and a tank level near 0.55 V at typical,
+* so the gate-source peak stays at 1.46 V at ff_cold and code 7
+xtail_i cti vss vss rppd w=5u l=4.4u
+xtail_q ctq vss vss rppd w=5u l=4.4u
+* 0.94 pF holds the tap at ground for the second harmonic
+xtaildecap_i cti vss cap_cmim w=25u l=25u
+xtaildecap_q ctq vss cap_cmim w=25u l=25u
 
 * varactors
 * inversion mode, 14/0.5 um: a large-signal span of about 1.3 bank steps,
@@ -84,8 +81,8 @@ xfixed_qp qp vss cap_cmim w=4.45u l=4.45u
 xfixed_qn qn vss cap_cmim w=4.45u l=4.45u
 
 * banks
-xbank_i ip in code2 code1 code0 ct vss gusq_bank
-xbank_q qp qn code2 code1 code0 ct vss gusq_bank
+xbank_i ip in code2 code1 code0 cti vss gusq_bank
+xbank_q qp qn code2 code1 code0 ctq vss gusq_bank
 
 * The drawing adds dummies that are no devices: a poly gate on the field
 * at each end of every pair half and varactor, tied off, and at each end of

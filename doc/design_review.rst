@@ -7,7 +7,7 @@ cases (S1 to S3). A review of the first cut, held after it landed on its
 netlists, benches and sign-off figures, added R10 to R21. A review of the
 drawn core and the model, with one more reviewer on its revision, added
 R22 to R39, and a review of the drawn leaves and the run added R40 to
-R51, of which R43 stands below. Each row below is
+R51, of which R43 stands below. R52 was found later by a sign-off row. Each row below is
 a failing case that held, with its severity, the fix or the reason for
 none, and the test or run that covers it. The status of each against the
 current circuit is kept in the project's review status page.
@@ -409,3 +409,10 @@ current circuit is kept in the project's review status page.
      - High
      - vss fed on the mirror axis; returns of I and Q equal.
      - Rows quad_rc, quad_rc_low.
+   * - R52
+     - With VTUNE held at RF by 10 pF, the worst of 30 mismatch samples
+       read 5.87 degrees (code 3, tt).
+     - Medium
+     - None kept: joining the centre taps cut it to 1.93 but let the wrong
+       sequence hold. Listed unmet.
+     - Row phase_mm_held.

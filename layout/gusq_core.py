@@ -14,6 +14,7 @@ SERIES_W, SERIES_L = 1.0, 6.0                # rppd
 BIAS_W, BIAS_L = 0.5, 38.0
 BIAS_FOLDS = 3                               # drawn in three series segments, an odd number
 TAIL_W, TAIL_L = 5.0, 4.4
+DECAP_C = 25.0
 VCORE_W, VCORE_L = 31.5, 21.1                # vcore decap, one a core
 UNIT_C = 4.0
 SWITCH_W, SWITCH_L, SWITCH_NG = 4.8, 0.13, 2
@@ -45,8 +46,8 @@ VAR_ACT = (VAR_NG + 2) * (VAR_L + 0.38) + 0.3
 CODE_X = [0.8, 1.4, 2.0]       # code2, code1, code0 lines, Metal2
 CODEB_X = [2.6, 3.2, 3.8]      # their inverses in this bank
 
-TY = 0.0                                    # centre taps' join
-IY = TY + 5.0                               # inverters and tail
+TY = 0.0                                    # centre-tap decap
+IY = TY + DECAP_C + 5.0                     # inverters and tail
 UNIT_H = 7.8
 BY = IY + 8.5 + UNIT_H                      # bank, above its lower dummy row
 FY = BY + 8 * UNIT_H + 1.0                  # fixed caps, above the upper dummy row
@@ -331,11 +332,16 @@ def inverters(cell):
     return (xr + 2.2, IY + 3.1)
 
 
-# tail resistor of the centre tap; its TopMetal1 landing's centre, where the join across the axis meets it
+# tail resistor and decap of the centre tap; the top plate's centre
 def centre_tap(cell, supply):
+    dx = 4.0
+    plate, _ = cmim(cell, DECAP_C, dx, TY)
+    box(cell, "m5", plate[2] - 0.5, TY + 2.0, SPINE + 2.0, TY + 4.0)
+    box(cell, "m4", SPINE, TY + 2.0, SPINE + 2.0, TY + 4.0)
+    vias(cell, 4, SPINE, TY + 2.0, SPINE + 2.0, TY + 4.0)
     sx = supply[0]
-    py = IY - 2.8
-    box(cell, "tm1", sx - 0.95, py - 0.95, sx + 0.95, py + 0.95)
+    py = TY + DECAP_C + 2.2
+    box(cell, "tm1", sx - 0.95, TY + DECAP_C - 1.0, sx + 0.95, py + 0.95)
     stack(cell, sx, py, 2, 6, 0.8, 0.8)
     box(cell, "m2", sx - 0.4, py, sx + 0.4, supply[1] + 0.2)
     stack(cell, sx, supply[1], 1, 2, 0.4, 0.4)
@@ -347,7 +353,7 @@ def centre_tap(cell, supply):
     box(cell, "m2", sx - 0.4, high[1], high[2], high[3] + 0.3)
     vias(cell, 1, high[0], high[1], high[2], high[3] + 0.3)
     box(cell, "m1", high[0], high[1], high[2], high[3] + 0.3)
-    return (sx, py)
+    return (dx + DECAP_C / 2, TY + DECAP_C / 2)
 
 
 # vcore decap beside the pair row: bottom plate vcore, top plate vss to the spine
@@ -443,16 +449,15 @@ for name in NETWORKS:
 device(top, "ptap1", {"w": 1.9, "l": 5.85}, -0.95, PY - 1.35)
 box(top, "m1", -0.95, PY - 1.2, 0.95, PY + 4.35)
 
-# vss fed on the axis: a Metal4 and Metal5 bar under both cores, each spine on its ends, so that core I's
-# returns are the mirror of core Q's
+# vss fed on the axis: a Metal4 and Metal5 bar under both cores, each spine on its ends and the centre-tap
+# decaps' bottom plates along it, so that core I's returns are the mirror of core Q's. From the port, solved on
+# the net of the extraction with wire resistance (scripts/returns.py): centre-tap decap 0.10 ohm, fixed caps
+# 3.0, bank switches' bulks 6.1 to 6.3, the tail's end 15.5 (its own Metal1 rail, in series with the tail);
+# I and Q within 0.1 %
 FEED = (-SPINE - 2.0, TY - 6.0, SPINE + 2.0, TY - 0.3)
 plates(top, 4, 5, *FEED)
 for x in (-SPINE - 2.0, SPINE):
     box(top, "m4", x, FEED[1], x + 2.0, TY)
-# the centre taps joined across the axis on TopMetal1, the coils' port at its middle
-CT = ports["ct"]
-box(top, "tm1", -CT[0] - 0.95, CT[1] - 0.95, CT[0] + 0.95, CT[1] + 0.95)
-
 # code lines across the axis
 for n, x in enumerate(CODE_X):
     y = IY - 3.0 + 0.6 * n
@@ -461,9 +466,10 @@ for n, x in enumerate(CODE_X):
         array(top, "v2", 0.19, 0.29, s - 0.095, y + 0.055, s + 0.095, y + 0.245)
 
 well_y = {"p": ports["well_p"], "m": ports["well_m"]}
-for sign, plus, minus in ((1, "qp", "qn"), (-1, "ip", "in")):
+for sign, plus, minus, side in ((1, "qp", "qn", "q"), (-1, "ip", "in", "i")):
     label(top, plus, "tm2", sign * BP, BY + 3.0)
     label(top, minus, "tm2", sign * BM, BY + 3.0)
+    label(top, f"ct{side}", "tm1", sign * ports["ct"][0], ports["ct"][1])
 for name, x in NETWORKS.items():
     sign = 1 if x > 0 else -1
     tap = ports["tap_b"] if abs(x) == NET_B else ports["tap_a"]
@@ -473,7 +479,6 @@ for name, x in NETWORKS.items():
 # vcore where the two cores' planes meet: every pair source 4.7 to 5.3 ohm from it, I and Q alike
 label(top, "vcore", "m3", *ports["vcore"])
 label(top, "vtune", "m1", *ports["vtune"])
-label(top, "ct", "tm1", 0.0, CT[1])
 label(top, "vbias", "m3", 0.0, NY + round(BIAS_L / BIAS_FOLDS, 2) + 0.28)
 label(top, "vss", "m5", 0.0, (FEED[1] + FEED[3]) / 2)
 for n, x in enumerate(CODE_X):

@@ -46,6 +46,7 @@ SOURCE = {
     "ready": "routed sequencer netlist (transistors)",
     "sleep": "whole macro: every analog block extracted, routed sequencer",
     "wake": "whole macro: every analog block extracted with capacitance only, routed sequencer; code 4, Vtune 0.6 V",
+    "quad": "analog part: every analog block extracted with capacitance only; code 4, VTUNE from 0.6 V through 1 kohm with 10 pF on the pin",
     "drawn_core": "core extracted with resistance, with its coils, block alone",
     "drawn_buf": "extracted buffers, block alone",
     "bufloop": "buffer schematic, its loop opened",
@@ -119,7 +120,7 @@ def number(value):
 
 # gusq_core's own configuration extracts the core with resistance too
 CORE_SOURCE = {"gain": "core extracted with resistance, the other blocks' schematics",
-               "settled": "analog part: core extracted with resistance, the other blocks' schematics, VTUNE on 10 pF"}
+               "settled": "analog part: core extracted with resistance, the other blocks' schematics; VTUNE through 1 kohm with 10 pF on the pin"}
 HEADER_CONFIG = ROOT / "signoff" / "gusq_header.toml"
 BIAS_CONFIG = ROOT / "signoff" / "gusq_bias.toml"
 
@@ -337,7 +338,7 @@ def plot_phase_error(run_values, picture):
     axis.axhline(5.0, color="red", linestyle=":", label="limit 5 deg")
     axis.set_xlabel("mismatch sample")
     axis.set_ylabel("phase error (deg)")
-    axis.set_title("untrimmed phase error, 30 fixed-seed samples, tt, extracted core")
+    axis.set_title("untrimmed phase error, 30 fixed-seed samples, tt, code 4, VTUNE on 10 pF")
     axis.legend(fontsize=8)
     figure.savefig(picture, dpi=100)
 
@@ -346,7 +347,7 @@ def plot_phase_error(run_values, picture):
 HEADLINE = ["function_tt", "wake_amp", "wake_quad", "ready_time", "tune_low", "tune_high", "band_overlap",
             "model_overlap", "model_agreement", "model_agreement_mid", "phase_noise", "phase_mm",
             "phase_mm_spread", "sleep", "drive", "power", "core_gain", "core_stress", "wake_stress",
-            "wake_forward_bias", "core_gain_rc", "quad_rc", "drawn_drive", "drawn_inrush", "drawn_drop", "drawn_ratio"]
+            "wake_forward_bias", "core_gain_rc", "quad_rc", "phase_mm_held", "drawn_drive", "drawn_inrush", "drawn_drop", "drawn_ratio"]
 README = ROOT / "README.md"
 HEADLINE_START = "<!-- headline: written by scripts/datasheet.py from the run it names -->"
 HEADLINE_END = "<!-- end of headline -->"

@@ -19,7 +19,7 @@ coupling sign and a drawn coupling lag of about 40 degrees make I lead Q.
  CODE[2:0], VTUNE ───────► core I: PMOS pair, varactor, 3-bit bank ── IP/IN ─┐
                       │    core Q: PMOS pair, varactor, 3-bit bank ── QP/QN ─┤
                       │    each well ◄─ rppd ◄─ cap_cmim ◄─ other core's node │
-                      │    centre taps, one node ─ rppd ─► VSS                │
+                      │    centre taps ─ rppd ─► VSS                          │
                       │    gusq_coil x2 (model, outside the core) ───────────┤
                       └──► 4 x gusq_buf (AC-coupled self-biased inverters) ◄──┘
                                └─► OIP OIN OQP OQN, 30 fF each
@@ -52,7 +52,9 @@ runs as the routed netlist of its flow (signoff labels such a mixed run
 "schematic"). The wake rows run at code 4 and Vtune 0.6 V on the
 capacitance-only extraction; quad_rc holds the analog part's settled
 quadrature at codes 0 and 7 on the extraction with resistance, where the
-two cores' ground returns must match.
+two cores' ground returns must match, and phase_mm_held its untrimmed phase
+error over 30 fixed-seed samples at codes 3 and 4. The mismatch rows hold
+VTUNE with 10 pF on the pin, as a loop filter does.
 
 <!-- headline: written by scripts/datasheet.py from the run it names -->
 Headline rows of the clean-clone CI run of 2026-12-25 at commit 67798e0, written from it by scripts/datasheet.py:

@@ -870,3 +870,86 @@ below.
 The same simulations again at commit f197b58 used 9,672 CPU-seconds and
 26.8 minutes (9,983 summed over the run folders), and one wake run alone
 right after took 215.6 s: 44.9 wake runs, over the budget (pending).
+
+## Phase error with VTUNE held by a loop filter
+With 10 pF on the VTUNE pin, as a PLL's loop filter holds it, the phase
+error over the 30 fixed seeds at tt read 5.87 degrees worst at code 3
+(sample 30) and 4.47 at code 4, Vtune 0.6 V. That is the analog part with
+the core on its extraction with wire and via resistance (`signoff sim
+signoff/gusq_core.toml settled`, row phase_mm_held, on the drawing of
+commit 1dc1be9). The quad bench with the same capacitor read 5.66 degrees
+(sample 9), and mean plus three sigma 5.19 against the 4.2 of the spread
+row. Through 1 kohm alone it had read 4.61 and 4.11. Without the
+capacitor the varactors' shared node swings at the tanks' second harmonic,
+and that couples the two cores enough to take about a fifth off the error.
+The settled rows held VTUNE that way but ran without mismatch, so no row
+saw it.
+
+The kit's mismatch was left on in one group at a time over seeds 1 to 8,
+code 3. These scratch copies of the settled run decks had VTUNE isolated
+by 1 kohm and a 75 fF estimate of the varactors' n-well:
+
+| group left mismatched | rms of I's lead (deg) |
+|---|---|
+| pair devices | 1.46 |
+| buffers | 0.83 |
+| bank (switches, drivers, bias rhigh, unit MIMs) | 0.51 |
+| varactors | 0.40 |
+| tail rppd | 0.39 |
+| other core MIMs (fixed, vcore decap, tail decap) | 0.39 |
+| coupling series rppd | 0.32 |
+| coupling MIMs, bias rppd, header and bias divider | 0.01 or less |
+| every group (the same seeds) | 1.46 |
+
+The pair's share is its per-finger length draw. More, narrower fingers
+would add a device to every step of every run on a CPU budget already
+missed, and a stronger coupling capacitor had not moved the spread before
+(above), so the attempts went at what holds the two cores' phases together.
+None was kept:
+
+- VTUNE isolated inside the core, with 1 kohm between the pin and the
+  varactors, so that the varactors' shared node stays free at the second
+  harmonic behind the filter's capacitor. The varactors' n-well was given
+  its capacitance to the substrate (205 um2 and 129 um of edge, 75 fF at
+  zero bias), which neither the extraction nor gusq_analog holds today.
+  Over the same 30 seeds code 3 read 5.01 degrees worst (sample 30) and
+  code 4 3.76, with I's lead spread at 1.93 and 1.79 degrees rms against
+  2.43 and 2.14. Without the n-well estimate sample 30 read 4.69, and 2 or
+  5 kohm did no better than 1. These were scratch copies of the run decks
+  above. The resistor's 4kTR would also frequency-modulate the output
+  through the tuning gain. Short of the row by the draw alone.
+- Both coils' centre taps joined on one node, without the two 0.94 pF tap
+  decaps (commit dfa4fe2, drawn, DRC and LVS clean). In quadrature the
+  cores' second harmonics cancel at the joined tap, and a departure from
+  quadrature meets the tails' 150 ohm there and is pulled back. The
+  mismatch spread fell threefold:
+  - phase_mm_held read 1.93 degrees worst at code 3 and 2.39 at code 4,
+    with I's lead spread at 0.79 and 0.81 degrees rms.
+  - phase_mm read 1.82, and phase_mm_spread 2.02.
+
+  The clean-clone CI run at that commit failed the sequence selection:
+  - Launched in the wrong sequence, the cores stayed with Q leading in 6 of
+    the 10 sequence runs (code 7 at every corner, and ff_cold at code 0,
+    -90.2 degrees) and in 2 of the 4 sequence_spread runs.
+  - wake_quad read 22.9 degrees at ss_hot (kick 1).
+  - core_stress read 1.77 V and wake_stress 1.84 V at ff_cold.
+  - The model found a negative tank loss at ss_cold, code 0, 0.2 V.
+
+  The second-harmonic hold favours both quadrature modes alike, and beside
+  it a back-gate coupling of m = 0.054 no longer turns a wrong start. A
+  start launched in the wrong sequence at tt, code 3 had turned, so the
+  scratch runs before the commit had not shown it. Reverted.
+- The same join with capacitance left on the joined tap, to weaken that
+  hold: 1.88, 0.6 and 0.3 pF. These were scratch copies of that run's
+  sequence decks at tt code 7 with spread 2, ff_cold codes 0 and 7, ss_hot
+  code 7 and ss_cold code 7. With every value the wrong sequence still held
+  at tt code 7 and at ff_cold, at -87 to -90 degrees. Even with the full
+  1.88 pF, the join held the wrong sequence there. On the four worst
+  mismatch samples it had read 4.00, 2.19, 3.34 and 2.10 degrees, where
+  the unjoined core reads 5.87, 5.09, 4.14 and 3.63.
+
+The circuit stays as it was. phase_mm_held (5.87 degrees at code 3),
+phase_mm (5.66) and phase_mm_spread (5.19) are listed in signoff/pending as
+unmet. A hold on the phases that outweighs the pair's length draw without
+losing the sequence needs a stronger back-gate coupling first. More pair
+fingers would cost CPU time that the run does not have.
