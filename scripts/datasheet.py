@@ -151,7 +151,8 @@ def table(run, configs=CONFIGS, sources=None):
             missed.append(row["name"])
         lines.append(f"| {row['name']} | {row.get('about', '')} | {limit_text(row)} | {typical_text} | "
                      f"{number(worst_value)} ({worst_where}) | {source} | {status} |")
-    notes = [f"- {name}: {open_keys.get(f'gusq:spec:{name}', 'see signoff/pending')}" for name in missed]
+    notes = [f"- {name}: " + next((reason for key, reason in open_keys.items() if key.endswith(f":spec:{name}")),
+                                  "see signoff/pending") for name in missed]
     return "\n".join(lines), "\n".join(notes) or "- none"
 
 

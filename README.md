@@ -57,7 +57,7 @@ error over 30 fixed-seed samples at codes 3 and 4. The mismatch rows hold
 VTUNE with 10 pF on the pin, as a loop filter does.
 
 <!-- headline: written by scripts/datasheet.py from the run it names -->
-Headline rows of the clean-clone CI run of 2026-12-25 at commit 67798e0, written from it by scripts/datasheet.py:
+Headline rows of the clean-clone CI run of 2026-12-26 at commit f14e673, written from it by scripts/datasheet.py:
 
 | row | limit | typical | worst (where) |
 |---|---|---|---|
@@ -72,8 +72,8 @@ Headline rows of the clean-clone CI run of 2026-12-25 at commit 67798e0, written
 | model_agreement | at most 2 % | 0.318 % | 0.318 % (tt code=0) |
 | model_agreement_mid | at most 2 % | 0.87 % | 0.87 % (tt code=0) |
 | phase_noise | at most -105 dBc/Hz | -111.2 dBc/Hz | -109.5 dBc/Hz (ff_hot) |
-| phase_mm | at most 5 deg | 4.61 deg | 4.61 deg (tt sample 9) |
-| phase_mm_spread | at most 4.2 deg |  | 4.111 deg (tt, 3sigma of 30 samples) |
+| phase_mm | at most 5 deg | 5.66 deg | 5.66 deg (tt sample 9) |
+| phase_mm_spread | at most 4.2 deg |  | 5.185 deg (tt, 3sigma of 30 samples) |
 | sleep | at most 2 uA | 0.5022 uA | 1.286 uA (ff_hot) |
 | drive | at least 0.8 V | 2.294 V | 1.223 V (ss_hot kick=2) |
 | power | at most 10 mW | 6.65 mW | 6.65 mW (tt kick=1) |
@@ -83,6 +83,7 @@ Headline rows of the clean-clone CI run of 2026-12-25 at commit 67798e0, written
 | wake_forward_bias | at most 0.45 V | 0.1352 V | 0.2083 V (ff_cold kick=2) |
 | core_gain_rc | at least 1.5 |  | 1.547 (ss_hot code=7) |
 | quad_rc | at most 5 deg |  | 1.196 deg (ss_hot set_code=0 set_vtune=0.6) |
+| phase_mm_held | at most 5 deg | 5.875 deg | 5.875 deg (tt set_code=3 set_vtune=0.6 sample 30) |
 | drawn_drive | at least 0.8 V | 1.473 V | 0.8338 V (ss_hot) |
 | drawn_inrush | at most 20 mA |  | 12.76 mA (ff_cold) |
 | drawn_drop | at most 60 mV |  | 49.71 mV (ss_hot) |
@@ -151,11 +152,10 @@ make quad-sweep # the analog part's settled quadrature on the core's extraction 
 ```
 
 `make test` is what CI runs (.ci/run). The clean-clone run at commit
-67798e0 took 24.8 minutes of wall time on 8 cores and 9,034 CPU-seconds
-(user and system time of .ci/run), 34.3 times the CPU time of one of its
-own wake runs. The budget is 43 wake runs timed alone, and the machine's
-speed moves both sides: one wake run alone took 195 and 251 CPU-seconds on
-the same machine an hour apart, so the run is 36 to 46 such wake runs.
+f14e673 took 32.9 minutes of wall time on 8 cores and 13,227 CPU-seconds
+(user and system time of .ci/run). One wake run alone right after it took
+222 CPU-seconds, so the run is 59.5 wake runs against the budget of 43
+(pending); the 60 mismatch runs of phase_mm_held are 23 of them.
 It needs the sign-off command
 `signoff` (tested, installed on the machine), ngspice 45, Yosys with
 read_slang, Magic, Netgen, KLayout, Verilator, Icarus Verilog,

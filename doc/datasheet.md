@@ -62,7 +62,7 @@ to VSS and the wells are held at VDD, and the outputs are low.
 
 ## Figures
 
-All figures come from the clean-clone CI run of 2026-12-25 at commit 67798e0. Each row names its source: transistor figures
+All figures come from the clean-clone CI run of 2026-12-26 at commit f14e673. Each row names its source: transistor figures
 come from Magic's extraction of the drawn core, buffers, header and bias
 divider (capacitance only; the header's 80 fingers merged into one device
 for the macro's benches), simulated with the sequencer's routed netlist;
@@ -82,7 +82,7 @@ pair device at its running bias, labelled as an estimate.
 | tune_high | Highest frequency, highest-frequency setting | at least 5.85 GHz | 6.108 | 6.051 (ff_hot) | every analog block extracted (the header's fingers merged) | met |
 | band_overlap | Overlap of adjacent bands, transistors | at least 20 MHz | 80.08 | 80.08 (tt code=6) | every analog block extracted (the header's fingers merged) | met |
 | model_overlap | Overlap of adjacent bands, model | at least 20 MHz | 87.07 | 63.73 (ff_hot) | model estimate, characterised on the extracted core | met |
-| phase_mm | Untrimmed phase error, worst mismatch sample | at most 5 deg | 4.61 | 4.61 (tt sample 9) | every analog block extracted (the header's fingers merged) | met |
+| phase_mm | Untrimmed phase error, worst mismatch sample | at most 5 deg | 5.66 | 5.66 (tt sample 9) | analog part: every analog block extracted with capacitance only; code 4, VTUNE from 0.6 V through 1 kohm with 10 pF on the pin | **missed** |
 | sleep | Supply current with enable low, clock running | at most 2 uA | 0.5022 | 1.286 (ff_hot) | whole macro: every analog block extracted, routed sequencer | met |
 | drive | Differential swing per phase into the load, worst phase | at least 0.8 V | 2.294 | 1.223 (ss_hot kick=2) | whole macro: every analog block extracted with capacitance only, routed sequencer; code 4, Vtune 0.6 V | met |
 | power | Running power from the supply, settled | at most 10 mW | 6.65 | 6.65 (tt kick=1) | whole macro: every analog block extracted with capacitance only, routed sequencer; code 4, Vtune 0.6 V | met |
@@ -101,7 +101,7 @@ pair device at its running bias, labelled as an estimate.
 | core_gain | Small-signal loop gain of each core at start-up, loaded | at least 1.5 | 2.749 | 1.661 (ss_hot code=7) | every analog block extracted (the header's fingers merged) | met |
 | core_stress | Peak gate-source and gate-drain voltage of the pair and varactors | at most 1.65 V | 1.331 | 1.517 (ff_cold code=0) | every analog block extracted (the header's fingers merged) | met |
 | core_forward_bias | Peak forward bias of a pair device's source or drain to its well | at most 0.45 V | 0.205 | 0.2314 (ff_cold code=7) | every analog block extracted (the header's fingers merged) | met |
-| phase_mm_spread | Untrimmed phase error, mean plus three sigma of the mismatch samples | at most 4.2 deg |  | 4.111 (tt, 3sigma of 30 samples) | every analog block extracted (the header's fingers merged) | met |
+| phase_mm_spread | Untrimmed phase error, mean plus three sigma of the mismatch samples | at most 4.2 deg |  | 5.185 (tt, 3sigma of 30 samples) | analog part: every analog block extracted with capacitance only; code 4, VTUNE from 0.6 V through 1 kohm with 10 pF on the pin | **missed** |
 | wake_stress | Peak gate voltage to source and drain of the pair and varactors, and to every terminal of each buffer device, over the wake-up | at most 1.65 V | 1.382 | 1.582 (ff_cold kick=1) | whole macro: every analog block extracted with capacitance only, routed sequencer; code 4, Vtune 0.6 V | met |
 | wake_forward_bias | Peak forward bias of a pair device's source or drain to its well, over the wake-up | at most 0.45 V | 0.1352 | 0.2083 (ff_cold kick=2) | whole macro: every analog block extracted with capacitance only, routed sequencer; code 4, Vtune 0.6 V | met |
 | coil_q | Coil quality factor at 5.5 GHz and 27 C | 11.5 to 12.5 | 12.06 | 12.06 (tt) | coil model | met |
@@ -118,8 +118,9 @@ the other blocks' schematics and VTUNE held by 10 pF:
 |---|---|---|---|---|---|---|
 | drawn_quadrature | Drawn core with its coils locks with I leading Q, codes 0 and 7 | 45 to 135 deg | 91.01 | 92.23 (ss_hot code=0) | core extracted with resistance, with its coils, block alone | met |
 | core_gain_rc | Small-signal loop gain of each core at start-up, loaded, on the extraction with wire and via resistance | at least 1.5 |  | 1.547 (ss_hot code=7) | core extracted with resistance, the other blocks' schematics | met |
-| quad_rc | Quadrature error of the analog part settled, on the extraction with wire and via resistance, code 0 | at most 5 deg |  | 1.196 (ss_hot set_code=0 set_vtune=0.6) | analog part: core extracted with resistance, the other blocks' schematics, VTUNE on 10 pF | met |
-| quad_rc_low | As quad_rc, code 7 at the top of Vtune | at most 5 deg |  | 0.65 (ss_hot set_code=7 set_vtune=1.0) | analog part: core extracted with resistance, the other blocks' schematics, VTUNE on 10 pF | met |
+| quad_rc | Quadrature error of the analog part settled, on the extraction with wire and via resistance, code 0 | at most 5 deg |  | 1.196 (ss_hot set_code=0 set_vtune=0.6) | analog part: core extracted with resistance, the other blocks' schematics; VTUNE through 1 kohm with 10 pF on the pin | met |
+| quad_rc_low | As quad_rc, code 7 at the top of Vtune | at most 5 deg |  | 0.65 (ss_hot set_code=7 set_vtune=1.0) | analog part: core extracted with resistance, the other blocks' schematics; VTUNE through 1 kohm with 10 pF on the pin | met |
+| phase_mm_held | Untrimmed phase error, worst mismatch sample, VTUNE held at RF by 10 pF, on the extraction with wire and via resistance | at most 5 deg | 5.875 | 5.875 (tt set_code=3 set_vtune=0.6 sample 30) | analog part: core extracted with resistance, the other blocks' schematics; VTUNE through 1 kohm with 10 pF on the pin | **missed** |
 
 Over every code at Vtune 0.2, 0.6 and 1.0 V at ss_hot and ff_cold, the same
 settled quadrature is at most 1.20 degrees off (ss_hot, code 0, Vtune
@@ -149,11 +150,13 @@ checks):
 
 Rows not met:
 
-- none
+- phase_mm: 5.66 degrees worst of the 30 samples (sample 9) with VTUNE held at RF by 10 pF on the pin, over the 5 of the row (clean-clone CI run at commit f14e673); through 1 kohm alone it read 4.61. The three attempts of phase_mm_held bear on it too (design failures)
+- phase_mm_spread: 5.19 degrees, mean plus three sigma of the same 30 samples, over its 4.2; the joined centre taps read 2.02 but lost the sequence selection (design failures)
+- phase_mm_held: 5.87 degrees worst of 30 at code 3 (sample 30) and 4.47 at code 4, over the 5 of the row (clean-clone CI run at commit f14e673). Three attempts, none kept (design failures): VTUNE isolated inside the core read 5.01 at code 3; the centre taps joined read 1.93, but the wrong sequence held in 6 of 10 sequence runs; joined with 0.3 to 1.88 pF on the tap, the wrong sequence still held
 
 ## For a PLL designer
 
-From the clean-clone CI run of 2026-12-25 at commit 67798e0; each figure names its bench. The model's figures are
+From the clean-clone CI run of 2026-12-26 at commit f14e673; each figure names its bench. The model's figures are
 estimates from the model (gusq/model.py) characterised on the extracted
 core at each corner; KVCO is the slope of the model's tuning curve, which
 code 0 driven every 0.1 V of Vtune sets (a monotone interpolation between

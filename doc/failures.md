@@ -948,8 +948,26 @@ None was kept:
   mismatch samples it had read 4.00, 2.19, 3.34 and 2.10 degrees, where
   the unjoined core reads 5.87, 5.09, 4.14 and 3.63.
 
+A review of the join, run on scratch copies of the same decks, found two
+more faults and split the gain:
+- The antiphase common-mode resonance of the joined taps moved from 15.9
+  to 12.6 GHz, near the second harmonic. The tanks' second-harmonic common
+  mode rose from 33 to 92 mV, and at ff_cold the gate voltage reached
+  1.72 V during wake-up, before the buffers switch on.
+- A DC-only tie between the decoupled taps (an ideal 100 nH) read 4.99 and
+  2.87 degrees on samples 30 and 16, against 5.87 and 5.09 unjoined and
+  1.16 and 1.93 joined. The larger part of the join's gain came from the
+  second-harmonic hold that also held the wrong sequence.
+
 The circuit stays as it was. phase_mm_held (5.87 degrees at code 3),
 phase_mm (5.66) and phase_mm_spread (5.19) are listed in signoff/pending as
 unmet. A hold on the phases that outweighs the pair's length draw without
 losing the sequence needs a stronger back-gate coupling first. More pair
 fingers would cost CPU time that the run does not have.
+
+The row costs CPU time. The clean-clone run at commit f14e673 used 13,227
+CPU-seconds, 32.9 minutes on 8 cores, and one wake run alone right after
+took 222 s, so the run is 59.5 wake runs against the 43 of the budget. The
+60 settled runs of phase_mm_held are about 5,170 CPU-seconds (86 s each,
+summed over the run folders), 23 wake runs of it. It stays listed as
+pending (budget_ci_cpu).

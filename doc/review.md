@@ -1,11 +1,12 @@
 # Review status
 
 The cases of the design review stand against the current circuit as below.
-Figures are from the clean-clone CI run of 2026-12-25 at commit 67798e0
+Figures are from the clean-clone CI run of 2026-12-26 at commit f14e673
 (`signoff run` of the five configurations; every analog block on Magic's
 extraction, the header's fingers merged, the sequencer on its routed
-netlist), unless another run is named. Each configuration ended SIGNOFF
-PASS. The reasons and fixes of each case are in design_review.rst.
+netlist), unless another run is named. gusq_bias, gusq_buf and gusq_header
+ended SIGNOFF PASS; gusq and gusq_core ended SIGNOFF OPEN on the phase-error
+rows listed in signoff/pending. The reasons and fixes of each case are in design_review.rst.
 
 | case | shown by | status |
 |---|---|---|
@@ -17,11 +18,11 @@ PASS. The reasons and fixes of each case are in design_review.rst.
 | R6 ready at the ends of EN's window | rows ready_time, seq_bench, seq_setup, seq_hold; the EN-phase sweep | met: 76.3 to 99.7 ns on the routed netlist; the sequencer's bench 0 failures; the flow's slacks 0.062 and 0.121 ns; the EN-phase sweep (doc/en_phase.md, an earlier run) puts ready within 75.8 to 99.5 ns at all 238 phases outside the window, never metastable, and one edge late only for EN 0.06 ns or less before an edge |
 | R7 sleep with the clock running | row sleep, on the routed sequencer | met: 1.30 uA at ff_hot; the sequencer's own share is listed against its 0.6 uA budget (pending) |
 | R8 ff_cold corner | every row at ff_cold | in place |
-| R9 simulation cost | CI timed | a wake run 195 to 251 CPU-s alone (86 ns, timed twice in one afternoon), within its 300; a quad sample 50 CPU-s alone (35 ns, clean-clone CI at commit 9225a35; the capacitance-only extraction has not changed since but for 0.13 fF on each centre tap), over its 30 (pending); see R32 |
+| R9 simulation cost | CI timed | a wake run 222 CPU-s alone (86 ns, right after the run), within its 300; a quad sample 50 CPU-s alone (35 ns, clean-clone CI at commit 9225a35; the capacitance-only extraction has not changed since but for 0.13 fF on each centre tap), over its 30 (pending); see R32 |
 | S1 n-well resistance lost on extraction | row sequence_spread | met on the extraction: the estimate sits in gusq_analog, outside the drawn cell |
 | S2 mismatch error still building up | quad refuses a sample still moving by more than 0.05 degrees over 10 ns (30 ns runs) | in place; all 30 samples settled (35 ns runs) |
 | S3 error figures as magnitudes | tests of gusq/measure.py; agree | met for amp_err_db, quad_err_deg, phase_err_deg; f_err_pct is the largest absolute deviation |
-| R10, R11, R18 phase error | rows phase_mm, phase_mm_spread; the decomposition | met: 4.61 degrees worst of 30 and 4.11 mean plus three sigma against 4.2, on this draw of the seeds (3.47 and 3.36, and 4.75 and 4.98, on two earlier draws with the same pair) |
+| R10, R11, R18 phase error | rows phase_mm, phase_mm_spread; the decomposition | missed with VTUNE held by 10 pF: 5.66 degrees worst of 30 and 5.19 mean plus three sigma against 4.2 (through 1 kohm alone they read 4.61 and 4.11); listed unmet after three attempts (R52) |
 | R12 drive | rows drive, drawn_drive | met: 1.22 Vpp at worst (ss_hot) in the macro; the drawn buffers alone from the weakest tank swing 0.83 Vpp at ss_hot |
 | R13 ss_hot swing and Q | row core_gain; row phase_noise | phase noise -109.9 dBc/Hz at ss_hot, -109.5 at ff_hot and -111.2 at tt (model estimate) against -105 and the -112 stretch row (missed at tt, listed) |
 | R14 extraction margin | rows tune_low, tune_high | met on the extraction: 5.052 GHz at ff_cold, 6.051 GHz at ff_hot (tune at trapezoidal 2 ps) |
@@ -38,10 +39,11 @@ PASS. The reasons and fixes of each case are in design_review.rst.
 | R26 dummies | lvs of gusq_core and gusq_buf | in place |
 | R27 one n-well estimate | row drawn_quadrature; pytest | met: 89.99 to 92.23 degrees on the resistance extraction |
 | R28 to R31, R33 the model and datasheet for a PLL designer | row model_agreement_mid (0.869 % at worst); stretch row pushing (109 MHz/V); the datasheet's PLL table and plots | built; the model's pushing, second pass and staircase are listed (pending) |
-| R32, R36 the run's CPU budget | CI timed | 9,034 CPU-seconds and 24.8 minutes on 8 cores, 34.3 times one of the run's own wake runs (263.8 CPU-s each in the run; 33.3 at commit 9225a35); a wake run alone took 195 and 251 CPU-s on the same machine an hour apart, so against wake runs timed alone the run is 36 to 46 of them, over the 43 of the budget at the faster figure (design failures) |
+| R32, R36 the run's CPU budget | CI timed | 13,227 CPU-seconds and 32.9 minutes on 8 cores; one wake run alone right after took 222 CPU-s, so the run is 59.5 wake runs against the 43 of the budget (58.4 of its own wake runs, 227 CPU-s each in the run); phase_mm_held's 60 runs are about 23 of them (pending) |
 | R34 crossings on a committed tree | doc/crossings.md | met: rerun at commit a251c74 with the header and bias divider; every figure within its limit at all ten crossings, the least margin the peak gate voltage at code 7, 1.611 V against 1.65 (ss devices, bcs passives, 1.32 V, -40 C) |
 | R35 bank-weight fault | faults of signoff/gusq.toml | met: caught by model_overlap (-21.4 MHz at ff_cold in a scratch run of the patched tree), with the drives at 0.35 and 0.80 V a node |
 | R37 time-step study on the worst seeds and against fine runs | the design failures page | done; wake held against gear at 1 ps at tt, ss_hot and ff_cold, quad on its three worst seeds and sequence at ff_cold against 1 ps |
-| R38 margin on the spread | row phase_mm_spread | met on this draw: 4.11 degrees against 4.2 |
+| R38 margin on the spread | row phase_mm_spread | missed: 5.19 degrees against 4.2 with VTUNE held by 10 pF |
 | R39 stress, forward bias and loop gain as rows | rows wake_stress, wake_forward_bias, core_gain_rc, drawn_inrush | met: 1.582 V, 0.208 V, 1.547; inrush 12.76 mA at ff_cold |
 | R43 ground returns of I and Q | rows quad_rc, quad_rc_low (gusq_core's configuration); scripts/returns.py | met: 1.20 degrees at worst (ss_hot, code 0, Vtune 0.6 V), 0.65 at code 7; every code at three Vtune points at ss_hot and ff_cold at most 1.20 (make quad-sweep at commit c60c667); every vss return of I and Q within 0.1 %, vcore's within 0.02 % |
+| R52 phase error with VTUNE held at RF | row phase_mm_held (gusq_core's configuration) | missed: 5.87 degrees worst of 30 at code 3 (sample 30), 4.47 at code 4; three attempts recorded in design failures, none kept; the circuit is unchanged |
