@@ -98,8 +98,9 @@ def pair_half(cell, x0, own, other):
         box(cell, "poly", c - 0.15, PY - 0.5, c + 0.15, PY - 0.2)
         array(cell, "cont", 0.16, 0.18, c - 0.08, PY - 0.43, c + 0.08, PY - 0.27)
         box(cell, "m1", c - 0.13, PY - 0.5, c + 0.13, PY - 0.22)
-    bar = (x0 + 0.07, PY - 0.5, x0 + act - 0.07, PY - 0.18)
-    box(cell, "m1", x0 - 0.3, bar[1], x0 + act + 0.3, bar[3])
+    # the bar's Metal2 stops 0.24 um below the drain band, the space beside a line wider than 0.39 um (M2.e)
+    bar = (x0 + 0.07, PY - 0.5, x0 + act - 0.07, PY - 0.19)
+    box(cell, "m1", x0 - 0.3, bar[1], x0 + act + 0.3, PY - 0.18)
     box(cell, "m2", *bar)
     vias(cell, 1, *bar)
     # drains

@@ -189,6 +189,12 @@ extraction).
 - The cmim PCell insets its top plate to 3.78 um on the 4 and 4.5 um caps,
   room for one TopVia2 (1.1 ohm) on each bank plate and fixed cap. TopMetal1
   and TopMetal2 now cover the whole MIM, with four cuts.
+- M2.e: in each pair half the sources' Metal2 bar stood 0.23 um from the
+  drain band, a Metal2 line 1.9 um wide, over its 3.35 um length: eight
+  places, four in each core. The kit's KLayout deck, as the sign-off runs
+  it, reports none of them: it checks Metal2 against its own wide part with
+  shielding on, and the same check with shielding off finds all eight. The
+  bar's Metal2 now stops 0.24 um below the band.
 
 ## A square MIM where a rectangle was meant
 The first drawing of the vcore decap asked the cmim primitive for 33.3 by
