@@ -57,33 +57,33 @@ error over 30 fixed-seed samples at codes 3 and 4. The mismatch rows hold
 VTUNE with 10 pF on the pin, as a loop filter does.
 
 <!-- headline: written by scripts/datasheet.py from the run it names -->
-Headline rows of the clean-clone CI run of 2026-12-26 at commit f14e673, written from it by scripts/datasheet.py:
+Headline rows of the clean-clone CI run of 2026-12-26 at commit 35d7cd1, written from it by scripts/datasheet.py:
 
 | row | limit | typical | worst (where) |
 |---|---|---|---|
-| function_tt | 45 to 135 deg | 90.19 deg | 90.19 deg (tt kick=1) |
-| wake_amp | at most 1 dB | 0.008232 dB | 0.02092 dB (ss_hot kick=1) |
-| wake_quad | at most 5 deg | 0.3214 deg | 0.3214 deg (tt kick=1) |
+| function_tt | 45 to 135 deg | 90.15 deg | 90.15 deg (tt kick=2) |
+| wake_amp | at most 1 dB | 0.006425 dB | 0.02068 dB (ss_hot kick=1) |
+| wake_quad | at most 5 deg | 0.2507 deg | 0.3334 deg (ss_hot kick=1) |
 | ready_time | 75 to 100 ns | 99.45 ns | 99.73 ns (ss_cold) |
 | tune_low | at most 5.15 GHz | 4.974 GHz | 5.052 GHz (ff_cold) |
-| tune_high | at least 5.85 GHz | 6.108 GHz | 6.051 GHz (ff_hot) |
-| band_overlap | at least 20 MHz | 80.08 MHz | 80.08 MHz (tt code=6) |
-| model_overlap | at least 20 MHz | 87.07 MHz | 63.73 MHz (ff_hot) |
+| tune_high | at least 5.85 GHz | 6.109 GHz | 6.052 GHz (ff_hot) |
+| band_overlap | at least 20 MHz | 80.16 MHz | 80.16 MHz (tt code=6) |
+| model_overlap | at least 20 MHz | 87.08 MHz | 63.75 MHz (ff_hot) |
 | model_agreement | at most 2 % | 0.318 % | 0.318 % (tt code=0) |
 | model_agreement_mid | at most 2 % | 0.87 % | 0.87 % (tt code=0) |
 | phase_noise | at most -105 dBc/Hz | -111.2 dBc/Hz | -109.5 dBc/Hz (ff_hot) |
 | phase_mm | at most 5 deg | 5.66 deg | 5.66 deg (tt sample 9) |
-| phase_mm_spread | at most 4.2 deg |  | 5.185 deg (tt, 3sigma of 30 samples) |
+| phase_mm_spread | at most 4.2 deg |  | 5.186 deg (tt, 3sigma of 30 samples) |
 | sleep | at most 2 uA | 0.5022 uA | 1.286 uA (ff_hot) |
-| drive | at least 0.8 V | 2.294 V | 1.223 V (ss_hot kick=2) |
+| drive | at least 0.8 V | 2.294 V | 1.223 V (ss_hot kick=1) |
 | power | at most 10 mW | 6.65 mW | 6.65 mW (tt kick=1) |
 | core_gain | at least 1.5 | 2.749 | 1.661 (ss_hot code=7) |
 | core_stress | at most 1.65 V | 1.331 V | 1.517 V (ff_cold code=0) |
-| wake_stress | at most 1.65 V | 1.382 V | 1.582 V (ff_cold kick=1) |
-| wake_forward_bias | at most 0.45 V | 0.1352 V | 0.2083 V (ff_cold kick=2) |
+| wake_stress | at most 1.65 V | 1.383 V | 1.588 V (ff_cold kick=1) |
+| wake_forward_bias | at most 0.45 V | 0.1352 V | 0.2079 V (ff_cold kick=2) |
 | core_gain_rc | at least 1.5 |  | 1.547 (ss_hot code=7) |
 | quad_rc | at most 5 deg |  | 1.196 deg (ss_hot set_code=0 set_vtune=0.6) |
-| phase_mm_held | at most 5 deg | 5.875 deg | 5.875 deg (tt set_code=3 set_vtune=0.6 sample 30) |
+| phase_mm_held | at most 5 deg | 5.876 deg | 5.876 deg (tt set_code=3 set_vtune=0.6 sample 30) |
 | drawn_drive | at least 0.8 V | 1.473 V | 0.8338 V (ss_hot) |
 | drawn_inrush | at most 20 mA |  | 12.76 mA (ff_cold) |
 | drawn_drop | at most 60 mV |  | 49.71 mV (ss_hot) |
@@ -152,10 +152,10 @@ make quad-sweep # the analog part's settled quadrature on the core's extraction 
 ```
 
 `make test` is what CI runs (.ci/run). The clean-clone run at commit
-f14e673 took 32.9 minutes of wall time on 8 cores and 13,227 CPU-seconds
+35d7cd1 took 40.2 minutes of wall time on 8 cores and 16,103 CPU-seconds
 (user and system time of .ci/run). One wake run alone right after it took
-222 CPU-seconds, so the run is 59.5 wake runs against the budget of 43
-(pending); the 60 mismatch runs of phase_mm_held are 23 of them.
+219 CPU-seconds, so the run is 73.4 wake runs against the budget of 43
+(pending); the 60 mismatch runs of phase_mm_held are 32 of them.
 It needs the sign-off command
 `signoff` (tested, installed on the machine), ngspice 45, Yosys with
 read_slang, Magic, Netgen, KLayout, Verilator, Icarus Verilog,
