@@ -18,7 +18,7 @@ rows listed in signoff/pending. The reasons and fixes of each case are in design
 | R6 ready at the ends of EN's window | rows ready_time, seq_bench, seq_setup, seq_hold; the EN-phase sweep | met: 76.3 to 99.7 ns on the routed netlist; the sequencer's bench 0 failures; the flow's slacks 0.062 and 0.121 ns; the EN-phase sweep (doc/en_phase.md, an earlier run) puts ready within 75.8 to 99.5 ns at all 238 phases outside the window, never metastable, and one edge late only for EN 0.06 ns or less before an edge |
 | R7 sleep with the clock running | row sleep, on the routed sequencer | met: 1.29 uA at ff_hot; the sequencer's own share is listed against its 0.6 uA budget (pending) |
 | R8 ff_cold corner | every row at ff_cold | in place |
-| R9 simulation cost | CI timed | a wake run 219 CPU-s alone (86 ns, right after the run), within its 300; a quad sample 50 CPU-s alone (35 ns, clean-clone CI at commit 9225a35; the capacitance-only extraction has not changed since but for 0.13 fF on each centre tap), over its 30 (pending); see R32 |
+| R9 simulation cost | CI timed | a wake run 219 CPU-s alone (86 ns, right after the run), within its 300; a quad sample 57 CPU-s alone (35 ns; two samples took 114 CPU-s on one thread, signoff sim at tt on the drawing of commit 35d7cd1), over its 30 (pending); see R32 |
 | S1 n-well resistance lost on extraction | row sequence_spread | met on the extraction: the estimate sits in gusq_analog, outside the drawn cell |
 | S2 mismatch error still building up | quad refuses a sample still moving by more than 0.05 degrees over 10 ns (30 ns runs) | in place; all 30 samples settled (35 ns runs) |
 | S3 error figures as magnitudes | tests of gusq/measure.py; agree | met for amp_err_db, quad_err_deg, phase_err_deg; f_err_pct is the largest absolute deviation |
